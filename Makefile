@@ -1,0 +1,32 @@
+KITS := sky130
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+
+# signoff runs the benches' scripts as python3, which must be the project's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+
+SOURCES := $(wildcard solvesense/*.py solvesense/kits/*.toml)
+LAYOUT_SOURCES := $(SOURCES) $(wildcard solvesense/layout/*.py)
+
+all: $(foreach kit,$(KITS),build/$(kit)/cdet.spice build/$(kit)/cdet.gds)
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
+
+build/%/cdet.spice: design/cdet_%.toml $(SOURCES) $(VENV)/installed
+	$(PYTHON) -m solvesense netlist $< -o $@
+
+build/%/cdet.gds: design/cdet_%.toml $(LAYOUT_SOURCES) $(VENV)/installed
+	$(PYTHON) -m solvesense layout $< -f build/$*
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	for kit in $(KITS); do signoff run signoff/cdet_$$kit.toml || exit 1; done
+
+clean:
+	rm -rf build
+
+.PHONY: all test clean

@@ -1,0 +1,1 @@
+"""Sizing and building of the current-sensing completion detector cdet."""

@@ -1,0 +1,112 @@
+"""Reader of the sized design files in design/."""
+
+import math
+import tomllib
+from pathlib import Path
+
+from .kits import load_kit
+from .topology import CAPS, MOS
+
+
+class DesignError(ValueError):
+    pass
+
+
+def _number(table, role, key):
+    if key not in table:
+        raise DesignError(f"{role}: size '{key}' is missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{role}: size '{key}' is not a number ({value!r})")
+    if not math.isfinite(value):
+        raise DesignError(f"{role}: size '{key}' is not finite ({value!r})")
+    return float(value)
+
+
+def _on_grid(role, key, value, grid):
+    steps = value / grid
+    if abs(steps - round(steps)) > 1e-6:
+        raise DesignError(f"{role}: {key} = {value} um is off the kit's {grid} um grid")
+
+
+def _check_range(role, key, value, device, model):
+    low, high = device[f"{key}_min"], device[f"{key}_max"]
+    if value < low - 1e-9:
+        raise DesignError(f"{role}: {key} = {value} um is below the legal bin of {model} ({key} >= {low} um)")
+    if value > high + 1e-9:
+        raise DesignError(f"{role}: {key} = {value} um is above the legal bin of {model} ({key} <= {high} um)")
+
+
+def parse_design(data):
+    """Check a design table and return it with its kit; raise DesignError on any fault."""
+    if not isinstance(data, dict):
+        raise DesignError("design file holds no table")
+    if "kit" not in data:
+        raise DesignError("design file names no kit")
+    try:
+        kit = load_kit(data["kit"])
+    except ValueError as error:
+        raise DesignError(str(error)) from None
+    grid = kit["grid_um"]
+    sizes = data.get("mos", {})
+    caps = data.get("cap", {})
+    known = {mos.role for mos in MOS}
+    for role in sizes:
+        if role not in known:
+            raise DesignError(f"unknown device '{role}' in [mos]")
+    for role in caps:
+        if role not in {cap.role for cap in CAPS}:
+            raise DesignError(f"unknown capacitor '{role}' in [cap]")
+
+    design = {"kit": kit, "mos": {}, "cap": {}}
+    for mos in MOS:
+        if mos.role not in sizes:
+            raise DesignError(f"{mos.role}: no sizes given (table [mos.{mos.role}])")
+        table = sizes[mos.role]
+        device = kit["device"][mos.type]
+        entry = {}
+        for key in ("w", "l"):
+            value = _number(table, mos.role, key)
+            _check_range(mos.role, key, value, device, device["model"])
+            _on_grid(mos.role, key, value, grid)
+            entry[key] = value
+        fingers = table.get("nf")
+        if fingers is None:
+            raise DesignError(f"{mos.role}: size 'nf' is missing")
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+            raise DesignError(f"{mos.role}: nf must be a whole number of at least 1 ({fingers!r})")
+        entry["nf"] = fingers
+        design["mos"][mos.role] = entry
+
+    device = kit["device"]["mim"]
+    for cap in CAPS:
+        if cap.role not in caps:
+            raise DesignError(f"{cap.role}: no sizes given (table [cap.{cap.role}])")
+        entry = {}
+        for key in ("w", "l"):
+            value = _number(caps[cap.role], cap.role, key)
+            _check_range(cap.role, key, value, device, device["model"])
+            _on_grid(cap.role, key, value, grid)
+            entry[key] = value
+        design["cap"][cap.role] = entry
+    return design
+
+
+def load_design(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"design file {path} not found")
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: {error}") from None
+    design = parse_design(data)
+    design["path"] = path
+    return design
+
+
+def mim_capacitance_ff(kit, w, l):
+    """MIM capacitance as the kit's model computes it: area and perimeter through the width bias."""
+    device = kit["device"]["mim"]
+    return device["area_ff_um2"] * (w + device["dw_um"]) * (l + device["dw_um"])

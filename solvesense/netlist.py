@@ -1,0 +1,62 @@
+"""SPICE subcircuits written from a design file."""
+
+from .topology import CAPS, MOS, PORTS
+
+GROUPS = {
+    "sensor": "SENSOR",
+    "mp1": "AMPLIFIER",
+    "mres": "MONOSTABLE",
+    "mbuf1_p": "OUTPUT BUFFER",
+}
+
+
+def _size(value):
+    return f"{value:.4g}"
+
+
+def diffusion(w, nf, finger, length):
+    """Drain and source area and perimeter of one finger, as Magic extracts a gencell device.
+
+    Strips alternate source, drain, source from the left; a strip between two gates is shared,
+    so each finger takes half of its area and perimeter.
+    """
+    def strip(index):
+        share = 1.0 if index in (0, nf) else 0.5
+        return w * length * share, 2 * (w + length) * share
+
+    left, right = strip(finger), strip(finger + 1)
+    source, drain = (left, right) if finger % 2 == 0 else (right, left)
+    return {"ad": drain[0], "pd": drain[1], "as": source[0], "ps": source[1]}
+
+
+def cdet_subckt(design):
+    kit = design["kit"]
+    lines = [f".subckt cdet {' '.join(PORTS)}"]
+    for mos in MOS:
+        if mos.role in GROUPS:
+            lines.append(f"* {GROUPS[mos.role]}")
+        size = design["mos"][mos.role]
+        model = kit["device"][mos.type]["model"]
+        for finger in range(size["nf"]):
+            junction = diffusion(size["w"], size["nf"], finger, kit["device"][mos.type]["sd_um"])
+            areas = " ".join(f"{key}={_size(value)}" for key, value in junction.items())
+            lines.append(
+                f"X{mos.role}_{finger} {mos.drain} {mos.gate} {mos.source} {mos.bulk} {model}"
+                f" w={_size(size['w'])} l={_size(size['l'])} {areas}"
+            )
+    lines.append("* CAPACITORS")
+    model = kit["device"]["mim"]["model"]
+    for cap in CAPS:
+        size = design["cap"][cap.role]
+        lines.append(f"X{cap.role} {cap.top} {cap.bottom} {model} w={_size(size['w'])} l={_size(size['l'])}")
+    lines.append(".ends cdet")
+    return "\n".join(lines) + "\n"
+
+
+def write_netlist(design, path):
+    text = f"* cdet on {design['kit']['name']}, written by solvesense from {design['path'].name}\n"
+    text += cdet_subckt(design)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(path.suffix + ".part")
+    partial.write_text(text)
+    partial.replace(path)

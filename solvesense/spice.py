@@ -1,0 +1,34 @@
+"""Batch ngspice: one thread a run, each run in its own folder."""
+
+import subprocess
+from pathlib import Path
+
+from .kits import kit_file
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+def model_header(kit, corner="tt"):
+    return f".lib {kit_file(kit, 'models')} {corner}\n"
+
+
+def run(deck, folder, name="run.sp"):
+    """Run a deck in batch mode in folder and return its standard output."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / name).write_text(deck)
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    log = result.stdout + result.stderr
+    (folder / (name + ".log")).write_text(log)
+    failed = result.returncode != 0 or any(
+        marker in log for marker in ("Error:", "ERROR:", "could not find a valid modelname", "failed!"))
+    if failed:
+        raise SpiceError(f"ngspice failed on {folder / name} (see {name}.log)")
+    return result.stdout

@@ -1,0 +1,116 @@
+import re
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+from solvesense.design import DesignError, load_design, parse_design
+from solvesense.kits import load_kit
+
+from conftest import ROOT
+
+
+def edited(text, role, key, value):
+    """The design text with one size of one device replaced."""
+    pattern = rf"(\[(?:mos|cap)\.{role}\][^\[]*?^{key} = )\S+"
+    result, count = re.subn(pattern, rf"\g<1>{value}", text, flags=re.M | re.S)
+    assert count == 1
+    return result
+
+
+def parse(text):
+    return parse_design(tomllib.loads(text))
+
+
+def test_committed_design_reads(design_text):
+    design = parse(design_text)
+    assert design["kit"]["name"] == "sky130"
+    assert design["mos"]["sensor"]["nf"] == 4
+
+
+def test_unknown_kit(design_text):
+    with pytest.raises(DesignError, match="unknown kit 'nokit'"):
+        parse(design_text.replace('kit = "sky130"', 'kit = "nokit"'))
+
+
+def test_missing_size(design_text):
+    text = re.sub(r"(\[mos\.mp1\]\n)w = \S+\n", r"\1", design_text)
+    with pytest.raises(DesignError, match="mp1: size 'w' is missing"):
+        parse(text)
+
+
+def test_missing_device(design_text):
+    text = re.sub(r"\[mos\.mres\]\n(\w+ = \S+\n)+", "", design_text)
+    with pytest.raises(DesignError, match="mres: no sizes given"):
+        parse(text)
+
+
+@pytest.mark.parametrize("value", ['"4u"', "true", "nan"])
+def test_non_numeric_size(design_text, value):
+    with pytest.raises(DesignError, match="mn1: size 'w' is not"):
+        parse(edited(design_text, "mn1", "w", value))
+
+
+def test_width_at_and_just_below_the_bin(design_text):
+    w_min = load_kit("sky130")["device"]["nmos"]["w_min"]
+    assert parse(edited(design_text, "minv_n", "w", w_min))["mos"]["minv_n"]["w"] == w_min
+    with pytest.raises(DesignError, match="below the legal bin"):
+        parse(edited(design_text, "minv_n", "w", round(w_min - 0.005, 3)))
+
+
+def test_pmos_length_just_below_the_bin(design_text):
+    with pytest.raises(DesignError, match="minv_p: l = 0.345 um is below the legal bin"):
+        parse(edited(design_text, "minv_p", "l", 0.345))
+
+
+def test_mim_side_just_below_the_bin(design_text):
+    with pytest.raises(DesignError, match="cmono: w = 1.995 um is below"):
+        parse(edited(design_text, "cmono", "w", 1.995))
+
+
+def test_size_above_the_bin(design_text):
+    with pytest.raises(DesignError, match="above the legal bin"):
+        parse(edited(design_text, "ccouple", "l", 30.005))
+
+
+def test_off_grid_size(design_text):
+    with pytest.raises(DesignError, match="off the kit's"):
+        parse(edited(design_text, "mres", "w", 3.0025))
+
+
+@pytest.mark.parametrize("value", ["0", "1.5", '"2"'])
+def test_bad_finger_count(design_text, value):
+    with pytest.raises(DesignError, match="nf must be a whole number"):
+        parse(edited(design_text, "sensor", "nf", value))
+
+
+def test_unknown_device(design_text):
+    with pytest.raises(DesignError, match="unknown device 'mextra'"):
+        parse(design_text + "\n[mos.mextra]\nw = 1.0\nl = 1.0\nnf = 1\n")
+
+
+def test_garbled_file(tmp_path):
+    path = tmp_path / "bad.toml"
+    path.write_text('kit = "sky130"\n[mos.mp1\nw = 1\n')
+    with pytest.raises(DesignError):
+        load_design(path)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(DesignError, match="not found"):
+        load_design(tmp_path / "none.toml")
+
+
+@pytest.mark.parametrize("fault", ["kit", "size"])
+def test_cli_writes_nothing_on_a_bad_design(tmp_path, design_text, fault):
+    text = design_text.replace('kit = "sky130"', 'kit = "nokit"') if fault == "kit" else \
+        edited(design_text, "mn2", "l", 0.1)
+    design = tmp_path / "cdet_bad.toml"
+    design.write_text(text)
+    output = tmp_path / "out" / "cdet.spice"
+    result = subprocess.run([sys.executable, "-m", "solvesense", "netlist", str(design), "-o", str(output)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "solvesense:" in result.stderr
+    assert not output.parent.exists()

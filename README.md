@@ -1,0 +1,48 @@
+# solvesense
+
+A current-sensing completion detector for self-timed logic in weak inversion at 0.4 V, and the Python tool
+`solvesense` that sizes and builds it. The detector `cdet` senses the supply current of a logic stage through a
+diode-connected PMOS, amplifies the dip on the sensed rail with an AC-coupled inverter, and stretches the pulse of
+a monostable, whose end is the stage's delayed Request. It follows "Design of Completion Detection Circuits for
+Self-timed Systems Operating in Subthreshold Regime" (Sections III and IV). The design is kept on SKY130 now, and on
+IHP SG13G2 later.
+
+## Set-up and use
+
+On a machine with Python 3.11, Magic, netgen, ngspice, KLayout, `signoff` and the process kits under `$PDK_ROOT`:
+
+    make
+    make test
+
+`make` installs the Python packages into `.venv` and builds every netlist and layout from the design files into
+`build/`. `make test` runs the unit tests and `signoff run` on each configuration. CI runs the same through
+`.ci/run`.
+
+## Sign-off
+
+The project needs `signoff`, the machine's sign-off command. It runs DRC, LVS and extraction on the built layout,
+the benches at every corner and the mismatch samples, and holds the figures to the locked specification in
+`signoff/cdet_sky130.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item stands in `signoff/pending` with its reason; that list names all that is unmet or not yet built.
+
+## Layout
+
+The layout of `cdet` is generated with laygo2 on SKY130. Magic's own device generator (the drawing procedures
+behind `magic::gencell`, in batch Magic with the kit's magicrc) draws each transistor and MIM capacitor. laygo2
+places them on a placement grid, routes on its routing grids and exports a Magic Tcl script, from which Magic writes
+`build/sky130/cdet.gds`.
+
+klayout.db is used in one place, `solvesense/layout/devices.py`. laygo2 needs the pins of each primitive, and the
+device generator reports none, so klayout.db reads the generated GDS and classifies the metal1 shapes over poly,
+diffusion and tap as gate, source or drain, and bulk.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `solvesense/` | the tool: design reader, netlist, physics, layout, measurements, kit files |
+| `design/` | sized design files, one a kit |
+| `benches/` | ngspice decks of the benches |
+| `signoff/` | configurations, locked limits, the pending list |
+| `docs/` | sizing notes, bench rules, review table |
+| `tests/` | unit tests, `cases/` (own inputs), `fixtures/` (taken from elsewhere), `faults/` (patches) |
