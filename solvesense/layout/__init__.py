@@ -1,0 +1,1 @@
+"""laygo2 layouts of the completion detector."""
