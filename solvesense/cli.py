@@ -4,6 +4,8 @@ from pathlib import Path
 
 from .design import DesignError, load_design
 from .kits import KitError
+from .layout.devices import LayoutError
+from .spice import SpiceError
 
 
 def _netlist(args):
@@ -42,7 +44,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (DesignError, KitError) as error:
+    except (DesignError, KitError, LayoutError, SpiceError) as error:
         print(f"solvesense: {error}", file=sys.stderr)
         return 2
     return 0

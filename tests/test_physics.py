@@ -67,3 +67,18 @@ def test_equation_3_against_the_simulated_band(simulated):
     assert 0.5 < ratio < 1.2
     assert predicted["f_low_hz"] < figures["f_peak_hz"] < predicted["f_high_hz"]
     assert figures["f_low_hz"] < predicted["f_peak_hz"] < figures["f_high_hz"]
+
+
+def test_iq_bench_against_the_hand_bias(tmp_path):
+    """iq_na is the supply current less the load's: near the amplifier's two branches by equation (1)."""
+    need_tool("ngspice")
+    design = load_design(ROOT / "design" / "cdet_sky130.toml")
+    bench = (ROOT / "benches" / "iq.sp").read_text().split("\n", 1)[1]
+    deck = "* iq bench on the schematic\n" + spice.model_header(design["kit"]) + ".param vdd=0.4\n"
+    deck += built("sky130/cdet.spice").read_text() + bench
+    output = spice.run(deck, tmp_path, "iq.sp")
+    iq = float(next(line for line in output.splitlines() if line.startswith("iq_na = ")).split()[2])
+    hand = physics.amplifier(design)["bias_a"] * 1e9
+    # 7.7 nA by hand and 9.4 nA simulated when written; the 12 nA load counted in, or the sign of
+    # either current swapped, gives 21 nA or more
+    assert hand < iq < 1.5 * hand

@@ -58,11 +58,13 @@ def generate(design, folder):
     """Draw cdet under folder and return the path of the GDS written by Magic."""
     kit = design["kit"]
     folder = Path(folder).resolve()
+    gds = folder / "cdet.gds"
+    gds.unlink(missing_ok=True)
     devlib = folder / "devlib"
     if devlib.exists():
         shutil.rmtree(devlib)
     cells = device_cells(design)
-    run_magic(kit, magic_script(kit, cells), devlib)
+    run_magic(kit, magic_script(cells), devlib)
     info = {name: read_pins(devlib / f"{LIBNAME}_{name}.gds") for name in cells}
     templates = {name: sky130.device_template(name, info[name]) for name in cells}
     mos_by_role = {mos.role: mos for mos in MOS}
@@ -213,7 +215,6 @@ def generate(design, folder):
     # EXPORT
     library = Library(name="solvesense")
     library.append(dsn)
-    gds = folder / "cdet.gds"
     script = laygo2.interface.magic.export(
         library, cellname="cdet", libpath=str(folder), scale=sky130.MAGIC_SCALE, tech_library=kit["pdk"])
     header = f"snap internal\naddpath {devlib}\n"

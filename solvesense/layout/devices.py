@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from ..kits import kit_file
+from ..topology import MOS
 
 LIBNAME = "dev"
 
@@ -37,7 +38,7 @@ def mim_cell(size):
     return f"mim_w{_token(size['w'])}_l{_token(size['l'])}"
 
 
-def magic_script(kit, cells):
+def magic_script(cells):
     """Tcl that draws every cell with magic::gencell's drawing procedures and saves it."""
     lines = ["snap internal"]
     for name, (model, params) in sorted(cells.items()):
@@ -72,7 +73,6 @@ def run_magic(kit, script, folder):
 def device_cells(design):
     """Unique gencell primitives of a design: cell name -> (generator, parameters)."""
     kit = design["kit"]
-    from ..topology import MOS
     cells = {}
     for mos in MOS:
         size = design["mos"][mos.role]

@@ -38,8 +38,20 @@ schematic's within a band that a factor of 2 leaves.
 
 The input time constant n UT (Cin + Ccouple) / 2 I_bias is 2.2 us, well inside the 20 us of the startup row.
 
-Shorter devices were tried first (all at L = 0.5 um). They gave a wider band but a gain of 8 dB in the worst of 30
-mismatch samples, against 13 dB for this sizing, both on the schematic.
+Other amplifier sizings were tried against the 30 mismatch samples of the ac bench (`signoff sim
+signoff/cdet_sky130.toml ac`, on the extracted layout unless marked). None reached 12 dB in every sample.
+
+| PMOS fingers | NMOS fingers | gain at tt (dB) | worst sample (dB) |
+|---|---|---|---|
+| 2 x 4 / 0.5 | 1 x 4 / 0.5 | 17.4 (schematic) | 8.3 (schematic) |
+| 4 x 4 / 0.75 | 2 x 4 / 0.75 | 14.9 | 10.8 |
+| 4 x 4 / 1.0 | 2 x 4 / 1.0 | 15.4 | 9.2 |
+| 4 x 4 / 1.0 | 3 x 4 / 0.5 | 14.1 | 10.7 |
+| 4 x 4 / 1.0 | 4 x 4 / 0.5 | 13.6 | 8.1 |
+| 4 x 4 / 1.0 | 2 x 4 / 0.5 (chosen) | 15.2 | 10.3 |
+
+The low samples are those where the offset drives amp_out above 0.3 V, so that mp2 leaves saturation. A stronger
+NMOS, which lowers the trip point, costs more in Cin than it gains in headroom.
 
 ## Capacitors
 
