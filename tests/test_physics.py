@@ -37,16 +37,21 @@ def test_pelgrom_sigma_halves_with_four_times_the_area():
     assert physics.pelgrom_sigma(10.0, 1, 1) == pytest.approx(2 * physics.pelgrom_sigma(10.0, 2, 2))
 
 
+def run_bench(name, folder):
+    """A committed bench deck on the schematic at tt; returns the design and ngspice's output."""
+    need_tool("ngspice")
+    design = load_design(ROOT / "design" / "cdet_sky130.toml")
+    bench = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
+    deck = f"* {name} bench on the schematic\n" + spice.model_header(design["kit"]) + ".param vdd=0.4\n"
+    deck += built("sky130/cdet.spice").read_text() + bench
+    return design, spice.run(deck, folder, f"{name}.sp")
+
+
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
     """The ac bench on the schematic at tt, through the same measurement as sign-off."""
-    need_tool("ngspice")
-    design = load_design(ROOT / "design" / "cdet_sky130.toml")
-    bench = (ROOT / "benches" / "ac.sp").read_text().split("\n", 1)[1]
-    deck = "* ac bench on the schematic\n" + spice.model_header(design["kit"]) + ".param vdd=0.4\n"
-    deck += built("sky130/cdet.spice").read_text() + bench
     folder = tmp_path_factory.mktemp("ac")
-    spice.run(deck, folder, "ac.sp")
+    design, _ = run_bench("ac", folder)
     rows = read_columns(folder / "ac.txt", 2)
     return design, band([row[0] for row in rows], [row[1] for row in rows])
 
@@ -71,12 +76,7 @@ def test_equation_3_against_the_simulated_band(simulated):
 
 def test_iq_bench_against_the_hand_bias(tmp_path):
     """iq_na is the supply current less the load's: near the amplifier's two branches by equation (1)."""
-    need_tool("ngspice")
-    design = load_design(ROOT / "design" / "cdet_sky130.toml")
-    bench = (ROOT / "benches" / "iq.sp").read_text().split("\n", 1)[1]
-    deck = "* iq bench on the schematic\n" + spice.model_header(design["kit"]) + ".param vdd=0.4\n"
-    deck += built("sky130/cdet.spice").read_text() + bench
-    output = spice.run(deck, tmp_path, "iq.sp")
+    design, output = run_bench("iq", tmp_path)
     iq = float(next(line for line in output.splitlines() if line.startswith("iq_na = ")).split()[2])
     hand = physics.amplifier(design)["bias_a"] * 1e9
     # 7.7 nA by hand and 9.4 nA simulated when written; the 12 nA load counted in, or the sign of
