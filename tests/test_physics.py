@@ -79,6 +79,6 @@ def test_iq_bench_against_the_hand_bias(tmp_path):
     design, output = run_bench("iq", tmp_path)
     iq = float(next(line for line in output.splitlines() if line.startswith("iq_na = ")).split()[2])
     hand = physics.amplifier(design)["bias_a"] * 1e9
-    # 7.7 nA by hand and 9.4 nA simulated when written; the 12 nA load counted in, or the sign of
+    # 7.7 nA from equation (1) and 9.4 nA simulated when written; the 12 nA load counted in, or the sign of
     # either current swapped, gives 21 nA or more
     assert hand < iq < 1.5 * hand
