@@ -108,6 +108,7 @@ def generate(design, folder):
     cap_bottom = channel_top + CAP_GAP
     cursor = MARGIN
     cap_columns = []          # (x, layer, net, y from, via3 row or None)
+    top_edge = 0
     for role in CAP_ORDER:
         cap = cap_by_role[role]
         cell = mim_cell(design["cap"][role])
@@ -123,7 +124,9 @@ def generate(design, folder):
         x_top = _snap(top_plate[0] + origin[0] + 1500)
         via3_y = plate_bottom - VIA3_DROP
         cap_columns.append((x_top, "metal4", cap.top, top_plate[1] + origin[1] + 500, via3_y))
+        top_edge = max(top_edge, origin[1] + top)
         cursor += right - left + CAP_GAP
+
     # Each jumper crosses the row near its own pins, clear of the capacitor columns and device pin lines.
     pin_xs = {x for x, _, _ in bottom_pins + top_pins}
     taken = [x for x, _, _, _, _ in cap_columns]
@@ -137,7 +140,6 @@ def generate(design, folder):
         jumper_x[net] = x
         taken.append(x)
     extent_x = max(cursor, row_right, max(jumper_x.values())) + MARGIN
-    top_edge = max(origin[1] + info[mim_cell(design["cap"][role])]["bbox"][3] for role in CAP_ORDER)
 
     # ROUTING GRID
     columns = {}
