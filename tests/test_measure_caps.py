@@ -27,6 +27,12 @@ def test_garbled_value_fails():
         find_capacitors(text, "cdet", MIM)
 
 
+def test_multiplied_mim_fails():
+    text = (CASES / "caps_extracted.spice").read_text().replace("l=11 w=11", "l=11 w=11 m=2")
+    with pytest.raises(MeasureError, match="multiplied MIM"):
+        find_capacitors(text, "cdet", MIM)
+
+
 def test_missing_mim_fails(tmp_path):
     text = "\n".join(line for line in (CASES / "caps_extracted.spice").read_text().splitlines()
                      if not line.startswith("X5"))

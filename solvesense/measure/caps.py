@@ -52,6 +52,9 @@ def find_capacitors(netlist_text, cell, mim_model):
             if at != 3 or not {"w", "l"} <= {key.lower() for key in params}:
                 raise MeasureError(f"cannot read the MIM instance '{line}'")
             params = {key.lower(): _number(value) for key, value in params.items()}
+            # the deck passes only w and l, so a multiplier would be dropped without a word
+            if any(params.get(key, 1) != 1 for key in ("m", "mult", "nf")):
+                raise MeasureError(f"a multiplied MIM instance is not measured: '{line}'")
             found.append(("mim", (fields[1], fields[2]), params))
         elif keyword.startswith("c"):
             if len(fields) < 4:
