@@ -9,7 +9,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 SOURCES := $(wildcard solvesense/*.py solvesense/kits/*.toml)
 LAYOUT_SOURCES := $(SOURCES) $(wildcard solvesense/layout/*.py)
 
-all: $(foreach kit,$(KITS),build/$(kit)/cdet.spice build/$(kit)/cdet.gds)
+all: $(foreach kit,$(KITS),build/$(kit)/cdet.spice build/$(kit)/cdet.gds build/$(kit)/rca8.spice)
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -17,6 +17,9 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 build/%/cdet.spice: design/cdet_%.toml $(SOURCES) $(VENV)/installed
+	$(PYTHON) -m solvesense netlist $< -o $@
+
+build/%/rca8.spice: design/rca8_%.toml $(SOURCES) $(VENV)/installed
 	$(PYTHON) -m solvesense netlist $< -o $@
 
 build/%/cdet.gds: design/cdet_%.toml $(LAYOUT_SOURCES) $(VENV)/installed

@@ -5,7 +5,9 @@ from pathlib import Path
 from .design import DesignError, load_design
 from .kits import KitError
 from .layout.devices import LayoutError
+from .measure import MeasureError
 from .spice import SpiceError
+from .vectors import VectorError
 
 
 def _netlist(args):
@@ -26,6 +28,23 @@ def _characterise(args):
         print(kind, " ".join(f"{key}={value:.4g}" for key, value in values.items()))
 
 
+def _vectors(args):
+    from .vectors import write
+    write(Path(args.output), args.seed, args.count)
+
+
+def _trial(args):
+    from .measure.vectors import trial
+    figures = trial(args.design, args.load, args.vectors, args.corner, args.count, Path(args.folder))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def _margins(args):
+    from .measure.vectors import margins, read_rows
+    print("\n".join(margins(read_rows(args.first), read_rows(args.second))))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="solvesense")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -41,10 +60,27 @@ def main(argv=None):
     characterise.add_argument("kit")
     characterise.add_argument("-f", "--folder", default="build/characterise")
     characterise.set_defaults(run=_characterise)
+    draw = commands.add_parser("vectors", help="write a fixed-seed draw of operand pairs for the vectors bench")
+    draw.add_argument("--seed", type=int, required=True)
+    draw.add_argument("--count", type=int, default=200)
+    draw.add_argument("-o", "--output", default="tests/cases/vectors.txt")
+    draw.set_defaults(run=_vectors)
+    trial = commands.add_parser("trial", help="run the vectors bench on the schematics, for sizing trials")
+    trial.add_argument("design")
+    trial.add_argument("--load", default="design/rca8_sky130.toml")
+    trial.add_argument("--vectors", default="tests/cases/vectors.txt")
+    trial.add_argument("--corner", default="tt")
+    trial.add_argument("--count", type=int, default=200)
+    trial.add_argument("-f", "--folder", required=True, help="run folder; vectors.tsv is written there")
+    trial.set_defaults(run=_trial)
+    table = commands.add_parser("margins", help="print t_req - t_comp a vector of two trial runs as a table")
+    table.add_argument("first", help="vectors.tsv of the first run")
+    table.add_argument("second", help="vectors.tsv of the second run")
+    table.set_defaults(run=_margins)
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (DesignError, KitError, LayoutError, SpiceError) as error:
+    except (DesignError, KitError, LayoutError, SpiceError, MeasureError, VectorError) as error:
         print(f"solvesense: {error}", file=sys.stderr)
         return 2
     return 0

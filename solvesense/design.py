@@ -5,7 +5,7 @@ import tomllib
 from pathlib import Path
 
 from .kits import load_kit
-from .topology import CAPS, MOS
+from .topology import CAPS, MOS, RCA8_GROUPS
 
 
 class DesignError(ValueError):
@@ -37,12 +37,23 @@ def _check_range(role, key, value, device, model):
         raise DesignError(f"{role}: {key} = {value} um is above the legal bin of {model} ({key} <= {high} um)")
 
 
+def _roles(cell):
+    """Sized MOS roles with their device type, and capacitor roles, of a cell."""
+    if cell == "cdet":
+        return {mos.role: mos.type for mos in MOS}, [cap.role for cap in CAPS]
+    if cell == "rca8":
+        return dict(RCA8_GROUPS), []
+    raise DesignError(f"unknown cell '{cell}' (known: cdet, rca8)")
+
+
 def parse_design(data):
     """Check a design table and return it with its kit; raise DesignError on any fault."""
     if not isinstance(data, dict):
         raise DesignError("design file holds no table")
     if "kit" not in data:
         raise DesignError("design file names no kit")
+    cell = data.get("cell", "cdet")
+    mos_roles, cap_roles = _roles(cell)
     try:
         kit = load_kit(data["kit"])
     except ValueError as error:
@@ -50,46 +61,64 @@ def parse_design(data):
     grid = kit["grid_um"]
     sizes = data.get("mos", {})
     caps = data.get("cap", {})
-    known = {mos.role for mos in MOS}
     for role in sizes:
-        if role not in known:
+        if role not in mos_roles:
             raise DesignError(f"unknown device '{role}' in [mos]")
     for role in caps:
-        if role not in {cap.role for cap in CAPS}:
+        if role not in cap_roles:
             raise DesignError(f"unknown capacitor '{role}' in [cap]")
 
-    design = {"kit": kit, "mos": {}, "cap": {}}
-    for mos in MOS:
-        if mos.role not in sizes:
-            raise DesignError(f"{mos.role}: no sizes given (table [mos.{mos.role}])")
-        table = sizes[mos.role]
-        device = kit["device"][mos.type]
+    design = {"kit": kit, "cell": cell, "mos": {}, "cap": {}}
+    for role, kind in mos_roles.items():
+        if role not in sizes:
+            raise DesignError(f"{role}: no sizes given (table [mos.{role}])")
+        table = sizes[role]
+        device = kit["device"][kind]
         entry = {}
         for key in ("w", "l"):
-            value = _number(table, mos.role, key)
-            _check_range(mos.role, key, value, device, device["model"])
-            _on_grid(mos.role, key, value, grid)
+            value = _number(table, role, key)
+            _check_range(role, key, value, device, device["model"])
+            _on_grid(role, key, value, grid)
             entry[key] = value
         fingers = table.get("nf")
         if fingers is None:
-            raise DesignError(f"{mos.role}: size 'nf' is missing")
+            raise DesignError(f"{role}: size 'nf' is missing")
         if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-            raise DesignError(f"{mos.role}: nf must be a whole number of at least 1 ({fingers!r})")
+            raise DesignError(f"{role}: nf must be a whole number of at least 1 ({fingers!r})")
         entry["nf"] = fingers
-        design["mos"][mos.role] = entry
+        design["mos"][role] = entry
 
     device = kit["device"]["mim"]
-    for cap in CAPS:
-        if cap.role not in caps:
-            raise DesignError(f"{cap.role}: no sizes given (table [cap.{cap.role}])")
+    for role in cap_roles:
+        if role not in caps:
+            raise DesignError(f"{role}: no sizes given (table [cap.{role}])")
         entry = {}
         for key in ("w", "l"):
-            value = _number(caps[cap.role], cap.role, key)
-            _check_range(cap.role, key, value, device, device["model"])
-            _on_grid(cap.role, key, value, grid)
+            value = _number(caps[role], role, key)
+            _check_range(role, key, value, device, device["model"])
+            _on_grid(role, key, value, grid)
             entry[key] = value
-        design["cap"][cap.role] = entry
+        design["cap"][role] = entry
+    if cell == "cdet":
+        design["trigger"] = _trigger(data.get("trigger"))
     return design
+
+
+def _trigger(table):
+    """Trigger width a corner and its delay after the operand edge, in ns."""
+    if not isinstance(table, dict):
+        raise DesignError("no [trigger] table (width_ns a corner, delay_ns)")
+    widths = table.get("width_ns")
+    if not isinstance(widths, dict) or not widths:
+        raise DesignError("trigger: width_ns must give a width for each corner")
+    for corner, width in widths.items():
+        _number(widths, "trigger", corner)
+        if width <= 0:
+            raise DesignError(f"trigger: the width at {corner} must be positive ({width!r})")
+    delay = _number(table, "trigger", "delay_ns")
+    if delay < 0:
+        raise DesignError(f"trigger: delay_ns must not be negative ({delay!r})")
+    return {"width_ns": {corner: float(width) for corner, width in widths.items()}, "delay_ns": delay}
 
 
 def load_design(path):

@@ -1,6 +1,6 @@
 """SPICE subcircuits written from a design file."""
 
-from .topology import CAPS, MOS, PORTS
+from .topology import CAPS, FULL_ADDER, FULL_ADDER_PORTS, MOS, PORTS, RCA8_BITS, RCA8_PORTS
 
 GROUPS = {
     "sensor": "SENSOR",
@@ -53,9 +53,37 @@ def cdet_subckt(design):
     return "\n".join(lines) + "\n"
 
 
+def _mos_line(name, model, drain, gate, source, bulk, size, sd_um, finger=0):
+    junction = diffusion(size["w"], size["nf"], finger, sd_um)
+    areas = " ".join(f"{key}={_size(value)}" for key, value in junction.items())
+    return f"X{name} {drain} {gate} {source} {bulk} {model} w={_size(size['w'])} l={_size(size['l'])} {areas}"
+
+
+def rca8_subckt(design):
+    """The mirror full adder and eight of them in a carry chain; the adder's supply is its VDD port."""
+    kit = design["kit"]
+    lines = [f".subckt rca8_fa {' '.join(FULL_ADDER_PORTS)}"]
+    for device in FULL_ADDER:
+        size = design["mos"][device.group]
+        model = kit["device"][device.type]["model"]
+        bulk = "VDD" if device.type == "pmos" else "VSS"
+        sd_um = kit["device"][device.type]["sd_um"]
+        for finger in range(size["nf"]):
+            suffix = f"_{finger}" if size["nf"] > 1 else ""
+            lines.append(_mos_line(device.name + suffix, model, device.drain, device.gate, device.source, bulk,
+                                   size, sd_um, finger))
+    lines += [".ends rca8_fa", "", f".subckt rca8 {' '.join(RCA8_PORTS)}"]
+    for bit in range(RCA8_BITS):
+        carry_in = "VSS" if bit == 0 else f"c{bit}"
+        carry_out = "COUT" if bit == RCA8_BITS - 1 else f"c{bit + 1}"
+        lines.append(f"Xfa{bit} A{bit} B{bit} {carry_in} S{bit} {carry_out} VDD VSS rca8_fa")
+    lines.append(".ends rca8")
+    return "\n".join(lines) + "\n"
+
+
 def write_netlist(design, path):
-    text = f"* cdet on {design['kit']['name']}, written by solvesense from {design['path'].name}\n"
-    text += cdet_subckt(design)
+    text = f"* {design['cell']} on {design['kit']['name']}, written by solvesense from {design['path'].name}\n"
+    text += rca8_subckt(design) if design["cell"] == "rca8" else cdet_subckt(design)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_suffix(path.suffix + ".part")
     partial.write_text(text)

@@ -11,6 +11,7 @@ PROBED = ["amp_in", "amp_out", "mono_n1", "mono_n2"]
 MOS = [
     # SENSOR
     Mos("sensor", "pmos", "VLOG", "VLOG", "VDD", "VDD"),
+    Mos("mbleed", "nmos", "VLOG", "VDD", "VSS", "VSS"),
     # AMPLIFIER
     Mos("mp1", "pmos", "amp_in", "amp_in", "VDD", "VDD"),
     Mos("mn1", "nmos", "amp_in", "amp_in", "VSS", "VSS"),
@@ -37,3 +38,50 @@ CAPS = [
 ]
 
 ROLES = [mos.role for mos in MOS] + [cap.role for cap in CAPS]
+
+# TEST LOAD
+# One 28-transistor mirror full adder: the carry gate, the sum gate and their output inverters.
+# Each device names its size group; the groups are the sized roles of the rca8 design file.
+Device = namedtuple("Device", "name group type drain gate source")
+
+FULL_ADDER_PORTS = ["A", "B", "CI", "S", "CO", "VDD", "VSS"]
+
+FULL_ADDER = [
+    # CARRY
+    Device("cp_a", "carry_p", "pmos", "x1", "A", "VDD"),
+    Device("cp_b", "carry_p", "pmos", "x1", "B", "VDD"),
+    Device("cp_c", "carry_p", "pmos", "con", "CI", "x1"),
+    Device("cp_a2", "carry_p", "pmos", "x2", "A", "VDD"),
+    Device("cp_b2", "carry_p", "pmos", "con", "B", "x2"),
+    Device("cn_a", "carry_n", "nmos", "y1", "A", "VSS"),
+    Device("cn_b", "carry_n", "nmos", "y1", "B", "VSS"),
+    Device("cn_c", "carry_n", "nmos", "con", "CI", "y1"),
+    Device("cn_a2", "carry_n", "nmos", "y2", "A", "VSS"),
+    Device("cn_b2", "carry_n", "nmos", "con", "B", "y2"),
+    # SUM
+    Device("sp_a", "sum_p", "pmos", "x3", "A", "VDD"),
+    Device("sp_b", "sum_p", "pmos", "x3", "B", "VDD"),
+    Device("sp_c", "sum_p", "pmos", "x3", "CI", "VDD"),
+    Device("sp_co", "sum_p", "pmos", "sn", "con", "x3"),
+    Device("sp_a3", "sum_p", "pmos", "x4", "A", "VDD"),
+    Device("sp_b3", "sum_p", "pmos", "x5", "B", "x4"),
+    Device("sp_c3", "sum_p", "pmos", "sn", "CI", "x5"),
+    Device("sn_a", "sum_n", "nmos", "y3", "A", "VSS"),
+    Device("sn_b", "sum_n", "nmos", "y3", "B", "VSS"),
+    Device("sn_c", "sum_n", "nmos", "y3", "CI", "VSS"),
+    Device("sn_co", "sum_n", "nmos", "sn", "con", "y3"),
+    Device("sn_a3", "sum_n", "nmos", "y4", "A", "VSS"),
+    Device("sn_b3", "sum_n", "nmos", "y5", "B", "y4"),
+    Device("sn_c3", "sum_n", "nmos", "sn", "CI", "y5"),
+    # OUTPUTS
+    Device("op_co", "inv_p", "pmos", "CO", "con", "VDD"),
+    Device("on_co", "inv_n", "nmos", "CO", "con", "VSS"),
+    Device("op_s", "inv_p", "pmos", "S", "sn", "VDD"),
+    Device("on_s", "inv_n", "nmos", "S", "sn", "VSS"),
+]
+
+RCA8_BITS = 8
+RCA8_PORTS = ([f"A{bit}" for bit in range(RCA8_BITS)] + [f"B{bit}" for bit in range(RCA8_BITS)]
+              + [f"S{bit}" for bit in range(RCA8_BITS)] + ["COUT", "VDD", "VSS"])
+RCA8_GROUPS = {"carry_p": "pmos", "carry_n": "nmos", "sum_p": "pmos", "sum_n": "nmos",
+               "inv_p": "pmos", "inv_n": "nmos"}

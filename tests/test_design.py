@@ -26,7 +26,7 @@ def parse(text):
 def test_committed_design_reads(design_text):
     design = parse(design_text)
     assert design["kit"]["name"] == "sky130"
-    assert design["mos"]["sensor"]["nf"] == 4
+    assert design["mos"]["sensor"]["nf"] == 6
 
 
 def test_unknown_kit(design_text):
@@ -114,3 +114,26 @@ def test_cli_writes_nothing_on_a_bad_design(tmp_path, design_text, fault):
     assert result.returncode == 2
     assert "solvesense:" in result.stderr
     assert not output.parent.exists()
+
+
+def test_trigger_table_missing(design_text):
+    text = re.sub(r"\[trigger\]\n(\w+ = .*\n)+", "", design_text)
+    with pytest.raises(DesignError, match="no \\[trigger\\] table"):
+        parse(text)
+
+
+@pytest.mark.parametrize("value, message", [("0", "must be positive"), ('"300"', "is not a number")])
+def test_trigger_width_not_usable(design_text, value, message):
+    text = re.sub(r"width_ns = \{tt = \S+?,", f"width_ns = {{tt = {value},", design_text)
+    with pytest.raises(DesignError, match=message):
+        parse(text)
+
+
+def test_negative_trigger_delay(design_text):
+    with pytest.raises(DesignError, match="must not be negative"):
+        parse(re.sub(r"delay_ns = \S+", "delay_ns = -1", design_text))
+
+
+def test_unknown_cell(design_text):
+    with pytest.raises(DesignError, match="unknown cell 'nocell'"):
+        parse('cell = "nocell"\n' + design_text)

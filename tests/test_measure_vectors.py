@@ -1,0 +1,239 @@
+import numpy as np
+import pytest
+
+from solvesense import vectors
+from solvesense.measure import MeasureError, read_columns
+from solvesense.measure import settle
+
+VDD = 0.4
+TIME = np.arange(0.0, 4000.0, 1.0)
+
+
+def wave(start, *changes):
+    """A waveform on TIME that starts at start and ramps over 10 ns to each (time, level)."""
+    values = np.full_like(TIME, start)
+    for at, level in changes:
+        ramp = np.clip((TIME - at) / 10.0, 0.0, 1.0)
+        values = values + (level - values[np.searchsorted(TIME, at)]) * ramp * (TIME >= at)
+    return values
+
+
+def request_wave(fall, rise):
+    return wave(VDD, (fall, 0.0), (rise, VDD))
+
+
+def test_last_crossing_of_any_output_in_both_orders():
+    early, late = wave(VDD, (300, 0.0)), wave(0.0, (500, VDD))
+    for loads, levels in (([early, late], [0, 1]), ([late, early], [1, 0])):
+        t_comp, settled = settle.settling(TIME, loads, levels, 100.0, 2000.0, VDD)
+        assert t_comp == pytest.approx(405.0)
+        assert settled
+
+
+def test_glitch_that_returns_counts():
+    glitch = wave(VDD, (200, 0.0), (400, VDD))
+    t_comp, settled = settle.settling(TIME, [glitch], [1], 100.0, 2000.0, VDD)
+    assert t_comp == pytest.approx(305.0)
+    assert settled
+
+
+def test_output_that_never_crosses_is_unsettled():
+    stuck = wave(VDD, (200, 0.3))
+    t_comp, settled = settle.settling(TIME, [stuck], [0], 100.0, 2000.0, VDD)
+    assert t_comp == 0.0
+    assert not settled
+
+
+def test_output_that_ends_on_the_wrong_value():
+    wrong = wave(0.0, (300, VDD), (600, 0.0))
+    t_comp, settled = settle.settling(TIME, [wrong], [1], 100.0, 2000.0, VDD)
+    assert t_comp == pytest.approx(505.0)
+    assert not settled
+
+
+@pytest.mark.parametrize("offset, after", [(-1.0, False), (1.0, True)])
+def test_request_one_ns_either_side_of_settling(offset, after):
+    load = wave(VDD, (800, 0.0))
+    t_comp, settled = settle.settling(TIME, [load], [0], 100.0, 3000.0, VDD)
+    # REQ crosses VDD / 2 half-way up its 10 ns ramp
+    req = request_wave(120, 100.0 + t_comp + offset - 5.0)
+    t_req = settle.request(TIME, req, 100.0, 3000.0, VDD)
+    assert t_req == pytest.approx(t_comp + offset, abs=1e-6)
+    rows = [{"t_comp": t_comp, "settled": settled, "t_req": t_req, "dip": 0.0, "recovery": 0.0}] * 3
+    rows.append({"t_comp": 100.0, "settled": True, "t_req": 400.0, "dip": 0.0, "recovery": 0.0})
+    figures = settle.figures(rows, 1000.0, VDD)
+    assert figures["after_settle_pct"] == (100.0 if after else 25.0)
+
+
+def test_trigger_with_no_fall_of_its_own():
+    req = request_wave(1500, 1800)
+    # the next trigger's pulse lies past this window's end
+    assert settle.request(TIME, req, 100.0, 1400.0, VDD) is None
+
+
+def test_trigger_that_finds_req_low():
+    req = request_wave(50, 900)
+    assert settle.request(TIME, req, 100.0, 2000.0, VDD) is None
+
+
+def test_request_follows_its_own_fall():
+    # a pulse of the previous trigger ends just after this edge, then this trigger's own pulse
+    req = wave(VDD, (300, 0.0), (1200, VDD))
+    assert settle.request(TIME, req, 100.0, 2000.0, VDD) == pytest.approx(1105.0)
+
+
+def rows_of(comps, reqs, dips=None, recoveries=None):
+    dips = dips or [0.0] * len(comps)
+    recoveries = recoveries or [0.0] * len(comps)
+    return [{"t_comp": c, "settled": True, "t_req": r, "dip": d, "recovery": v}
+            for c, r, d, v in zip(comps, reqs, dips, recoveries)]
+
+
+def test_draw_without_the_full_carry_uses_the_pre_run():
+    figures = settle.figures(rows_of([100, 300, 200], [400, 700, 500]), 1000.0, VDD)
+    assert figures["worst_comp_ns"] == 1000.0
+    assert figures["longest_draw_ns"] == 300.0
+    assert figures["mean_saving_pct"] == pytest.approx(100 * (1 - 1600 / 3 / 1000))
+
+
+@pytest.mark.parametrize("comps", [[100, 1200, 200], [1200, 100, 200]])
+def test_draw_longer_than_the_pre_run(comps):
+    figures = settle.figures(rows_of(comps, [1300, 1400, 1350]), 1000.0, VDD)
+    assert figures["worst_comp_ns"] == 1200.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_greatest_dip_and_recovery_in_both_orders(order):
+    figures = settle.figures(rows_of([100, 200, 300], [400, 500, 600], [0.01, 0.03][::order] + [0.02],
+                                     [500.0, 900.0][::order] + [100.0]), 1000.0, VDD)
+    assert figures["vlog_drop_mv"] == pytest.approx(30.0)
+    assert figures["vlog_recovery_ns"] == pytest.approx(900.0)
+
+
+def test_missing_pulses_are_counted_and_early():
+    rows = rows_of([100, 200, 300, 400], [400, None, 600, 700])
+    figures = settle.figures(rows, 1000.0, VDD)
+    assert figures["missing_pulses"] == 1
+    assert figures["after_settle_pct"] == 75.0
+    assert figures["mean_delay_ns"] == pytest.approx(1700 / 3)
+
+
+def test_correlation_against_numpy():
+    comps, reqs = [100, 400, 250, 900], [700, 800, 650, 1500]
+    figures = settle.figures(rows_of(comps, reqs), 1000.0, VDD)
+    assert figures["correlation"] == pytest.approx(np.corrcoef(comps, reqs)[0, 1])
+
+
+def test_correlation_of_a_constant_request_fails():
+    with pytest.raises(MeasureError, match="does not vary"):
+        settle.figures(rows_of([100, 200, 300], [500, 500, 500]), 1000.0, VDD)
+
+
+def test_no_full_carry_fails():
+    with pytest.raises(MeasureError, match="full-carry"):
+        settle.figures(rows_of([100, 200, 300], [400, 500, 600]), 0.0, VDD)
+
+
+def test_vlog_recovery_after_settling():
+    vlog = wave(0.39, (200, 0.35), (1000, 0.39))
+    dip, recovery = settle.vlog_dip(TIME, vlog, 100.0, 3000.0, 300.0)
+    assert dip == pytest.approx(0.04)
+    # back within 4 mV at 1009 ns, 909 ns after the edge and 609 ns after settling
+    assert recovery == pytest.approx(609.0, abs=1.0)
+
+
+def test_missing_wave_file(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_columns(tmp_path / "wave.txt", 13)
+
+
+def test_garbled_wave_file(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 0.4 0.4\n1e-9 0.4 nan?\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        read_columns(path, 3)
+
+
+def test_waveform_that_ends_early():
+    short = TIME[:1000]
+    with pytest.raises(MeasureError, match="no waveform"):
+        settle.settling(short, [np.full_like(short, VDD)], [1], 100.0, 2000.0, VDD)
+
+
+def test_vectors_file_round_trip(tmp_path):
+    path = tmp_path / "vectors.txt"
+    vectors.write(path, 7)
+    seed, pairs = vectors.read(path)
+    assert seed == 7 and len(pairs) == 200 and pairs[0] == (0, 0)
+    assert pairs == vectors.draw(7)
+    assert vectors.draw(8) != pairs
+
+
+def test_committed_vectors_are_the_generator_output():
+    from conftest import CASES
+    text = (CASES / "vectors.txt").read_text()
+    seed, _ = vectors.read(CASES / "vectors.txt")
+    assert text == vectors.text(seed)
+
+
+@pytest.mark.parametrize("content, message", [
+    ("", "first line"),
+    ("00 00\n", "first line"),
+    ("# written by `python -m solvesense vectors --seed 3`, seed 3\n00 00\n1G 00\n", "hexadecimal"),
+    ("# written by `python -m solvesense vectors --seed 3`, seed 3\n", "no operand pairs"),
+    ("# written by `python -m solvesense vectors --seed 3`, seed 3\n01 00\n", "0 \\+ 0"),
+])
+def test_garbled_vectors_file(tmp_path, content, message):
+    path = tmp_path / "vectors.txt"
+    path.write_text(content)
+    with pytest.raises(vectors.VectorError, match=message):
+        vectors.read(path)
+
+
+def test_missing_vectors_file(tmp_path):
+    with pytest.raises(vectors.VectorError, match="cannot read"):
+        vectors.read(tmp_path / "none.txt")
+
+
+def test_pre_run_holds_both_ripples_in_both_orders():
+    sequence, ripples = vectors.pre_run()
+    pairs = {name: (sequence[index - 1], sequence[index]) for name, index in ripples.items()}
+    assert pairs["rise_ab"] == ((0, 0), (0xFF, 0x01))
+    assert pairs["fall_ab"] == ((0xFF, 0x01), (0xFF, 0x00))
+    assert pairs["rise_ba"] == ((0, 0), (0x01, 0xFF))
+    assert pairs["fall_ba"] == ((0x01, 0xFF), (0x00, 0xFF))
+    assert vectors.outputs(0xFF, 0x01) == [0] * 8 + [1]
+
+
+def test_window_end_a_rounding_past_the_last_point():
+    load = wave(VDD, (800, 0.0))
+    stop = TIME[-1] * (1 + 1e-12)
+    assert settle.settling(TIME, [load], [0], 100.0, stop, VDD)[1]
+
+
+def test_margins_of_two_runs(tmp_path):
+    from solvesense.measure.vectors import margins, read_rows, write_rows
+    pairs = [(0, 0), (1, 2), (3, 4)]
+    first = rows_of([0.0, 300.0, 900.0], [500.0, 800.0, 1000.0])
+    second = rows_of([0.0, 300.0, 900.0], [250.0, None, 700.0])
+    for name, rows in (("first", first), ("second", second)):
+        write_rows(tmp_path / f"{name}.tsv", pairs, rows)
+    lines = margins(read_rows(tmp_path / "first.tsv"), read_rows(tmp_path / "second.tsv"), per_line=3)
+    assert lines[2] == "| 0+ first | 500 | 500 | 100 |"
+    assert lines[3] == "| 0+ second | 250 | none | -200 |"
+
+
+def test_margins_of_runs_of_different_length(tmp_path):
+    from solvesense.measure.vectors import margins
+    with pytest.raises(MeasureError, match="different numbers"):
+        margins([(0.0, 1.0)], [(0.0, 1.0), (1.0, 2.0)])
+
+
+@pytest.mark.parametrize("content", ["", "vector a b t_comp_ns t_req_ns settled vlog_dip_mv\n0 00 00 x 5 1 0\n",
+                                     "vector a b t_comp_ns t_req_ns settled vlog_dip_mv\n1 00 00 0 5 1 0\n"])
+def test_garbled_rows_file(tmp_path, content):
+    from solvesense.measure.vectors import read_rows
+    path = tmp_path / "vectors.tsv"
+    path.write_text(content)
+    with pytest.raises(MeasureError):
+        read_rows(path)
