@@ -3,11 +3,11 @@ vdd vdd 0 {vdd}
 vtrig trig 0 0
 xdut vdd 0 vlog trig req cdet
 
-* stand-in for the idle logic stage on VLOG until rca8 is built
+* stand-in for the idle rca8 on VLOG until its layout exists; its schematic leaks 0.6 to 1.0 nA at tt
 vsense vlog vlog_load 0
 iload vlog_load 0 {iload}
 cload vlog_load 0 1p
-.param iload = 12n
+.param iload = 1n
 
 .control
 tran 10n 20u

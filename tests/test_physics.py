@@ -43,7 +43,7 @@ def run_bench(name, folder):
     design = load_design(ROOT / "design" / "cdet_sky130.toml")
     bench = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
     deck = f"* {name} bench on the schematic\n" + spice.model_header(design["kit"]) + ".param vdd=0.4\n"
-    deck += built("sky130/cdet.spice").read_text() + bench
+    deck += built("sky130/cdet.spice").read_text() + built("sky130/rca8.spice").read_text() + bench
     return design, spice.run(deck, folder, f"{name}.sp")
 
 
@@ -74,11 +74,17 @@ def test_equation_3_against_the_simulated_band(simulated):
     assert figures["f_low_hz"] < predicted["f_peak_hz"] < figures["f_high_hz"]
 
 
+# nfet_01v8_lvt at W = 1 um and VGS = VDS = 0.4 V, tt, 27 C, from the Devices table of the plan
+NFET_LVT_NA_PER_UM = {0.15: 12.0, 0.35: 25.0, 0.5: 30.0, 1.0: 31.0, 2.0: 30.0}
+
+
 def test_iq_bench_against_the_hand_bias(tmp_path):
-    """iq_na is the supply current less the load's: near the amplifier's two branches by equation (1)."""
+    """iq_na is the supply current less the adder's: the amplifier's two branches and the sensor's bleeder."""
     design, output = run_bench("iq", tmp_path)
     iq = float(next(line for line in output.splitlines() if line.startswith("iq_na = ")).split()[2])
+    bleeder = design["mos"]["mbleed"]
     hand = physics.amplifier(design)["bias_a"] * 1e9
-    # 7.7 nA from equation (1) and 9.4 nA simulated when written; the 12 nA load counted in, or the sign of
-    # either current swapped, gives 21 nA or more
-    assert hand < iq < 1.5 * hand
+    hand += NFET_LVT_NA_PER_UM[bleeder["l"]] * bleeder["w"] * bleeder["nf"]
+    # the adder's own leakage is under 2 nA; a swapped sign, or the bleeder or an amplifier branch
+    # left out, falls outside this band
+    assert 0.75 * hand < iq < 1.25 * hand

@@ -13,7 +13,7 @@ from . import sky130
 from .devices import LIBNAME, LayoutError, device_cells, magic_script, mim_cell, mos_cell, read_pins, run_magic
 
 ROW_ORDER = [
-    "sensor", "mp1", "mp2", "mn1", "mn2", "mres", "minv_p", "minv_n",
+    "sensor", "mbleed", "mp1", "mp2", "mn1", "mn2", "mres", "minv_p", "minv_n",
     "mnor_pa", "mnor_pb", "mnor_na", "mnor_nb", "mbuf1_p", "mbuf1_n", "mbuf2_p", "mbuf2_n",
 ]
 CAP_ORDER = ["ccouple", "cmono"]
@@ -26,9 +26,10 @@ CAP_GAP = 2000          # between capacitors, and from the top channel to them
 VIA3_DROP = 2000        # from the bottom plate's edge to the via of the top plate, past capm.11
 MARGIN = 1000
 
-# Supply tracks and quiet nets keep the amplifier's input and output apart, against Miller coupling.
+# Supply tracks and quiet nets keep the amplifier's input and output apart, against Miller coupling,
+# and TRIG away from mono_n3, whose kick at the trigger's fall broke the latch.
 BOTTOM_TRACKS = ["VSS", "amp_in", "VLOG", "VDD", "amp_out", "nor_x", "mono_n2", "mono_n3", "mono_n1", "buf_n", "REQ"]
-TOP_TRACKS = ["VLOG", "amp_in", "TRIG", "mono_n3", "amp_out", "buf_n", "mono_n1", "mono_n2"]
+TOP_TRACKS = ["VLOG", "amp_in", "VDD", "TRIG", "mono_n1", "mono_n3", "buf_n", "amp_out", "mono_n2"]
 
 
 def _snap(value):
