@@ -18,6 +18,15 @@ On a machine with Python 3.11, Magic, netgen, ngspice, KLayout, `signoff` and th
 `build/`. `make test` runs the unit tests and `signoff run` on each configuration. CI runs the same through
 `.ci/run`.
 
+The load of the benches is `rca8`, an 8-bit ripple-carry adder of mirror full adders, written from
+`design/rca8_sky130.toml`. The vectors bench runs 200 fixed-seed operand pairs from `tests/cases/vectors.txt`,
+which `python -m solvesense vectors --seed 1` wrote. For sizing trials on the schematics:
+
+    .venv/bin/python -m solvesense trial design/cdet_sky130.toml --count 40 -f build/trial/NAME
+
+runs the same bench (pre-run and the first 40 vectors) at tt and writes each vector's t_comp and t_req to
+`build/trial/NAME/vectors.tsv`.
+
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command. It runs DRC, LVS and extraction on the built layout,

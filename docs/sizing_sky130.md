@@ -1,10 +1,11 @@
-# Hand sizing of cdet on SKY130
+# Sizing of cdet on SKY130
 
-This is the first sizing of `design/cdet_sky130.toml`, made with equations (1) to (4) of "Design of Completion
-Detection Circuits for Self-timed Systems Operating in Subthreshold Regime" before the sizing tool exists. It aims
-at the ac, caps and iq rows at tt: gain of at least 12 dB, Ccouple of at most 270 fF with its perimeter term, and a
-quiescent current of at most 200 nA. Every device is an LVT device, since the standard-threshold pair is too slow
-at 0.4 V.
+`design/cdet_sky130.toml` was first sized by hand with equations (1) to (4) of "Design of Completion Detection
+Circuits for Self-timed Systems Operating in Subthreshold Regime", before the sizing tool exists, for the ac, caps
+and iq rows at tt: gain of at least 12 dB, Ccouple of at most 270 fF with its perimeter term, and a quiescent
+current of at most 200 nA. The sensor, the monostable and the trigger were then sized against the vectors bench
+with the test load `rca8` (sections Test load to Halved Cmono below). Every device is an LVT device, since the
+standard-threshold pair is too slow at 0.4 V.
 
 ## Device parameters
 
@@ -60,27 +61,176 @@ gives 248.6 fF, of which 6.6 fF is the perimeter term. Magic's extraction adds a
 between the same two nets under the capacitor, which the caps bench counts, so the extracted Ccouple is 260.7 fF.
 We sized the capacitor for that sum. The first layout with 11.2 um read 280.8 fF and failed the row.
 
-Cmono is 4.85 um square, 50.0 fF by the model.
+Cmono is 8.5 um square, 149.6 fF by the model (see Monostable).
+
+## Test load
+
+`rca8` is eight 28-transistor mirror full adders (`design/rca8_sky130.toml`), with the carry gate, the sum gate and
+the two output inverters sized as groups. At 0.4 V the LVT PMOS is far the stronger device (plan, Devices), so
+every NMOS is 1.0 um / 0.5 um and every PMOS 0.42 um / 0.5 um. An inverter of those two devices switches at
+0.262 V (ngspice DC sweep, tt). The carry inverter drives the next bit directly, so a full ripple passes 16 gates.
+
+With the adder on an ideal 0.4 V supply its leakage is 0.57 nA with all operands low and 1.0 nA after 22 + 91.
+A full rising ripple draws 59 fC with a peak of 277 nA, the falling ripple 52 fC, and 22 + 91 draws 18 fC (tt,
+schematic, 5 ns step). Through the first sensor (20 um, no bleeder) the rising full ripple settled in 3.86 us and
+the falling ones in 3.48 and 3.69 us.
+
+## Sensor and bleeder
+
+The adder's leakage sets VLOG's recovery after a computation, with the time constant C_VLOG n U_T / I_leak of the
+plan's hazards. With 0.6 nA of leakage and about 280 fF on VLOG that is about 20 us, and VLOG was still recovering
+when the next vector came. The dip on VLOG then follows the charge of the last few vectors rather than the activity
+of the present one. In the first trials, any activity stretched the Request by about 2.5 us, whatever its length
+(attempts A3 and A4 below). A constant sink `mbleed` on VLOG (nfet_01v8_lvt, 0.42 um / 2.0 um, gate on VDD,
+about 12 nA) keeps the sensor's current above the leakage, so VLOG returns within about 1.7 us of the end of a
+computation (vlog_recovery_ns of the pre-run ripples) and its dip tracks the adder's current. The bleeder adds to
+the quiescent current and to VLOG's idle drop, so the sensor was widened from 4 to 6 fingers of 5 um / 0.35 um.
+VLOG idles 52.7 mV below VDD (vlog_idle_mv), and the full carry is 4.9 us.
+
+The bleeder is a device that the plan's block diagram does not show. It sits in the sensor stage and is drawn in
+the device row of the layout like the others.
 
 ## Monostable
 
-The pulse width follows T = 0.69 Cmono R of equation (4). mres (PMOS 2 x 3 um / 0.5 um) sits with its gate on
-amp_out, so it conducts with VSG = 0.16 V. Equation (1) with the PMOS fit gives 3.3 nA and a width near 3.3 us
-for a swing of VDD / 2 on mono_n2. A transient of the schematic at tt gives 1.35 us at idle and 2.2 us when VLOG
-dips by 70 mV for 1 us. The fit was made at L = 1 um and overstates the threshold of the 0.5 um device, which the
-per-length fit of the sizing tool must mend. The widths will be matched to the adder's computation times with rca8.
+The pulse width follows T = 0.69 Cmono R of equation (4) only with a full swing on `mono_n1` and an inverter
+threshold near VDD / 2. The NOR2 pulls `mono_n1` and Cmono down through the TRIG device (2 x 4 um / 0.5 um), and a
+1 um / 0.5 um device on `mono_n3` holds the latch. The hold device is small, so that the inverter can raise
+`mono_n3` within the trigger. The inverter (PMOS 0.84 um / 0.5 um, NMOS 2 um / 0.5 um) and the two buffer stages
+use NMOS at 0.5 um and PMOS at 0.5 um. mres stays at 2 x 3 um / 0.5 um and Cmono is 8.5 um square (149.6 fF by
+the model).
 
-The NOR2 uses 4 um devices, so that it pulls mono_n1 and Cmono down within the trigger. With 0.84 um devices the
-NOR2 did not latch within a 200 ns trigger.
+TRIG rises 150 ns after the operand edge and is 300 ns wide at tt. Without that delay the operand edges' kick on
+VLOG (R19) reached `amp_out` during the trigger, and the full ripples gave their Request early (attempt B5). At ss
+the trigger is 1000 ns wide and at ff 150 ns.
+
+## Trials against the vectors bench
+
+Each attempt below is a run of the vectors bench code (`solvesense.measure.vectors`, as `python -m solvesense
+trial DESIGN --count 40` runs it) at tt with the pre-run and the first 40 vectors of `tests/cases/vectors.txt`,
+on the schematic unless marked. The ripple margin is t_req - t_comp of the four pre-run ripples, least of the four.
+
+| attempt | change from the line above | after settle (%) | correlation | saving (%) | least ripple margin (ns) | full carry (us) |
+|---|---|---|---|---|---|---|
+| A0 | first hand sizing, 20 um sensor, 400 ns trigger | 77.5 | 0.35 | 36.4 | 968 | 3.86 |
+| A1 | balanced NOR2 (both NMOS 2 x 4 um / 0.5 um), inverter 1 / 0.5 and 0.42 / 1.0, Cmono 100 fF, 1 pF on VLOG | 27.5 | -0.33 | 78.9 | -2372 | 2.99 |
+| A2 | A1 with the NOR2 hold device 1 um / 0.5 um, balanced buffer, VLOG capacitor at its 2 um minimum (9 fF) | 62.5 | 0.24 | 40.6 | 1388 | 3.85 |
+| A3 | A2 with TRIG 150 ns after the operand edge | 95.0 | 0.41 | 0.7 | 1755 | 3.82 |
+| A4 | A3 with 250 fF on VLOG | 100 | 0.70 | -26.1 | 1494 | 3.51 |
+| B1 | A3 with the bleeder (0.42 um / 2.0 um) | 97.5 | 0.90 | 39.0 | -2124 | 5.94 |
+| B2 | B1 with Cmono 130 fF | 100 | 0.95 | 32.6 | -1171 | 5.94 |
+| B3 | B2 with a 30 um sensor | 100 | 0.93 | 22.9 | 136 | 4.92 |
+| B4 | B3 with Cmono 140 fF | 100 | 0.94 | 20.9 | 348 | 4.92 |
+| B5 | B3 with TRIG at the operand edge | 100 | 0.87 | 27.6 | -301 | 4.92 |
+| B6 | B3 with 250 fF on VLOG | 100 | 0.85 | 21.8 | 75 | 4.85 |
+| B7 | B3 with a 1 um / 1 um bleeder (about 30 nA) | 57.5 | 0.64 | 66.2 | -6588 | 8.91 |
+
+In A1 `mono_n3` rose too slowly under the gate of the 8 um hold device, and every pulse ended with the trigger.
+Attempts A1 to A4 show the recovery problem of the previous section. In B1 and B2 the random vectors met the rows,
+but each full ripple gave its Request 0.8 to 2.1 us early, because the 64 mV idle drop of the 20 um sensor slowed
+the adder to 5.9 us. B7 shows the same with more bleeder current. The decoupling capacitor of R19 was tried in A1,
+A4 and B6. It lowered the correlation or the ripple margin once the bleeder was in, so it was not kept. From A2
+to B7 a 9 fF MIM of the minimum size stood on VLOG in its place; the committed design has none.
+
+B4 went to the extracted layout. `signoff sim signoff/cdet_sky130.toml vectors --corner tt` gave 11 % after
+settling: every pulse ended with the trigger again. The extraction puts 1.1 fF between the TRIG and `mono_n3`
+tracks and about 7 fF on `mono_n3`, and the inverter's 0.42 um / 1.0 um PMOS could no longer raise `mono_n3`
+within the trigger. The layout's top channel now keeps TRIG away from `mono_n3` (0.43 fF left), and the inverter
+and buffers were made stronger. These attempts ran on the extracted netlist of each layout (`signoff extract`),
+over the same 40 vectors.
+
+| attempt | change from B4 | after settle (%) | correlation | saving (%) | least ripple margin (ns) |
+|---|---|---|---|---|---|
+| C1 | tracks reordered only | 17.5 | -0.14 | 82.6 | -4048 |
+| C2 | inverter PMOS 0.42 um / 0.5 um, buffer PMOS at 0.5 um | 100 | 0.88 | 10.7 | 452 |
+| C3 | inverter 0.84 / 1.0 and 2 / 0.5, buffers doubled | 95.0 | 0.55 | 21.5 | -487 |
+| C4 | inverter 0.84 / 0.5 and 2 / 0.5, buffer PMOS at 0.5 um | 100 | 0.87 | 15.9 | 15 |
+| C5 | C2 with Cmono 130 fF | 100 | 0.86 | 14.1 | 25 |
+| C6 | C2 with Cmono 120 fF | 100 | 0.84 | 17.6 | -389 |
+| C7 | C4 with Cmono 150 fF (chosen) | 100 | 0.88 | 12.8 | 438 |
+| C8 | C2 with TRIG 100 ns after the edge | 100 | 0.86 | 12.5 | 297 |
+
+Over all 200 vectors on the extracted netlist, C2 gave 100 %, 0.79 and 10.5 %, C7 gave 100 %, 0.80 and 12.5 %
+(least margin 756 ns, on 4E + 12), and C8 gave 100 %, 0.76 and 12.5 %. C7 is the committed design. In the whole
+`signoff run signoff/cdet_sky130.toml` (extracted `cdet`, schematic of `rca8`) it gives, at tt, 100 % after
+settling, correlation 0.799, saving 12.5 %, worst_comp_ns 4917, mean_delay_ns 4303, vlog_drop_mv 47.8, and every
+pre-run ripple's Request after its sum (least margin 438 ns). At ss it gives 53.5 %, 0.51 and 70.2 %, with a full
+carry of 62.5 us and every ripple early. amp_gain reads 14.99 dB and ccouple 260.8 fF in the same run.
+
+The saving row is met by a margin of about 2.5 points. A straight-line fit of C7's 200 Requests gives
+t_req = 3.22 us + 0.58 t_comp, and the idle Request (0 + 0) is 2.83 us, within the 3 us aimed at by R15. That
+offset is the idle width that covers the quiet gaps of a ripple's tail, and it bounds the saving. At ss
+(B3, 40 vectors) the full carry grows to 62.5 us, VLOG idles 109 mV low, and only 42.5 % of the Requests come
+after the sum. The ss rows are stretch rows.
+
+## Halved Cmono (R14)
+
+The design-file patch `tests/faults/cmono_half_design.patch` halves Cmono from 149.6 fF to 74.8 fF. Both designs
+were run on the schematics over the 200 vectors at tt (`python -m solvesense trial` on the design file and on the
+patched copy). With the full Cmono every Request came after its sum (least margin 776 ns, 100 %, correlation 0.92,
+saving 20.7 %). With half of it, 17 of the 200 Requests came early (91.5 %, least margin -1104 ns), and all four
+pre-run ripples gave their Request 1.5 to 1.8 us early. The design follows the width law closely enough that the
+three fault entries can catch the smaller capacitor. In sign-off on the extracted layout, both spec faults read
+81.5 % after settling.
+
+The table gives t_req - t_comp in ns for each vector, "first" with the full Cmono and "second" with half of it.
+It was written by `python -m solvesense margins FULL/vectors.tsv HALF/vectors.tsv` from those two runs.
+
+| vectors | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0+ first | 2477 | 2993 | 2310 | 2233 | 2300 | 1556 | 1931 | 2535 | 2042 | 1840 |
+| 0+ second | 1489 | 1760 | 1376 | 1553 | 1166 | 457 | 1095 | 1652 | 1156 | 954 |
+| 10+ first | 1574 | 1650 | 1473 | 1930 | 2284 | 2460 | 1820 | 1809 | 2054 | 2087 |
+| 10+ second | 785 | 705 | 376 | 1251 | 1455 | 1283 | 882 | 1072 | 1161 | 1086 |
+| 20+ first | 2251 | 2623 | 3166 | 2569 | 1612 | 1511 | 2595 | 2142 | 1977 | 2350 |
+| 20+ second | 1623 | 1490 | 2224 | 1777 | 613 | -489 | 1562 | 1624 | 1247 | 1614 |
+| 30+ first | 2608 | 2696 | 1929 | 1078 | 1290 | 1793 | 2318 | 1413 | 1668 | 1434 |
+| 30+ second | 1723 | 1757 | 1239 | -78 | -370 | 1058 | 1481 | -43 | 620 | 696 |
+| 40+ first | 1292 | 1661 | 2910 | 2386 | 1783 | 2282 | 1806 | 1717 | 1560 | 1864 |
+| 40+ second | -561 | 610 | 2018 | 1712 | 1099 | 1599 | 1172 | 716 | 1083 | 719 |
+| 50+ first | 2431 | 2554 | 1952 | 1322 | 1985 | 1769 | 1802 | 1956 | 2167 | 2029 |
+| 50+ second | 1652 | 1773 | 1172 | -137 | 1206 | 880 | 697 | 1219 | 1281 | 1404 |
+| 60+ first | 2568 | 2342 | 1764 | 1777 | 2370 | 2763 | 1801 | 2149 | 2068 | 2625 |
+| 60+ second | 1787 | 1712 | 972 | 227 | 1589 | 2032 | 1170 | 1110 | 1180 | 1736 |
+| 70+ first | 1753 | 1706 | 874 | 1645 | 1949 | 1764 | 2051 | 2081 | 2511 | 2007 |
+| 70+ second | 1069 | 501 | -979 | 388 | 1161 | 310 | 1472 | 1296 | 1881 | 1425 |
+| 80+ first | 1861 | 2478 | 2628 | 2403 | 2282 | 1606 | 1737 | 2048 | 2479 | 2076 |
+| 80+ second | 512 | 1439 | 1852 | 1624 | 1455 | 1172 | 282 | 1260 | 1695 | 1191 |
+| 90+ first | 2166 | 2233 | 1932 | 2017 | 2428 | 2693 | 1071 | 1362 | 2004 | 1655 |
+| 90+ second | 1282 | 1239 | 1246 | 874 | 1444 | 1650 | -183 | -446 | 1224 | 356 |
+| 100+ first | 1306 | 2330 | 2635 | 1804 | 1878 | 1704 | 2191 | 2534 | 2107 | 2606 |
+| 100+ second | 253 | 1445 | 1794 | 1167 | 1293 | 705 | 1305 | 1695 | 1583 | 1570 |
+| 110+ first | 2043 | 2746 | 1980 | 1882 | 1745 | 2378 | 1931 | 2625 | 2549 | 2354 |
+| 110+ second | 1046 | 1967 | 1081 | 1193 | 1000 | 1597 | 576 | 1485 | 1670 | 1469 |
+| 120+ first | 1889 | 2470 | 1775 | 824 | 1486 | 1518 | 1897 | 2199 | 1255 | 1726 |
+| 120+ second | 836 | 1794 | 1033 | -271 | -356 | 826 | 856 | 954 | 410 | 469 |
+| 130+ first | 2215 | 2139 | 1775 | 2411 | 2263 | 2033 | 2475 | 1425 | 1945 | 1969 |
+| 130+ second | 1074 | 1568 | 931 | 1326 | 1324 | 1466 | 1740 | 112 | 937 | 1083 |
+| 140+ first | 2157 | 2043 | 2501 | 2532 | 2135 | 2286 | 1756 | 1243 | 1885 | 2659 |
+| 140+ second | 1311 | 1458 | 1661 | 1698 | 1511 | 1153 | 861 | -1104 | 1093 | 1819 |
+| 150+ first | 2063 | 2101 | 2422 | 2565 | 2286 | 2530 | 2554 | 2049 | 2080 | 1979 |
+| 150+ second | 1431 | 1421 | 1582 | 1725 | 1395 | 1699 | 1770 | 1415 | 1494 | 1345 |
+| 160+ first | 2004 | 2180 | 2493 | 2692 | 3073 | 2263 | 1080 | 776 | 1374 | 1604 |
+| 160+ second | 1012 | 1335 | 1450 | 1555 | 2096 | 1520 | 382 | -832 | -475 | 1020 |
+| 170+ first | 1598 | 1761 | 1687 | 1180 | 1985 | 2346 | 1332 | 2035 | 1466 | 2518 |
+| 170+ second | 1065 | 406 | 1165 | -969 | 780 | 1770 | 272 | 1194 | 357 | 1583 |
+| 180+ first | 1922 | 1512 | 1058 | 1582 | 2682 | 2154 | 1755 | 2371 | 2469 | 2176 |
+| 180+ second | 874 | 764 | -301 | -420 | 1788 | 1482 | 400 | 1633 | 1634 | 1426 |
+| 190+ first | 2148 | 2090 | 2262 | 2361 | 2160 | 2356 | 1848 | 2441 | 2586 | 2230 |
+| 190+ second | 1560 | 1000 | 1386 | 1525 | 1476 | 1423 | 1011 | 1442 | 1602 | 1347 |
 
 ## Quiescent current
 
-The amplifier draws 7.7 nA by equation (1). The iq bench reads 9.4 nA at tt on the extracted layout. The rest is
-the leakage of the monostable and the buffer.
+The amplifier draws 7.7 nA by equation (1) and the sensor's bleeder about 12.6 nA (30 nA/um for nfet_01v8_lvt at
+L = 2 um in the plan's Devices table). The iq bench reads
+19.26 nA at tt on the extracted layout, and 14.9 to 22.8 nA over its 30 mismatch samples (`signoff sim
+signoff/cdet_sky130.toml iq`). The rest is the leakage of the monostable and the buffer.
 
 ## Mismatch
 
 With the kit's Pelgrom coefficients (5.46 mV um for the NMOS and 10.9 mV um for the PMOS), the input offset of the
 amplifier is 2.7 mV (1 sigma), and A = 33 turns it into 90 mV at amp_out. This is far more than the 2.8 % a
 millivolt of the pulse width can take, and it also moves amp_out off the high-gain point. The extracted layout
-gives 10.3 dB in the worst of the 30 samples of amp_gain_mismatch, so that row stands in `signoff/pending`.
+gave 10.3 dB in the worst of the 30 samples of amp_gain_mismatch with the first sizing. The amplifier's sizes are
+unchanged since, but the sign-off run of this sizing gives 8.33 dB in the worst sample (sample 30, 7 of 30 under
+12 dB, 14.99 dB at tt). The layout and the device list changed, so each sample may draw other values, and the
+cause was not traced further. The row stands in `signoff/pending` for the offset budget of the sizing tool.
