@@ -237,3 +237,41 @@ def test_garbled_rows_file(tmp_path, content):
     path.write_text(content)
     with pytest.raises(MeasureError):
         read_rows(path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ripple_figures_take_the_longest_in_both_orders(order):
+    from solvesense.measure.vectors import ripple_figures
+    rows = [{"t_comp": 4000.0, "t_req": 4500.0, "recovery": 1500.0},
+            {"t_comp": 4800.0, "t_req": 5000.0, "recovery": 300.0}][::order]
+    full_carry, tail = ripple_figures(dict(zip(["rise_ab", "fall_ab"], rows)))
+    assert full_carry == 4800.0
+    assert tail == 6000.0
+
+
+def test_pre_run_without_ripples_fails():
+    from solvesense.measure.vectors import ripple_figures
+    with pytest.raises(MeasureError, match="no ripple"):
+        ripple_figures({})
+
+
+def test_bench_command_without_its_environment_fails(monkeypatch, capsys):
+    from solvesense.measure.vectors import main
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert main(["--design", "design/cdet_sky130.toml", "--load", "design/rca8_sky130.toml",
+                 "--vectors", "tests/cases/vectors.txt"]) == 1
+    assert "is not set" in capsys.readouterr().err
+
+
+def test_bench_command_with_a_garbled_vectors_file_fails(tmp_path, monkeypatch, capsys):
+    from solvesense.measure.vectors import main
+    from conftest import ROOT
+    bad = tmp_path / "vectors.txt"
+    bad.write_text("00 00\n")
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                        ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "0.4")):
+        monkeypatch.setenv(name, value)
+    assert main(["--design", str(ROOT / "design/cdet_sky130.toml"), "--load", str(ROOT / "design/rca8_sky130.toml"),
+                 "--vectors", str(bad)]) == 1
+    assert "first line" in capsys.readouterr().err

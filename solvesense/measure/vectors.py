@@ -55,9 +55,17 @@ def pre_run(setup, folder):
         period *= 2
     else:
         raise MeasureError(f"a full ripple did not settle with a Request within a {period / 2:g} ns period")
-    full_carry = max(row["t_comp"] for row in chosen.values())
-    tail = max(row["t_req"] + row["recovery"] for row in chosen.values())
+    full_carry, tail = ripple_figures(chosen)
     return full_carry, tail, chosen
+
+
+def ripple_figures(ripples):
+    """Full-carry time, the longest t_comp of the ripples, and the longest t_req plus VLOG's recovery."""
+    if not ripples:
+        raise MeasureError("the pre-run holds no ripple")
+    full_carry = max(row["t_comp"] for row in ripples.values())
+    tail = max(row["t_req"] + row["recovery"] for row in ripples.values())
+    return full_carry, tail
 
 
 def setup_from(design_path, rca8_path, corner, vdd, header):
@@ -166,7 +174,6 @@ def main(argv=None):
     parser.add_argument("--design", required=True, help="design file of cdet, for the trigger")
     parser.add_argument("--load", required=True, help="design file of rca8, for the bench inverters")
     parser.add_argument("--vectors", required=True)
-    parser.add_argument("--extra", action="append", default=[], help="a netlist to include besides SIGNOFF_NETLIST")
     args = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -176,7 +183,6 @@ def main(argv=None):
     except KeyError as error:
         print(f"vectors: {error.args[0]} is not set", file=sys.stderr)
         return 1
-    header += "".join(f".include {Path(extra).resolve()}\n" for extra in args.extra)
     try:
         _, pairs = vectors.read(args.vectors)
         setup = setup_from(args.design, args.load, corner, vdd, header)
