@@ -44,18 +44,30 @@ def measure(time, waves, edges, stop, sequence, vdd):
 def pre_run(setup, folder):
     """Full-carry time, the longest ripple's Request plus VLOG's recovery, and the ripples' rows."""
     sequence, ripples = vectors.pre_run()
-    period = PRE_PERIOD_NS
-    for _ in range(PRE_DOUBLINGS + 1):
-        step = period / 200
+
+    def attempt(period, step):
         time, waves, edges, stop = simulate(sequence, period, step, setup, folder, "pre_run")
         rows = measure(time, waves, edges, stop, sequence, setup["vdd"])
         chosen = {name: rows[index] for name, index in ripples.items()}
-        if all(row["settled"] and row["t_req"] is not None for row in chosen.values()):
+        return chosen, all(row["settled"] and row["t_req"] is not None for row in chosen.values())
+
+    period = PRE_PERIOD_NS
+    for _ in range(PRE_DOUBLINGS + 1):
+        step = period / 200
+        chosen, done = attempt(period, step)
+        if done:
             break
         period *= 2
     else:
         raise MeasureError(f"a full ripple did not settle with a Request within a {period / 2:g} ns period")
+
+    # the first period is a guess, so its step may be coarser than 1 % of the full carry found
     full_carry, tail = ripple_figures(chosen)
+    if step > STEP_SHARE * full_carry:
+        chosen, done = attempt(period, STEP_SHARE * full_carry)
+        if not done:
+            raise MeasureError("a full ripple lost its sum or its Request at the finer step")
+        full_carry, tail = ripple_figures(chosen)
     return full_carry, tail, chosen
 
 

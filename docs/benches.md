@@ -37,7 +37,8 @@ The bench runs two transients at the corner.
 1. Pre-run. Four settling vectors, then the rising full ripple (0 + 0 to FF + 01) and the falling one (FF + 01 to
    FF + 00), each in both operand orders, at a 20 us period with a step of 1/200 of it. If any ripple has not
    settled with a Request of its own, the period doubles and the pre-run repeats, three times at most, and then
-   the bench fails. full_carry_ns is the longest t_comp of the four ripples.
+   the bench fails. full_carry_ns is the longest t_comp of the four ripples. Where the step was coarser than 1 %
+   of that time, the pre-run runs once more at the same period with a step of 1 % of it.
 2. Draw. The 200 committed vectors of `tests/cases/vectors.txt` at a period of the greater of twice full_carry_ns
    and the longest ripple's t_req plus its VLOG recovery, rounded up to 10 ns, with a maximum step of 1 % of
    full_carry_ns. The run starts from the DC state of 0 + 0, one period before the first edge.
