@@ -151,12 +151,14 @@ over the same 40 vectors.
 
 Over all 200 vectors on the extracted netlist, C2 gave 100 %, 0.79 and 10.5 %, C7 gave 100 %, 0.80 and 12.5 %
 (least margin 756 ns, on 4E + 12), and C8 gave 100 %, 0.76 and 12.5 %. C7 is the committed design. In the whole
-`signoff run signoff/cdet_sky130.toml` (extracted `cdet`, schematic of `rca8`) it gives, at tt, 100 % after
-settling, correlation 0.799, saving 12.5 %, worst_comp_ns 4917, mean_delay_ns 4303, vlog_drop_mv 47.8, and every
-pre-run ripple's Request after its sum (least margin 438 ns). At ss it gives 53.5 %, 0.51 and 70.2 %, with a full
-carry of 62.5 us and every ripple early. amp_gain reads 14.99 dB and ccouple 260.8 fF in the same run.
+`signoff run signoff/cdet_sky130.toml` of CI at commit 504a0e2 (extracted `cdet`, schematic of `rca8`) it gave, at tt,
+100 % after settling, correlation 0.799, saving 12.5 %, and at ss 53.5 %, 0.51 and 70.2 %, with a full carry of
+62.5 us and every ripple early. amp_gain read 14.99 dB and ccouple 260.8 fF in the same run. After the pre-run
+was made to repeat itself at 1 % of the full carry, `signoff sim signoff/cdet_sky130.toml vectors --corner tt` at
+commit 13687c8 gives 100 %, 0.797 and 12.3 %, worst_comp_ns 4906, mean_delay_ns 4301, vlog_drop_mv 47.8, a least
+margin of 742 ns over the draw, and every pre-run ripple's Request after its sum (least margin 500 ns).
 
-The saving row is met by a margin of about 2.5 points. A straight-line fit of C7's 200 Requests gives
+The saving row is met by a margin of about 2.3 points. A straight-line fit of C7's 200 Requests gives
 t_req = 3.22 us + 0.58 t_comp, and the idle Request (0 + 0) is 2.83 us, within the 3 us aimed at by R15. That
 offset is the idle width that covers the quiet gaps of a ripple's tail, and it bounds the saving. At ss
 (B3, 40 vectors) the full carry grows to 62.5 us, VLOG idles 109 mV low, and only 42.5 % of the Requests come
