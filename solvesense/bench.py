@@ -1,6 +1,6 @@
 """Transient decks of cdet with the rca8 load: operand drivers, load inverters, trigger, saved nodes."""
 
-from .netlist import _mos_line
+from .netlist import mos_line
 from .topology import RCA8_BITS
 from .vectors import outputs
 
@@ -20,13 +20,13 @@ def inverter_subckt(rca8):
         size = rca8["mos"][role]
         device = kit["device"][kind]
         for finger in range(size["nf"]):
-            lines.append(_mos_line(f"{role}_{finger}", device["model"], "out", "in", rail, rail, size,
+            lines.append(mos_line(f"{role}_{finger}", device["model"], "out", "in", rail, rail, size,
                                    device["sd_um"], finger))
     lines.append(".ends bench_inv")
     return "\n".join(lines)
 
 
-def _pwl(levels, times, vdd):
+def _pwl(levels, times):
     """PWL text of a source that starts at levels[0] and moves to levels[k] at times[k]."""
     points = [(0.0, levels[0])]
     for level, start in zip(levels[1:], times[1:]):
@@ -62,7 +62,7 @@ def deck(title, sequence, period_ns, trig_ns, step_ns, rca8, lead_ns=None, trig_
             levels = [1 - ((pair[position] >> bit) & 1) for pair in sequence]
             levels = [levels[0]] + levels
             times = [0.0] + starts
-            lines.append(f"v{operand}{bit}n {operand}{bit}n 0 pwl({_pwl(levels, times, None)})")
+            lines.append(f"v{operand}{bit}n {operand}{bit}n 0 pwl({_pwl(levels, times)})")
             lines.append(f"xd{operand}{bit} {operand}{bit}n {operand}{bit} vdd 0 bench_inv")
 
     # LOAD INVERTERS

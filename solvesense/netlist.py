@@ -38,12 +38,8 @@ def cdet_subckt(design):
         size = design["mos"][mos.role]
         model = kit["device"][mos.type]["model"]
         for finger in range(size["nf"]):
-            junction = diffusion(size["w"], size["nf"], finger, kit["device"][mos.type]["sd_um"])
-            areas = " ".join(f"{key}={_size(value)}" for key, value in junction.items())
-            lines.append(
-                f"X{mos.role}_{finger} {mos.drain} {mos.gate} {mos.source} {mos.bulk} {model}"
-                f" w={_size(size['w'])} l={_size(size['l'])} {areas}"
-            )
+            lines.append(mos_line(f"{mos.role}_{finger}", model, mos.drain, mos.gate, mos.source, mos.bulk, size,
+                                  kit["device"][mos.type]["sd_um"], finger))
     lines.append("* CAPACITORS")
     model = kit["device"]["mim"]["model"]
     for cap in CAPS:
@@ -53,7 +49,7 @@ def cdet_subckt(design):
     return "\n".join(lines) + "\n"
 
 
-def _mos_line(name, model, drain, gate, source, bulk, size, sd_um, finger=0):
+def mos_line(name, model, drain, gate, source, bulk, size, sd_um, finger=0):
     junction = diffusion(size["w"], size["nf"], finger, sd_um)
     areas = " ".join(f"{key}={_size(value)}" for key, value in junction.items())
     return f"X{name} {drain} {gate} {source} {bulk} {model} w={_size(size['w'])} l={_size(size['l'])} {areas}"
@@ -70,7 +66,7 @@ def rca8_subckt(design):
         sd_um = kit["device"][device.type]["sd_um"]
         for finger in range(size["nf"]):
             suffix = f"_{finger}" if size["nf"] > 1 else ""
-            lines.append(_mos_line(device.name + suffix, model, device.drain, device.gate, device.source, bulk,
+            lines.append(mos_line(device.name + suffix, model, device.drain, device.gate, device.source, bulk,
                                    size, sd_um, finger))
     lines += [".ends rca8_fa", "", f".subckt rca8 {' '.join(RCA8_PORTS)}"]
     for bit in range(RCA8_BITS):

@@ -72,7 +72,7 @@ def pre_run(setup, folder):
 
 
 def ripple_figures(ripples):
-    """Full-carry time, the longest t_comp of the ripples, and the longest t_req plus VLOG's recovery."""
+    """The full-carry time (the longest t_comp of the ripples) and the longest t_req plus VLOG's recovery."""
     if not ripples:
         raise MeasureError("the pre-run holds no ripple")
     full_carry = max(row["t_comp"] for row in ripples.values())
