@@ -105,9 +105,9 @@ def parse_design(data):
 
 
 def _trigger(table):
-    """Trigger width a corner and its delay after the operand edge, in ns."""
+    """Trigger width a corner, its delay after the operand edge and the least launch delay after REQ rises, in ns."""
     if not isinstance(table, dict):
-        raise DesignError("no [trigger] table (width_ns a corner, delay_ns)")
+        raise DesignError("no [trigger] table (width_ns a corner, delay_ns, launch_min_ns)")
     widths = table.get("width_ns")
     if not isinstance(widths, dict) or not widths:
         raise DesignError("trigger: width_ns must give a width for each corner")
@@ -118,7 +118,11 @@ def _trigger(table):
     delay = _number(table, "trigger", "delay_ns")
     if delay < 0:
         raise DesignError(f"trigger: delay_ns must not be negative ({delay!r})")
-    return {"width_ns": {corner: float(width) for corner, width in widths.items()}, "delay_ns": delay}
+    launch = _number(table, "trigger", "launch_min_ns")
+    if launch < 0:
+        raise DesignError(f"trigger: launch_min_ns must not be negative ({launch!r})")
+    return {"width_ns": {corner: float(width) for corner, width in widths.items()}, "delay_ns": delay,
+            "launch_min_ns": launch}
 
 
 def load_design(path):

@@ -134,6 +134,20 @@ def test_negative_trigger_delay(design_text):
         parse(re.sub(r"delay_ns = \S+", "delay_ns = -1", design_text))
 
 
+def test_launch_delay_just_below_zero_and_at_zero(design_text):
+    with pytest.raises(DesignError, match="launch_min_ns must not be negative"):
+        parse(re.sub(r"launch_min_ns = \S+", "launch_min_ns = -0.001", design_text))
+    parse(re.sub(r"launch_min_ns = \S+", "launch_min_ns = 0", design_text))
+
+
+@pytest.mark.parametrize("line, message", [("", "'launch_min_ns' is missing"),
+                                           ('launch_min_ns = "12us"', "is not a number")])
+def test_launch_delay_missing_or_garbled(design_text, line, message):
+    text = re.sub(r"launch_min_ns = \S+", line, design_text)
+    with pytest.raises(DesignError, match=message):
+        parse(text)
+
+
 def test_unknown_cell(design_text):
     with pytest.raises(DesignError, match="unknown cell 'nocell'"):
         parse('cell = "nocell"\n' + design_text)
