@@ -103,3 +103,127 @@ def _end(lines, nodes, step_ns, stop_ns):
 def expected(sequence):
     """Expected level of each load inverter output a vector: the inverse of the sum bit."""
     return [[1 - bit for bit in outputs(a, b)] for a, b in sequence]
+
+
+# LAUNCHED DECKS
+# The handshake and startup benches launch each operand set a set delay after REQ rises, or after the
+# trigger's own fall where REQ gave no pulse, as a 4-phase pipeline does. The launches come from XSPICE
+# digital models of the bench (a state machine that holds the sequence, and delays); they are stimulus,
+# not part of the block. All delays are transport delays, so a short pulse passes a long delay.
+DIGITAL_NS = 0.001      # delay of the bench's own gates and state machine
+
+
+def state_table(sequence, fixed_from=None):
+    """XSPICE d_state file of the sequence: state k holds operand pair k.
+
+    Outputs: the sixteen inverted operand bits (A0 to A7, B0 to B7), tog (toggles at each launch, and not on entering
+    the last state), run (1 once
+    the first launch is made), fixed (1 from state fixed_from on, where the launches follow a fixed period) and
+    fin (1 in the last state, which holds the last pair and is entered after its Request).
+    """
+    lines = ["* written by solvesense.bench.state_table: state k holds operand pair k of the sequence"]
+    states = list(sequence) + [sequence[-1]]
+    for index, (a, b) in enumerate(states):
+        bits = [1 - ((a >> bit) & 1) for bit in range(RCA8_BITS)] + [1 - ((b >> bit) & 1) for bit in range(RCA8_BITS)]
+        fixed = int(fixed_from is not None and fixed_from <= index < len(sequence))
+        last = index == len(sequence)
+        bits += [min(index, len(sequence) - 1) % 2, int(index > 0), fixed, int(last)]
+        following = min(index + 1, len(states) - 1)
+        lines.append(f"{index} " + " ".join(f"{bit}s" for bit in bits) + f" 0 -> {following}")
+        lines.append(f"{' ' * len(str(index))} " + " ".join("  " for _ in bits) + f" 1 -> {following}")
+    return "\n".join(lines) + "\n"
+
+
+def launched_deck(title, sequence, rca8, vdd, trig_ns, trig_delay_ns, launch_ns, step_ns, stop_ns, lead_ns,
+                  state_file, probes=(), ramp_ns=None, period_ns=None, fixed_from=None):
+    """A transient whose operand sets are launched by the block's own Request.
+
+    The first launch is at lead_ns; launch k + 1 follows launch_ns after REQ rises once the trigger of launch k
+    has ended, and from state fixed_from on each launch follows the one before by period_ns. With ramp_ns, VDD
+    ramps from 0 over that time. The run stops once the last pair's Request has risen and launch_ns passed, or
+    at stop_ns. Saved: the load outputs, req, vlog, trig, tog (its crossings are the operand edges) and fin.
+    """
+    half = vdd / 2
+    supply = f"vdd vdd 0 pwl(0 0 {ramp_ns:.6g}n {vdd:.6g})" if ramp_ns else f"vdd vdd 0 {vdd:.6g}"
+    operands = [f"a{bit}n" for bit in range(RCA8_BITS)] + [f"b{bit}n" for bit in range(RCA8_BITS)]
+    lines = [f"* {title}", inverter_subckt(rca8), "", supply,
+             "xdut vdd 0 vlog trig req cdet",
+             "xadd " + " ".join(f"a{bit}" for bit in range(RCA8_BITS)) + " "
+             + " ".join(f"b{bit}" for bit in range(RCA8_BITS)) + " "
+             + " ".join(name.lower() for name in LOADS) + " vlog 0 rca8"]
+    for operand in ("a", "b"):
+        for bit in range(RCA8_BITS):
+            lines.append(f"xd{operand}{bit} {operand}{bit}n {operand}{bit} vdd 0 bench_inv")
+    for name in LOADS:
+        lines.append(f"xl{name.lower()} {name.lower()} {load_node(name)} vdd 0 bench_inv")
+
+    def delay(name, value):
+        value = max(value, DIGITAL_NS)
+        return (f".model {name} d_buffer(rise_delay={value:.6g}n fall_delay={value:.6g}n "
+                "inertial_delay=false)")
+
+    # LAUNCH CONTROL
+    # done: REQ high, the trigger low and the trigger of the current launch over; go: done a launch delay later
+    started = lead_ns + trig_delay_ns + trig_ns + 2 * EDGE_NS
+    lines += [
+        "vzero zero_a 0 0",
+        f"vstart start_a 0 pwl(0 0 {lead_ns:.9g}n 0 {lead_ns + 1:.9g}n 1 {lead_ns + EDGE_NS:.9g}n 1 "
+        f"{lead_ns + EDGE_NS + 1:.9g}n 0)",
+        "aadc_req [req] [req_d] adc_half",
+        "aadc_ctl [zero_a start_a] [zero_d start_d] adc_unit",
+        f".model adc_half adc_bridge(in_low={half:.6g} in_high={half:.6g})",
+        ".model adc_unit adc_bridge(in_low=0.5 in_high=0.5)",
+        "astarted run_d armed_d bench_started",
+        delay("bench_started", started - lead_ns),
+        "adone [req_d ~trig_d armed_d] done bench_and",
+        "ago done go bench_launch",
+        delay("bench_launch", launch_ns),
+        f".model bench_and d_and(rise_delay={DIGITAL_NS}n fall_delay={DIGITAL_NS}n)",
+        f".model bench_or d_or(rise_delay={DIGITAL_NS}n fall_delay={DIGITAL_NS}n)",
+        f".model bench_xor d_xor(rise_delay={DIGITAL_NS}n fall_delay={DIGITAL_NS}n)",
+    ]
+    if fixed_from is None:
+        lines.append("aclk [start_d go] clk bench_or")
+    else:
+        # from state fixed_from on, each launch is the one before delayed by the period
+        lines += [
+            "atog10 tog_d tog10_d bench_edge",
+            delay("bench_edge", 2 * EDGE_NS),
+            "apulse [tog_d tog10_d] pulse_d bench_xor",
+            "apulsef [pulse_d fixed_d] pulsef_d bench_and",
+            "aperiod pulsef_d period_d bench_period",
+            delay("bench_period", period_ns),
+            "agos [go ~fixed_d] gos_d bench_and",
+            "aclk [start_d gos_d period_d] clk bench_or",
+        ]
+    lines += [
+        "astate [zero_d] clk zero_d [" + " ".join(f"{node}_d" for node in operands)
+        + " tog_d run_d fixed_d fin_d] bench_state",
+        f".model bench_state d_state(clk_delay={DIGITAL_NS}n reset_delay={DIGITAL_NS}n "
+        f'state_file="{state_file}" reset_state=0)',
+        # TRIGGER: a pulse of trig_ns, trig_delay_ns after each launch
+        "atrig1 tog_d trig1_d bench_trig1",
+        delay("bench_trig1", trig_delay_ns),
+        "atrig2 tog_d trig2_d bench_trig2",
+        delay("bench_trig2", trig_delay_ns + trig_ns),
+        "atrig [trig1_d trig2_d] trig_d bench_xor",
+        "adac [" + " ".join(f"{node}_d" for node in operands) + " trig_d tog_d fin_d] ["
+        + " ".join(operands) + " trig tog fin] bench_dac",
+        f".model bench_dac dac_bridge(out_low=0 out_high={vdd:.6g} t_rise={EDGE_NS}n t_fall={EDGE_NS}n)",
+    ]
+    nodes = [load_node(name) for name in LOADS] + ["req", "vlog", "trig", "tog", "fin"]
+    nodes += [f"xdut.{probe}" for probe in probes]
+    lines += [
+        ".options klu",
+        ".save " + " ".join(f"v({node})" for node in nodes),
+        ".control",
+        "set wr_singlescale",
+        # ngspice reports the stop as "Too many iterations without convergence"; the waveforms up to it were
+        # the same as those of a run to that time without the stop (compared once, on the handshake sequence)
+        f"stop when v(fin) > {half:.6g}",
+        f"tran {step_ns / 10:.6g}n {stop_ns:.6g}n 0 {step_ns:.6g}n",
+        "wrdata wave.txt " + " ".join(f"v({node})" for node in nodes),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", nodes

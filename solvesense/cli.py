@@ -29,13 +29,32 @@ def _characterise(args):
 
 
 def _vectors(args):
-    from .vectors import write
-    write(Path(args.output), args.seed, args.count)
+    from .vectors import write, write_handshake
+    if args.handshake:
+        write_handshake(Path(args.output or "tests/cases/handshake.txt"))
+    elif args.seed is None:
+        raise VectorError("give --seed N for a draw, or --handshake")
+    else:
+        write(Path(args.output or "tests/cases/vectors.txt"), args.seed, args.count)
 
 
 def _trial(args):
     from .measure.vectors import trial
     figures = trial(args.design, args.load, args.vectors, args.corner, args.count, Path(args.folder))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def _handshake(args):
+    from .measure.handshake import trial
+    figures = trial(args.design, args.load, args.sequence, args.corner, Path(args.folder), args.launch)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def _startup(args):
+    from .measure.startup import trial
+    figures = trial(args.design, args.load, args.vectors, args.corner, Path(args.folder))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -60,10 +79,12 @@ def main(argv=None):
     characterise.add_argument("kit")
     characterise.add_argument("-f", "--folder", default="build/characterise")
     characterise.set_defaults(run=_characterise)
-    draw = commands.add_parser("vectors", help="write a fixed-seed draw of operand pairs for the vectors bench")
-    draw.add_argument("--seed", type=int, required=True)
+    draw = commands.add_parser("vectors", help="write a fixed-seed draw of operand pairs for the vectors bench, "
+                                               "or the handshake sequence")
+    draw.add_argument("--seed", type=int)
     draw.add_argument("--count", type=int, default=200)
-    draw.add_argument("-o", "--output", default="tests/cases/vectors.txt")
+    draw.add_argument("--handshake", action="store_true", help="write the committed handshake sequence")
+    draw.add_argument("-o", "--output", help="default tests/cases/vectors.txt, or tests/cases/handshake.txt")
     draw.set_defaults(run=_vectors)
     trial = commands.add_parser("trial", help="run the vectors bench on the schematics, for sizing trials")
     trial.add_argument("design")
@@ -73,6 +94,21 @@ def main(argv=None):
     trial.add_argument("--count", type=int, default=200)
     trial.add_argument("-f", "--folder", required=True, help="run folder; vectors.tsv is written there")
     trial.set_defaults(run=_trial)
+    shake = commands.add_parser("handshake", help="run the handshake bench on the schematics, for sizing trials")
+    shake.add_argument("design")
+    shake.add_argument("--load", default="design/rca8_sky130.toml")
+    shake.add_argument("--sequence", default="tests/cases/handshake.txt")
+    shake.add_argument("--corner", default="tt")
+    shake.add_argument("--launch", type=float, help="least launch delay in ns, in place of the design's")
+    shake.add_argument("-f", "--folder", required=True, help="run folder; handshake.tsv is written there")
+    shake.set_defaults(run=_handshake)
+    start = commands.add_parser("startup", help="run the startup bench on the schematics, for sizing trials")
+    start.add_argument("design")
+    start.add_argument("--load", default="design/rca8_sky130.toml")
+    start.add_argument("--vectors", default="tests/cases/vectors.txt")
+    start.add_argument("--corner", default="tt")
+    start.add_argument("-f", "--folder", required=True, help="run folder; startup.tsv is written there")
+    start.set_defaults(run=_startup)
     table = commands.add_parser("margins", help="print t_req - t_comp a vector of two trial runs as a table")
     table.add_argument("first", help="vectors.tsv of the first run")
     table.add_argument("second", help="vectors.tsv of the second run")

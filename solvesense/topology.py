@@ -6,7 +6,8 @@ Mos = namedtuple("Mos", "role type drain gate source bulk")
 Cap = namedtuple("Cap", "role top bottom")
 
 PORTS = ["VDD", "VSS", "VLOG", "TRIG", "REQ"]
-PROBED = ["amp_in", "amp_out", "mono_n1", "mono_n2"]
+# labelled in the layout for the benches; mono_n3 gives the latch time of the monostable
+PROBED = ["amp_in", "amp_out", "mono_n1", "mono_n2", "mono_n3"]
 
 MOS = [
     # SENSOR

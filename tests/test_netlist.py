@@ -26,7 +26,7 @@ def test_inner_nets_named(subckt):
     nets = set()
     for line in body(subckt):
         nets.update(line.split()[1:5])
-    for name in PROBED + ["mono_n3"]:
+    for name in PROBED:
         assert name in nets
 
 

@@ -89,6 +89,7 @@ def setup_from(design_path, rca8_path, corner, vdd, header):
         "rca8": load_design(rca8_path),
         "trig_ns": trigger["width_ns"][corner],
         "trig_delay_ns": trigger["delay_ns"],
+        "launch_min_ns": trigger["launch_min_ns"],
         "vdd": vdd,
         "header": header,
     }
@@ -114,8 +115,8 @@ def run(setup, pairs, folder, probes=()):
     return figures, rows, (time, waves, edges)
 
 
-def trial(design_path, load_path, vectors_path, corner, count, folder):
-    """The vectors bench on the schematics at a corner, over the first count vectors of a draw."""
+def schematic_setup(design_path, load_path, corner, folder):
+    """The setup of a bench on the schematics of cdet and rca8 written into folder, for sizing trials."""
     from ..netlist import write_netlist
     folder = Path(folder)
     design, load = load_design(design_path), load_design(load_path)
@@ -123,9 +124,15 @@ def trial(design_path, load_path, vectors_path, corner, count, folder):
     write_netlist(load, folder / "rca8.spice")
     header = spice.model_header(design["kit"], corner) + f".param vdd={VDD}\n"
     header += f".include {(folder / 'cdet.spice').resolve()}\n.include {(folder / 'rca8.spice').resolve()}\n"
+    return setup_from(design_path, load_path, corner, VDD, header)
+
+
+def trial(design_path, load_path, vectors_path, corner, count, folder):
+    """The vectors bench on the schematics at a corner, over the first count vectors of a draw."""
+    folder = Path(folder)
+    setup = schematic_setup(design_path, load_path, corner, folder)
     _, pairs = vectors.read(vectors_path)
     pairs = pairs[:count]
-    setup = setup_from(design_path, load_path, corner, VDD, header)
     figures, rows, _ = run(setup, pairs, folder, probes=("amp_out", "mono_n1", "mono_n2"))
     write_rows(folder / "vectors.tsv", pairs, rows)
     return figures
