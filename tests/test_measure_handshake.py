@@ -219,3 +219,19 @@ def test_sequence_holds_both_ripples_in_both_orders():
     rising = [pairs[index - 1] for index in range(1, len(pairs)) if pairs[index] in ((0xFF, 0x01), (0x01, 0xFF))]
     falling = [pairs[index - 1] for index in range(1, len(pairs)) if pairs[index] in ((0xFF, 0x00), (0x00, 0xFF))]
     assert len(set(rising)) >= 3 and len(set(falling)) >= 3
+
+
+@pytest.mark.parametrize("content, message", [(None, "cannot read"), ("00 00\nFF 01\n", "does not name")])
+def test_bench_command_with_a_missing_or_garbled_sequence_fails(tmp_path, monkeypatch, capsys, content, message):
+    from solvesense.measure.handshake import main
+    from conftest import ROOT
+    path = tmp_path / "handshake.txt"
+    if content is not None:
+        path.write_text(content)
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                        ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "0.4")):
+        monkeypatch.setenv(name, value)
+    assert main(["--design", str(ROOT / "design/cdet_sky130.toml"), "--load", str(ROOT / "design/rca8_sky130.toml"),
+                 "--sequence", str(path)]) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "handshake.tsv").exists()

@@ -57,3 +57,32 @@ def test_sequence_holds_short_computations_then_ten_of_the_draw():
 def test_short_draw_fails():
     with pytest.raises(MeasureError, match="fewer than 11 pairs"):
         startup.sequence_of(vectors.draw(1, count=5))
+
+
+def _bench_environment(monkeypatch, folder):
+    for name, value in (("SIGNOFF_DIR", str(folder)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                        ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "0.4")):
+        monkeypatch.setenv(name, value)
+
+
+@pytest.mark.parametrize("content, message", [(None, "cannot read"), ("00 00\n", "first line")])
+def test_bench_command_with_a_missing_or_garbled_vectors_file_fails(tmp_path, monkeypatch, capsys, content,
+                                                                    message):
+    from solvesense.measure.startup import main
+    from conftest import ROOT
+    path = tmp_path / "vectors.txt"
+    if content is not None:
+        path.write_text(content)
+    _bench_environment(monkeypatch, tmp_path)
+    assert main(["--design", str(ROOT / "design/cdet_sky130.toml"), "--load", str(ROOT / "design/rca8_sky130.toml"),
+                 "--vectors", str(path)]) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "startup.tsv").exists()
+
+
+def test_bench_command_without_its_environment_fails(monkeypatch, capsys):
+    from solvesense.measure.startup import main
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert main(["--design", "design/cdet_sky130.toml", "--load", "design/rca8_sky130.toml",
+                 "--vectors", "tests/cases/vectors.txt"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
