@@ -27,6 +27,17 @@ which `python -m solvesense vectors --seed 1` wrote. For sizing trials on the sc
 runs the same bench (pre-run and the first 40 vectors) at tt and writes each vector's t_comp and t_req to
 `build/trial/NAME/vectors.tsv`.
 
+The handshake bench launches the committed sequence of `tests/cases/handshake.txt` (written by
+`python -m solvesense vectors --handshake`) a set delay after each REQ rise, at the design's minimum launch delay
+(12 us, `launch_min_ns` in `design/cdet_sky130.toml`), twice it and VLOG's recovery time. The startup bench ramps
+VDD up and finds the first time from which the pulses are valid, confirmed by a full carry. Their trial commands
+on the schematics are
+
+    .venv/bin/python -m solvesense handshake design/cdet_sky130.toml -f build/trial/NAME [--launch NS]
+    .venv/bin/python -m solvesense startup design/cdet_sky130.toml -f build/trial/NAME
+
+and `docs/benches.md` gives every bench's rules.
+
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command. It runs DRC, LVS and extraction on the built layout,

@@ -11,6 +11,8 @@ mismatch samples that the rows ask for. A bench prints its figures as `name = va
 | caps | `python3 -m solvesense.measure.caps --kit sky130` | ccouple_ff, cmono_ff |
 | iq | `benches/iq.sp` | iq_na |
 | vectors | `python3 -m solvesense.measure.vectors` on `cdet` and `rca8` | after_settle_pct, correlation, mean_saving_pct, worst_comp_ns, full_carry_ns, longest_draw_ns, mean_delay_ns, missing_pulses, unsettled, vlog_drop_mv, vlog_recovery_ns, vlog_idle_mv, period_ns, step_ns, the pre-run ripples |
+| handshake | `python3 -m solvesense.measure.handshake` on `cdet` and `rca8` | min_margin_ns, pulse_errors, trig_min_ns, unlatched, each launch delay's margin and pulse errors, trig_ns, launch_min_ns, full_carry_ns, vlog_recovery_ns, step_ns |
+| startup | `python3 -m solvesense.measure.startup` on `cdet` and `rca8` | valid_after_us, confirmed, resolution_us, first_valid_us, confirmations, startup_pulse_errors, launch_ns, period_ns, step_ns |
 
 - ac. VLOG is held by a source with 1 V of AC from 1 kHz to 1 GHz. Its DC level is VDD, the idle level without a
   load, because Ccouple keeps it off the amplifier's operating point. gain_db is the peak of |v(amp_out)/v(VLOG)|,
@@ -65,17 +67,58 @@ The command also writes `vectors.tsv` in the run folder, with t_comp, t_req and 
 first N vectors, for sizing trials. `python -m solvesense vectors --seed N` writes a fresh draw in the committed
 form, which a review can run as a score.
 
-## To be built
+### Handshake bench
 
-The handshake and startup benches come next. They must keep the rules below, which a second review of the plan
-found missing. Each case stands in `signoff/pending` until its bench exists. The rule of case 2 (settling judged at
-50 % VDD at load inverters on VDD) is kept by the vectors bench above and will be shared by both.
+`python3 -m solvesense.measure.handshake` runs the committed sequence of `tests/cases/handshake.txt` (written by
+`python -m solvesense vectors --handshake` from the list in `solvesense/vectors.py`, each pair with its role): 24
+launches after the starting pair 0 + 0, holding the rising and the falling full ripple in both operand orders after
+two or three different predecessors each (R18), pairs that change no output (the same operands, and other operands
+with the same sum), single-bit changes, long after long, long after short and no change after long.
 
-- At each REQ rise, the handshake bench compares all nine outputs with the expected sum and requires them to hold
-  until the next launch. A wrong or changing output gives a negative min_margin_ns, and so does a vector whose
-  outputs have not crossed yet.
-- The datasheet gives a minimum launch delay after REQ. The handshake sequence runs at that delay and at several
-  longer ones up to full VLOG recovery, and the bench reports the worst margin and the total pulse errors over all.
-- The startup bench ends with a fresh run whose first trigger, at the reported valid_after_us, is the full-carry
-  vector. If its Request comes before the sum settles, the time moves later by one trigger spacing and the run
-  repeats. The first time that passes is reported.
+Drivers, adder and load inverters are those of the vectors bench. The launches come from XSPICE digital models in
+the deck, which are stimulus and not part of the block: a state machine (`d_state`, its table written by
+`solvesense.bench.state_table`) holds pair k in state k, and advances when REQ (read at 50 % VDD) is high, TRIG is
+low and the current launch's trigger is over, delayed by the launch delay. A trigger that gave no pulse therefore
+launches the next pair the launch delay after its own fall (R15). Each launch toggles a bench node `tog` whose
+crossing is the operand edge, and TRIG follows it by the design's trigger delay, for the trigger width at the
+corner. All digital delays are transport delays. The run stops once the last pair's Request has risen and the
+launch delay has passed, or at a bound counted from the pre-run (three times the longest ripple Request a launch).
+
+The bench first runs the pre-run of the vectors bench at the corner, which gives the full carry (the maximum step is
+1 % of it, R16), the settling lead before the first launch (the vectors bench's period) and VLOG's recovery time
+(the longest of the four ripples). It then runs the sequence at three launch delays: the design's minimum
+(`launch_min_ns` in `[trigger]`), twice it, and VLOG's recovery time. A pipeline that keeps to the datasheet never
+launches sooner than the minimum, so where VLOG recovers faster than that, the third delay is the minimum, and its
+run is the first one taken over.
+
+The rules, in `solvesense/measure/handshake.py`, reuse the settling rules of the vectors bench.
+
+| figure | rule |
+|---|---|
+| release | REQ's rising 50 % crossing after this trigger's own fall; where REQ gave no pulse, TRIG's fall (the bench launches after it) |
+| margin | at the release every load output must show its expected level and hold it to the next operand edge (case 1): then release less edge less t_comp; where an output changes after the release, release less its last crossing (negative); where an output is still wrong at the next edge, release less that edge (negative); where REQ never rises again and the run ends at its bound, minus the whole window |
+| min_margin_ns | the least margin over every launch at every launch delay |
+| pulse_errors | launches that did not give exactly one REQ pulse (REQ high at the edge, one fall, then one rise), and pairs never launched, summed over the three runs |
+| trig_min_ns | the greatest latch time over every trigger: TRIG's 50 % rise to the 50 % rise of `mono_n3`, after which the NOR2 holds `mono_n1` low without TRIG; the trigger width (trig_ns) must outlast it |
+| launchK_ns, launchK_margin_ns, launchK_pulse_errors | each launch delay with its own figures |
+
+`tests/test_latch.py` compares the latch time with a second simulation: the shortest trigger that still latches
+the monostable, found by bisection. The command writes `handshake.tsv` with each launch's t_comp, t_req, margin,
+pulse count and latch time. `python -m solvesense handshake DESIGN -f FOLDER [--launch NS]` runs the same bench on
+the schematics for sizing trials.
+
+### Startup bench
+
+`python3 -m solvesense.measure.startup` first runs the pre-run at the corner, then a transient in which VDD ramps
+from 0 to 0.4 V in 1 us. Launches start at the end of the ramp: sixteen short computations (single-bit changes of
+S0 and S1 and back), each launched the minimum launch delay after REQ rises, or after its own trigger where REQ
+gave no pulse (R15), then the first ten pairs of the draw after 0 + 0, each a full period (the vectors bench's
+period at the corner) after the launch before it. A launch is valid when it gives one pulse and a margin of zero or
+more, by the handshake rules. The first valid time is the operand edge of the first launch from which every later
+launch is valid.
+
+That time is then confirmed (case 4): a fresh run with the same ramp launches the rising full carry (0 + 0 to
+FF + 01) as its first trigger at that time. Where the confirmation fails, the time moves to the next launch of the
+first run and the confirmation repeats. valid_after_us is the first time that passes; resolution_us is the spacing
+from the launch before it (or from the end of the ramp). Where no time passes, valid_after_us is the end of the
+first run and confirmed is 0. The command writes `startup.tsv` with every launch and every confirmation.

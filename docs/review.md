@@ -6,34 +6,33 @@ names the pending row that stands for it.
 | finding | covered by | status |
 |---|---|---|
 | R1 Settling measured against VDD | the vectors bench: t_comp is the last 50 % VDD crossing at load inverters on VDD (the rule of case 2, which replaced R1's half of v(VLOG)), and VLOG's dip, recovery and idle drop are printed apart; `tests/test_measure_vectors.py` (glitch that returns, output that never crosses, output that ends wrong, VLOG recovery after settling) | built |
-| R2 Pulse width under mismatch | `cdet_sky130:spec:handshake_margin_mismatch`, `plan:sizing_tool` for the offset budget; `amp_gain_mismatch` is measured on 30 samples now | not built; amp_gain_mismatch missed (10.3 dB) |
-| R3 Back-to-back triggers | `cdet_sky130:spec:handshake_margin`, `cdet_sky130:spec:one_pulse` | not built (step 2) |
-| R4 one_pulse at SS, trigger width | `cdet_sky130:spec:one_pulse`; trig_min_ns and its test come with the handshake bench | not built (step 2) |
-| R5 CI budget | the vectors bench runs at tt and ss only; the measured table in `docs/budget.md`; `.ci/run` prints the CI time | vectors measured; handshake and startup not built (step 2, issue 7) |
+| R2 Pulse width under mismatch | the handshake bench over 10 mismatch samples (row handshake_margin_mismatch), `amp_gain_mismatch` over 30; `plan:sizing_tool` for the offset budget | missed: -4081.75 ns in sample 1 (no trigger latched), 5 of 10 samples negative; amp_gain_mismatch 8.33 dB; both in `signoff/pending` (`docs/sizing_sky130.md`, Handshake rows at the corners) |
+| R3 Back-to-back triggers | the handshake bench: the committed sequence (long after long, long after short, no change after long) launched a set delay after each REQ rise; `tests/test_measure_handshake.py` | met with the schematic of rca8: 159.7 ns at tt and 29.7 ns at ff, 0 pulse errors (signoff run at commit 36df371); the rows' own items wait for the rca8 layout |
+| R4 one_pulse at SS, trigger width | one_pulse binds at tt and ff, ss_one_pulse is stretch; the handshake bench prints trig_min_ns, and `tests/test_latch.py` compares it with the shortest trigger that latches in a second simulation | built: trig_min_ns 94.3 at tt, 42.2 at ff, 268.1 at ss against triggers of 300, 150 and 1000 ns; 0 pulse errors at all three |
+| R5 CI budget | the vectors bench runs at tt and ss only; the measured table in `docs/budget.md`; `.ci/run` prints the CI time | measured: 22 core-minutes for the whole signoff run of SKY130 (commit 36df371) |
 | R6 Verilog-A model | `plan:verilog_a` | not built (step 6) |
 | R7 Table I taken as printed | `plan:table1` | not built (step 4) |
-| R8 Startup row | `cdet_sky130:spec:startup`, `plan:sizing_tool` for the bound; the hand value of the input time constant (2.2 us) is in `docs/sizing_sky130.md` | not built (step 2) |
+| R8 Startup row | the startup bench (launches the minimum launch delay after REQ, resolution printed), `tests/test_measure_startup.py`; the second simulation and the inner nets in `docs/sizing_sky130.md` (Startup); `plan:sizing_tool` for the bound | missed: 27.17 us at tt, resolution 13.18 us; the second simulation puts the true time between 18 and 22 us; in `signoff/pending` after attempts S1 to S4 |
 | R9 Refinement budget | `plan:refine` | not built (step 4) |
 | R10 Ccouple perimeter term | the caps bench (row ccouple, 260.7 fF at tt) and `tests/test_measure_caps.py::test_caps_figure_against_the_drawn_area_and_perimeter` | met |
 | R11 Halved Cmono only in the layout | three `[[fault]]` entries in `signoff/cdet_sky130.toml`: the layout patch against spec:request_after_settle and lvs, the design-file patch against spec:request_after_settle | caught in the signoff run of 2026-12-22: lvs (Xcmono area 35.6 um2 in the layout against 72.25 um2) and request_after_settle/schematic at 81.5 % for both spec entries |
 | R12 Trigger paired with the wrong REQ edge | `solvesense/measure/settle.py` request(); `tests/test_measure_vectors.py` (no fall of its own, REQ already low, a pulse of the previous trigger ending after the edge); the period is the greater of twice the full carry and the ripples' t_req plus VLOG's recovery | built |
 | R13 Saving against the longest of the draw | worst_comp_ns is the greater of the pre-run's full carry and the draw's longest t_comp, both printed; `test_draw_without_the_full_carry_uses_the_pre_run` and the test with the draw longer in both orders | built |
 | R14 Halved Cmono not caught | the schematic run of both Cmono values over the 200 vectors (table in `docs/sizing_sky130.md`), and the three fault entries | caught: with half Cmono 17 of 200 Requests come early on the schematic (91.5 %) |
-| R15 Startup triggers closer than the Request delay | `cdet_sky130:spec:startup` with the startup bench; the idle Request is a sizing target, 2.83 us at tt on the extracted layout (attempt C7 of `docs/sizing_sky130.md`) | startup bench not built (issue 7) |
-| R16 CI budget for the handshake bench and the fault builds | the measured table in `docs/budget.md`: maximum step of 1 % of the full carry, twelve saved nodes (nine loads, REQ, VLOG, TRIG), fault builds that remake only what the patch touches | vectors and faults measured; handshake not built (issue 7) |
-| R17 VLOG drift moves amp_out | the vectors bench keeps its fixed order; the bleeder `mbleed` brings VLOG back within about 1.7 us of a computation (`docs/sizing_sky130.md`, Sensor and bleeder) | built; long after long waits for the handshake bench |
+| R15 Startup triggers closer than the Request delay | the startup bench launches each short computation the minimum launch delay after REQ rises, or after its own trigger where REQ gave none; `tests/test_measure_startup.py` | built; no startup pulse errors at tt or ss |
+| R16 CI budget for the handshake bench and the fault builds | the measured table in `docs/budget.md`: maximum step of 1 % of the full carry in every bench, the saved nodes that each bench measures, fault builds that remake only what the patch touches | measured: handshake 14.5 and startup 1.1 core-minutes a kit |
+| R17 VLOG drift moves amp_out | the vectors bench keeps its fixed order; the handshake sequence holds long after long and long after short; the minimum launch delay of 12 us outlasts the undershoot of `amp_out` (`docs/sizing_sky130.md`, Launch delay and the handshake rows) | built; the launch delay is long until the sizing tool (step 3) |
 | R18 Worst case from the rising full carry alone | the pre-run holds both ripple directions in both operand orders and prints each ripple's t_comp and t_req and ripples_early; `test_pre_run_holds_both_ripples_in_both_orders` | built; at tt every ripple's Request comes after its sum (least margin 438 ns); at ss all four are early (stretch) |
 | R19 Operand edges kick VLOG | TRIG rises 150 ns after the operand edge (attempt B5 of `docs/sizing_sky130.md` shows the early ripples without it); a MIM on VLOG was tried (A1, A4, B6) and not kept | built |
 
 ## Second review
 
 Four cases came from a second reading of the plan and the specification. Each held for the plan as written. The
-rules that answer them are in `docs/benches.md`. Case 2 is kept by the vectors bench. Cases 1, 3 and 4 need the
-handshake and startup benches, and each stands in `signoff/pending` until its bench exists.
+rules that answer them are in `docs/benches.md`.
 
-| case | what the plan missed | pending row |
+| case | what the plan missed | covered by |
 |---|---|---|
-| 1 Margin after a cut-off addition | t_comp is the last crossing before the next launch, and REQ itself launches it, so an early REQ hides the unfinished outputs and reads as a positive margin | `plan:case_cut_off_addition` |
+| 1 Margin after a cut-off addition | t_comp is the last crossing before the next launch, and REQ itself launches it, so an early REQ hides the unfinished outputs and reads as a positive margin | built: the handshake bench compares the nine outputs with the expected sum at each REQ rise and holds them to the next launch; `tests/test_measure_handshake.py::test_cut_off_addition_reads_negative` and `test_output_that_changes_after_the_release` |
 | 2 Settled at half of VLOG | a bit that crosses half of a low VLOG still reads low in a receiver on VDD | built: the vectors bench judges t_comp at 50 % VDD at load inverters on VDD, and `tests/test_vectors_bench.py` compares one vector's t_comp and t_req with ngspice's own `.meas` |
-| 3 One launch delay | a single long launch delay after REQ hides the short-pulse hazard of a fast 4-phase pipeline | `plan:case_launch_delay` |
-| 4 Startup with short computations | the early triggers are short computations, so a shortened pulse during the bias creep passes unseen | `plan:case_startup_full_carry` |
+| 3 One launch delay | a single long launch delay after REQ hides the short-pulse hazard of a fast 4-phase pipeline | built: the handshake bench runs at the minimum launch delay (12 us, `launch_min_ns`), twice it and VLOG's recovery time, and reports the worst; `test_summary_takes_the_worst_across_launch_delays` |
+| 4 Startup with short computations | the early triggers are short computations, so a shortened pulse during the bias creep passes unseen | built: the startup bench confirms valid_after_us with the full carry as the first trigger of a fresh run; `tests/test_measure_startup.py`; at tt the confirmation moved the time from 1.0 to 27.17 us |

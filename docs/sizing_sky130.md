@@ -220,6 +220,145 @@ It was written by `python -m solvesense margins FULL/vectors.tsv HALF/vectors.ts
 | 190+ first | 2148 | 2090 | 2262 | 2361 | 2160 | 2356 | 1848 | 2441 | 2586 | 2230 |
 | 190+ second | 1560 | 1000 | 1386 | 1525 | 1476 | 1423 | 1011 | 1442 | 1602 | 1347 |
 
+## Launch delay and the handshake rows
+
+The handshake bench launches each pair a set delay after REQ rises. Its first run on the committed design, with a
+provisional minimum launch delay of 50 ns, gave min_margin_ns = -95 at tt on the schematic: 11 of 24 launches cut
+an addition off. The waveforms of the run at a 2 us delay show the cause. After a long computation VLOG comes back
+to its idle level within about 2 us, but `amp_out` follows it down through Ccouple, undershoots to 0.19 V (idle
+0.24 V), and returns only with the amplifier's low corner (30 kHz on the schematic, 21 kHz extracted, a time
+constant of 5 to 7 us). Until then `mres` conducts harder, and the next Request comes 1 to 2 us early: the falling
+full ripple after the rising one (FF + 01 to FF + 00) gave a Request 2118 ns after its edge against a sum that
+settled after 4143 ns, where the vectors bench, whose edges come about 4 us after REQ rises, gives it 5215 ns.
+Where the next pair comes before VLOG has recovered, its dip starts from a lower VLOG, `amp_out` rises less, and
+the Request is again short. This is the memory of R17, and the minimum launch delay must outlast it.
+
+Each run below is the handshake sequence at one launch delay at tt, on the schematic unless marked, through the
+bench's own code (the pre-run, then `solvesense.measure.handshake.simulate` and `launches`); margins in ns.
+
+| launch delay (ns) | 50 | 500 | 1000 | 2000 | 4000 | 6000 | 8000 | 10000 | 12000 | 16000 | 20000 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, schematic | -95 | -545 | | -2040 | -2583 | -527 | 355 | | 706 | 757 | |
+| ff, schematic | -64 | -496 | 88 | 151 | 161 | | | | | | |
+| tt, extracted `cdet` | | | | | | | -924 | -271 | 160 | 380 | 396 |
+| ff, extracted `cdet` | | | 30 | 184 | 209 | | | | | | |
+
+No trigger gave other than one pulse in any of these runs. The extracted layout needs a longer delay than the
+schematic because its amplifier is slower. The design's minimum launch delay is therefore 12000 ns
+(`launch_min_ns` in `[trigger]`), the least of these that passed at tt and ff on the extracted `cdet`; a 4-phase
+pipeline around this block must wait that long after REQ rises. At ff VLOG recovers within 374 ns and the
+amplifier is faster, and the same sequence passed from 1000 ns on.
+
+Three attempts went at the cause, the amplifier's slow low corner, by making it faster. Each was run on the
+schematic at tt; the amplifier's figures are the ac and iq decks on the schematic.
+
+| attempt | change | amplifier | handshake margin (ns) at the launch delay | vectors, 40 at tt |
+|---|---|---|---|---|
+| H1 | mp1 and mp2 at L = 0.5 um with 2 fingers, mn1 and mn2 with 4 fingers | 15.1 dB, 99 to 676 kHz, amp_out 0.248 V, 30.9 nA | -244 at 200, -1036 at 1000, -1124 at 3000 | 97.5 %, 0.77, 35.4 %, all four ripples early |
+| H2 | H1 with Cmono 10 x 10 um | as H1 | -241 at 200, -1029 at 1000, -221 at 3000, -8 at 5000 | not run |
+| H3 | H1 with Cmono 11 x 11 um | as H1 | 452 at 3000, 600 at 5000 | 100 %, correlation 0.086, 24.7 %, least ripple margin 670 ns |
+
+The faster amplifier forgets a computation within about 2 us, so the Request no longer depends on the one before,
+but it also no longer follows the activity: `amp_out` falls back during a long ripple, the pulses cluster near
+the idle width, and the correlation row (at least 0.6) fails. Two further runs with only the PMOS shortened
+(mp1 and mp2 at L = 0.5 um with 2 fingers, 16.6 dB, 91 to 591 kHz, amp_out 0.261 V) gave -248 and -1024 ns at 200
+and 1000 ns, and -233 and -1029 ns with Cmono 7 x 7 um. None was kept. The band that follows the adder's activity
+without its memory is the sizing tool's (step 3), and the launch delay stays long until then.
+
+## Startup
+
+The startup bench (`signoff run` at commit 36df371, extracted `cdet` with the schematic of `rca8`) gives
+valid_after_us = 27.17 at tt, against at most 20 us. Every short computation after the ramp was valid from the
+first launch at 1.0 us (first_valid_us), but the full-carry confirmation failed at 1.0 us and at 14.0 us, where its
+Request came 959 and 1087 ns after the edge against sums that settled after 4934 and 4675 ns, and passed at
+27.17 us with a margin of 855 ns.
+The launches are 13.18 us apart (resolution_us): the 12 us launch delay after each REQ rise and the short Request.
+
+A second simulation placed the full carry as the first trigger at a fixed time after the same ramp, on the extracted
+`cdet` at tt, one run a time: it failed at 2, 4, 6, 8, 10, 14 and 18 us (Requests 0.96 to 3.07 us after the edge)
+and passed at 22 us with 18 ns of margin. The true valid time therefore lies between 18 and 22 us, and the bench's
+27.17 us, the first launch after it, agrees.
+
+The inner nets show the cause. The bench's own deck of that run, with `amp_in`, `amp_out` and `mono_n2` saved as
+well and stopped at 80 us, gave:
+
+| time (us) | 1 | 1.5 | 2 | 5 | 10 | 13 | 16 | 20 | 27 | 41 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| VLOG (V) | 0.287 | 0.315 | 0.328 | 0.343 | 0.347 | 0.347 | 0.347 | 0.347 | 0.347 | 0.347 |
+| amp_in (V) | 0.2816 | 0.2824 | 0.2773 | 0.2500 | 0.2411 | 0.2402 | 0.2405 | 0.2398 | 0.2396 | 0.2396 |
+| amp_out (V) | 0.244 | 0.046 | 0.006 | 0.027 | 0.101 | 0.150 | 0.194 | 0.212 | 0.232 | 0.239 |
+
+VLOG ends the ramp 60 mV below its idle level and creeps up through the sensor's diode within about 5 us. The
+creep reaches `amp_in` through Ccouple and holds it about 40 mV above its operating point, which drives `amp_out`
+to the ground rail. `amp_in` then decays with a time constant near 3 us (the hand figure of 2.2 us above), but
+`amp_out` is that tail times the gain of 33, and it comes within 10 mV of its idle level only after about 27 us.
+While `amp_out` sits low, `mres` pulls `mono_n2` hard and a long computation gets a short pulse: the idle Request
+of the short computations grew from 952 ns at 1 us to 1148 ns at 14 us, 2760 ns at 27 us and 3230 ns at 42 us.
+The settling time is thus about the input time constant times ln(A dV / e), with dV the kick at `amp_in` and e
+the tolerance at `amp_out`, after VLOG's own creep, and not the 2.2 us alone (R8). The bench then rounds the time
+up to the next launch, which the long launch delay of the handshake rows places 13 us later.
+
+Four attempts, each on the schematic at tt (`python -m solvesense startup DESIGN -f FOLDER`, `handshake` and
+`trial --count 40` likewise), S1 to S3 with a 3 us launch delay in place of 12 us (`launch_min_ns = 3000`). The committed sizing under the same
+bench gives 16.53 us (resolution 3.97 us), and 27.56 us with its own 12 us delay.
+
+| attempt | change | startup (us) | handshake margin (ns) at the launch delay | vectors, 40 at tt |
+|---|---|---|---|---|
+| S1 | H1: mp1 and mp2 at L = 0.5 um with 2 fingers, mn1 and mn2 with 4 fingers | 192.9, not confirmed after 26 confirmations | as H1 | as H1, all four ripples early |
+| S2 | mp1 and mp2 at L = 0.5 um with 2 fingers | 9.69 (resolution 4.86) | -259 at 3000, 68 at 6000, 111 at 12000 | 100 %, correlation 0.485, 28.4 % |
+| S3 | H3: H1 with Cmono 11 x 11 um | 10.92 (resolution 6.09) | as H3 | as H3, correlation 0.086 |
+| S4 | mbleed with 2 fingers, at the 12 us launch delay | 359.0, not confirmed after 26 confirmations | -2095 at 12000 | 97.5 %, 0.961, 38.1 %, all four ripples early, full carry 6250 ns |
+
+A faster amplifier settles sooner and lets the launch delay shrink, which is what the startup row needs, but as in
+H1 to H3 it no longer follows a long ripple: S1's Request comes before every full ripple, so no confirmation can
+pass, and S2 and S3 fail the correlation row (at least 0.6; 0.797 for the committed sizing over the 200 vectors).
+S4 went at the other half of the cause, VLOG's creep after the ramp, with a stronger bleeder. VLOG then idles
+71 mV below VDD (52.7 mV committed), the adder slows (full carry 6250 ns against 4906), and the Requests of the
+long ripples come early; with 3 fingers (83 mV, 7559 ns) the handshake margin fell to -4240 ns, 82.5 % of the 40
+vectors came after settling, and the startup run gave 384 us, not confirmed. The committed sizing gives 100 %,
+0.945 and 20.8 % over the same 40 vectors. None was kept. The startup row stays in `signoff/pending` with 27.17 us and S2's 9.69 us on the schematic as the
+best figure seen, for the sizing tool (step 3), which bounds the settling with VLOG's power-up (R8).
+
+At ss the bench gives 1591 us, the end of the first run, not confirmed (stretch row ss_startup): the short
+computations were valid from the 5th launch on, but five of the ten pairs of the draw at the full period got an
+early Request (down to -12557 ns), so no launch is followed by valid ones alone and no confirmation ran.
+
+## Handshake rows at the corners
+
+`signoff run` at commit 36df371 ran the handshake bench on the extracted `cdet` with the schematic of `rca8`, at
+launch delays of 12 and 24 us (VLOG recovers within 2.2 us at tt and ss and 0.36 us at ff, so the third delay is
+the minimum and its run is taken over).
+
+| corner | min_margin_ns | at 12 us | at 24 us | pulse_errors | trig_min_ns | trigger (ns) |
+|---|---|---|---|---|---|---|
+| tt | 159.7 | 159.7 | 393.5 | 0 | 94.3 | 300 |
+| ff | 29.7 | 29.7 | 33.0 | 0 | 42.2 | 150 |
+| ss (stretch) | -24263 | -12295 | -24263 | 0 | 268.1 | 1000 |
+
+Each trigger outlasts the latch time of the loop by a factor of 3.2 (tt), 3.6 (ff) and 3.7 (ss).
+`tests/test_latch.py` holds the latch time to the shortest trigger that still latches, found by bisection in a
+second simulation. At ss the Requests of the long ripples come early, as in the vectors bench (53.5 % after
+settling at ss).
+
+Over the 10 mismatch samples at tt the least margin is -4081.75 ns (sample 1). Five samples are negative:
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| min_margin_ns | -4082 | -3855 | 4549 | 3022 | -3982 | -1682 | 3282 | -3841 | 5701 | 665 |
+| pulse_errors | 0 | 0 | 0 | 0 | 43 | 0 | 0 | 12 | 0 | 0 |
+| launches unlatched | 72 of 72 | 72 of 72 | 0 | 0 | 69 | 0 | 0 | 67 | 0 | 0 |
+| trig_min_ns | - | - | 101.4 | 85.7 | 175.2 | 107.8 | 82.2 | 250.2 | 97.5 | 96.7 |
+
+In samples 1 and 2 no trigger latched the loop, so every REQ pulse is the trigger itself and each long addition is
+cut off; in samples 5 and 8 most did not. Where the loop latches, the margin runs from -1682 to 5701 ns against
+160 ns at tt, so the pulse width moves by microseconds with the sample. This is R2: the amplifier's offset, times
+its DC gain, moves `amp_out` by about 90 mV at one sigma (see Mismatch below), `mres` then pulls `mono_n2` so hard that
+`mono_n3` cannot rise within the trigger, or so weakly that the pulse is long. The row stays in `signoff/pending`
+for the offset arithmetic of step 3. No sizing was tried against it here: the plan (Hazards) does that arithmetic
+in the sizing step, and where Pelgrom area cannot close it, biases the gate of `mres` from a replica with `amp_out`
+AC-coupled onto it, which is a change of the block that step 3 decides. The amplifier attempts above each failed
+another row on the schematic at tt before mismatch.
+
 ## Quiescent current
 
 The amplifier draws 7.7 nA by equation (1) and the sensor's bleeder about 12.6 nA (30 nA/um for nfet_01v8_lvt at
