@@ -5,7 +5,7 @@ from pathlib import Path
 from .design import DesignError, load_design
 from .kits import KitError
 from .layout.devices import LayoutError
-from .measure import MeasureError
+from .measure import MeasureError, print_figures
 from .spice import SpiceError
 from .vectors import VectorError
 
@@ -41,22 +41,17 @@ def _vectors(args):
 def _trial(args):
     from .measure.vectors import trial
     figures = trial(args.design, args.load, args.vectors, args.corner, args.count, Path(args.folder))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 def _handshake(args):
     from .measure.handshake import trial
-    figures = trial(args.design, args.load, args.sequence, args.corner, Path(args.folder), args.launch)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(trial(args.design, args.load, args.sequence, args.corner, Path(args.folder), args.launch))
 
 
 def _startup(args):
     from .measure.startup import trial
-    figures = trial(args.design, args.load, args.vectors, args.corner, Path(args.folder))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(trial(args.design, args.load, args.vectors, args.corner, Path(args.folder)))
 
 
 def _margins(args):

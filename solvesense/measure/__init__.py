@@ -5,6 +5,12 @@ class MeasureError(ValueError):
     pass
 
 
+def print_figures(figures):
+    """A bench's figures as the `name = value` lines that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def read_columns(path, count):
     """Rows of `count` floats from an ngspice wrdata file; any other line is an error."""
     rows = []

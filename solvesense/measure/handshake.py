@@ -2,18 +2,16 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, read_columns
+from . import MeasureError, print_figures, read_columns
 from . import settle
-from .vectors import STEP_SHARE, PERIOD_GRID_NS, pre_run, schematic_setup, setup_from
+from .vectors import BENCH_ERRORS, STEP_SHARE, PERIOD_GRID_NS, pre_run, schematic_setup, signoff_setup
 from .. import spice, vectors
 from ..bench import LOADS, expected, launched_deck, load_node, state_table
-from ..design import DesignError
 
 LATCH_PROBE = "mono_n3"
 STOP_SHARE = 3.0        # the run's bound: each launch may take this many times the longest pre-run Request
@@ -216,23 +214,14 @@ def main(argv=None):
     parser.add_argument("--sequence", required=True, help="the committed handshake sequence")
     args = parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        print(f"handshake: {error.args[0]} is not set", file=sys.stderr)
-        return 1
-    try:
+        folder, setup = signoff_setup(args.design, args.load)
         _, sequence = vectors.read(args.sequence)
-        setup = setup_from(args.design, args.load, corner, vdd, header)
         figures, runs = run(setup, sequence, folder)
-    except (MeasureError, DesignError, vectors.VectorError, spice.SpiceError) as error:
+    except BENCH_ERRORS as error:
         print(f"handshake: {error}", file=sys.stderr)
         return 1
     write_rows(folder / "handshake.tsv", sequence, runs)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

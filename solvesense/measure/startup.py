@@ -6,15 +6,13 @@ full carry confirms it; where that Request comes early, the time moves to the ne
 """
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
-from . import MeasureError
+from . import MeasureError, print_figures
 from .handshake import bound, corner_timing, launches, simulate
-from .vectors import schematic_setup, setup_from
-from .. import spice, vectors
-from ..design import DesignError
+from .vectors import BENCH_ERRORS, schematic_setup, signoff_setup
+from .. import vectors
 
 RAMP_NS = 1000.0
 # short computations: single-bit changes of S0 and S1 and back
@@ -131,23 +129,14 @@ def main(argv=None):
     parser.add_argument("--vectors", required=True, help="the fixed-seed draw; ten of its pairs end the run")
     args = parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        print(f"startup: {error.args[0]} is not set", file=sys.stderr)
-        return 1
-    try:
+        folder, setup = signoff_setup(args.design, args.load)
         _, draw = vectors.read(args.vectors)
-        setup = setup_from(args.design, args.load, corner, vdd, header)
         figures, rows, attempts = run(setup, draw, folder)
-    except (MeasureError, DesignError, vectors.VectorError, spice.SpiceError) as error:
+    except BENCH_ERRORS as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
     write_rows(folder / "startup.tsv", rows, attempts)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, read_columns
+from . import MeasureError, print_figures, read_columns
 from . import settle
 from .. import spice, vectors
 from ..bench import LOADS, deck, expected, load_node
@@ -188,6 +188,21 @@ def margins(first, second, per_line=10):
     return lines
 
 
+BENCH_ERRORS = (MeasureError, DesignError, vectors.VectorError, spice.SpiceError)
+
+
+def signoff_setup(design_path, load_path):
+    """The run folder and the bench setup from the environment that `signoff` sets for a bench command."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+        corner = os.environ["SIGNOFF_CORNER"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as error:
+        raise MeasureError(f"{error.args[0]} is not set") from None
+    return folder, setup_from(design_path, load_path, corner, vdd, header)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m solvesense.measure.vectors")
     parser.add_argument("--design", required=True, help="design file of cdet, for the trigger")
@@ -195,23 +210,14 @@ def main(argv=None):
     parser.add_argument("--vectors", required=True)
     args = parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        print(f"vectors: {error.args[0]} is not set", file=sys.stderr)
-        return 1
-    try:
+        folder, setup = signoff_setup(args.design, args.load)
         _, pairs = vectors.read(args.vectors)
-        setup = setup_from(args.design, args.load, corner, vdd, header)
         figures, rows, _ = run(setup, pairs, folder)
-    except (MeasureError, DesignError, vectors.VectorError, spice.SpiceError) as error:
+    except BENCH_ERRORS as error:
         print(f"vectors: {error}", file=sys.stderr)
         return 1
     write_rows(folder / "vectors.tsv", pairs, rows)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
