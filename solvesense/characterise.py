@@ -1,97 +1,282 @@
-"""Weak-inversion parameters of a kit's devices, fitted from one ngspice operating point each."""
+"""Weak-inversion fit of a kit's devices a type and length, and their Pelgrom coefficients, from ngspice."""
 
 import math
 import re
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from . import spice
-from .kits import load_kit
+from .design import load_design
+from .kits import KitError, load_kit
+from .topology import MOS, RCA8_GROUPS
 
 UT = 0.02585            # kT/q at 27 C
 VDD = 0.4
-QUANTITIES = ["id", "gm", "gds", "vth", "cgg", "cgd", "cgdo", "capbd"]
-FIT_SIZE = {"nmos": (4.0, 0.5), "pmos": (4.0, 1.0)}
+ROOT = Path(__file__).resolve().parents[1]
+JOBS = 3
+
+# WEAK-INVERSION POINTS
+FIT_VGS = (0.050, 0.075, 0.100, 0.125, 0.150, 0.175, 0.200, 0.225, 0.250, 0.275, 0.300)
+FIT_VDS = (0.10, 0.20, 0.30, 0.40)
+CAP_BIAS = VDD / 2
+WEAK_MARGIN = 0.1      # V below Vth, about 4 UT
+QUANTITIES = ["vth", "gm", "gds", "cgg", "cgd", "cgdo", "capbd"]
+
+# MISMATCH SAMPLES
+MISMATCH_SIZES = ((1.0, 0.5), (4.0, 1.0))
+SAMPLES = 40
+MISMATCH_CORNER = "tt_mm"
 
 
-def deck(kit, kind, w, l):
+def design_sizes(kit_name, folder=ROOT / "design"):
+    """Every finger size (W, L) of the committed design files on a kit and of the sizing's candidates, by type."""
+    types = {"cdet": {mos.role: mos.type for mos in MOS}, "rca8": dict(RCA8_GROUPS)}
+    sizes = {"nmos": set(), "pmos": set()}
+    for cell, roles in types.items():
+        path = Path(folder) / f"{cell}_{kit_name}.toml"
+        if not path.is_file():
+            continue
+        for role, size in load_design(path)["mos"].items():
+            sizes[roles[role]].add((size["w"], size["l"]))
+    targets = Path(folder) / f"targets_{kit_name}.toml"
+    if targets.is_file():
+        with open(targets, "rb") as handle:
+            data = tomllib.load(handle)
+        for role, size in data.get("mos", {}).items():
+            sizes[types["cdet"][role]].add((float(size["w"]), float(size["l"])))
+        amplifier = data.get("amplifier", {})
+        for kind in sizes:
+            for l in amplifier.get(f"l_{kind}", []):
+                sizes[kind].add((float(amplifier[f"finger_w_{kind}"]), float(l)))
+    if not any(sizes.values()):
+        raise KitError(f"no design file in {folder} uses kit {kit_name}")
+    return {kind: sorted(values) for kind, values in sizes.items()}
+
+
+def device_line(kit, kind, name, drain, gate, w, l):
     model = kit["device"][kind]["model"]
     sd = kit["device"][kind]["sd_um"]
+    # an inner finger of the netlist: its drain strip is shared with the next finger
     area, perimeter = w * sd, 2 * (w + sd)
-    size = f"w={w:g} l={l:g} ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
+    size = f"w={w:g} l={l:g} ad={area / 2:g} as={area:g} pd={perimeter / 2:g} ps={perimeter:g}"
     if kind == "nmos":
-        device = f"xm d g 0 0 {model} {size}"
-    else:
-        device = f"xm d g vdd vdd {model} {size}"
-    path = f"@m.xm.m{model}"
+        return f"{name} {drain} {gate} 0 0 {model} {size}"
+    return f"{name} {drain} {gate} vdd vdd {model} {size}"
+
+
+def probe(kit, kind, name, quantity):
+    return f"@m.{name}.m{kit['device'][kind]['model']}[{quantity}]"
+
+
+def node_voltage(kind, value):
+    """Node voltage for a gate or drain bias given from the source, for either type."""
+    return value if kind == "nmos" else VDD - value
+
+
+def fit_deck(kit, kind, w, l):
+    """Operating points over FIT_VGS x FIT_VDS, and Vth and capacitances at VGS = VDS = CAP_BIAS."""
+    bias = node_voltage(kind, CAP_BIAS)
     lines = [
-        f"* {kind} operating point at VGS = VDS = VDD / 2",
+        f"* {kind} at W = {w:g} um, L = {l:g} um over the weak-inversion fit points",
         spice.model_header(kit).rstrip(),
         f"vdd vdd 0 {VDD}",
-        f"vg g 0 {VDD / 2}",
-        f"vd d 0 {VDD / 2}",
-        device,
+        f"vg g 0 {bias:g}",
+        f"vd d 0 {bias:g}",
+        device_line(kit, kind, "xm", "d", "g", w, l),
         ".control",
         "op",
     ]
     for name in QUANTITIES:
-        lines += [f"let {name}_value = {path}[{name}]", f'echo "{name} = $&{name}_value"']
+        lines += [f"let {name}_value = {probe(kit, kind, 'xm', name)}", f'echo "{name} = $&{name}_value"']
+
+    # one operating point a fit point
+    for vgs in FIT_VGS:
+        for vds in FIT_VDS:
+            lines += [
+                f"alter vg dc = {node_voltage(kind, vgs):g}",
+                f"alter vd dc = {node_voltage(kind, vds):g}",
+                "op",
+                f"let id_value = {probe(kit, kind, 'xm', 'id')}",
+                f'echo "point {vgs:g} {vds:g} = $&id_value"',
+            ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def fit(values, w, l):
-    """n, Is per square, Vt0 and the DIBL coefficient sigma from one point in weak inversion."""
-    current = abs(values["id"])
-    slope = values["gm"] / current                    # 1 / (n UT)
+def read_values(output, names, label):
+    values = {}
+    for name in names:
+        match = re.search(rf"^{name} = (\S+)", output, re.M)
+        if not match:
+            raise spice.SpiceError(f"ngspice printed no {name} for {label}")
+        values[name] = float(match.group(1))
+    return values
+
+
+def read_points(output, label):
+    points = [tuple(float(value) for value in match)
+              for match in re.findall(r"^point (\S+) (\S+) = (\S+)$", output, re.M)]
+    if len(points) != len(FIT_VGS) * len(FIT_VDS):
+        raise spice.SpiceError(f"ngspice printed {len(points)} of {len(FIT_VGS) * len(FIT_VDS)} "
+                               f"fit points for {label}")
+    return points
+
+
+def fit_weak_inversion(points, w, l, vt0):
+    """n, Is per square and sigma of equation (1) by least squares on log(Id), for a given Vt0.
+
+    In weak inversion only Is exp(-Vt0 / n UT) is observable, so Vt0 is taken from the model and
+    the rest is fitted.
+    """
+    vgs, vds, current = (np.array(column, dtype=float) for column in zip(*points))
+    current = np.abs(current)
+    target = np.log(current / ((w / l) * (1 - np.exp(-vds / UT))))
+    matrix = np.column_stack([np.ones_like(vgs), vgs - vt0, vds - VDD / 2])
+    (log_is, slope, dibl), *_ = np.linalg.lstsq(matrix, target, rcond=None)
     n = 1 / (slope * UT)
-    vgs = VDD / 2
+    sigma = dibl / slope
+    error = np.exp(matrix @ [log_is, slope, dibl] - target) - 1
+    return {"n": float(n), "is_na": math.exp(log_is) * 1e9, "vt0": vt0, "sigma": float(sigma),
+            "fit_error_pct": 100 * float(np.max(np.abs(error)))}
+
+
+def fit_device(kit, kind, w, l, folder):
+    label = f"{kind} L = {l:g} um"
+    output = spice.run(fit_deck(kit, kind, w, l), folder, "fit.sp")
+    values = read_values(output, QUANTITIES, label)
     vt0 = abs(values["vth"])
-    saturation = 1 - math.exp(-(VDD / 2) / UT)
-    is_na = current / ((w / l) * math.exp((vgs - vt0) * slope) * saturation) * 1e9
-    return {
-        "n": n,
-        "is_na": is_na,
-        "vt0": vt0,
-        "sigma": values["gds"] / values["gm"],
+
+    # equation (1) holds only well below threshold, which the short PMOS reaches inside FIT_VGS
+    points = [point for point in read_points(output, label) if point[0] <= vt0 - WEAK_MARGIN + 1e-9]
+    if len({point[0] for point in points}) < 3:
+        raise KitError(f"{label}: Vth = {vt0:.3f} V leaves fewer than three gate biases of the fit "
+                       "in weak inversion")
+    table = fit_weak_inversion(points, w, l, vt0)
+    table["vgs_max"] = max(point[0] for point in points)
+    table.update({
+        "gds_gm": abs(values["gds"] / values["gm"]),
         "cgg_ff_um2": abs(values["cgg"]) * 1e15 / (w * l),
         "cgd_ff_um": (abs(values["cgd"]) + abs(values["cgdo"])) * 1e15 / w,
         "cdb_ff_um": abs(values["capbd"]) * 1e15 / w,
-        "fit_w": w,
-        "fit_l": l,
-    }
+    })
+    return table
 
 
-def characterise(kit, folder):
-    fits = {}
-    for kind, (w, l) in FIT_SIZE.items():
-        output = spice.run(deck(kit, kind, w, l), Path(folder) / kind, "op.sp")
-        values = {}
-        for name in QUANTITIES:
-            match = re.search(rf"^{name} = (\S+)", output, re.M)
-            if not match:
-                raise spice.SpiceError(f"ngspice printed no {name} for {kind}")
-            values[name] = float(match.group(1))
-        fits[kind] = fit(values, w, l)
-    return fits
+def mismatch_deck(kit, seed):
+    """One draw of the kit's mismatch model: both types at every size of MISMATCH_SIZES."""
+    lines = [
+        f"* threshold mismatch sample, seed {seed}",
+        f".option seed={seed}",
+        spice.model_header(kit, MISMATCH_CORNER).rstrip(),
+        f"vdd vdd 0 {VDD}",
+        f"vgn gn 0 {node_voltage('nmos', CAP_BIAS):g}",
+        f"vgp gp 0 {node_voltage('pmos', CAP_BIAS):g}",
+    ]
+    for kind in ("nmos", "pmos"):
+        for index, (w, l) in enumerate(MISMATCH_SIZES):
+            gate = "gn" if kind == "nmos" else "gp"
+            lines.append(device_line(kit, kind, f"x{kind}{index}", gate, gate, w, l))
+    lines += [".control", "op"]
+    for kind in ("nmos", "pmos"):
+        for index in range(len(MISMATCH_SIZES)):
+            name = f"x{kind}{index}"
+            lines += [f"let {name}_vth = {probe(kit, kind, name, 'vth')}", f'echo "{name} = $&{name}_vth"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def fit_toml(kit, fits):
+def fit_pelgrom(sizes, thresholds):
+    """A_VT in mV um from the spread of Vth (in V) at each size, through sigma = A_VT / sqrt(W L)."""
+    scale = np.array([1 / math.sqrt(w * l) for w, l in sizes])
+    spread = np.array([np.std(values, ddof=1) * 1e3 for values in thresholds])
+    return float(scale @ spread / (scale @ scale)), [float(value) for value in spread]
+
+
+def mismatch(kit, folder, pool):
+    seeds = range(1, SAMPLES + 1)
+    names = [f"x{kind}{index}" for kind in ("nmos", "pmos") for index in range(len(MISMATCH_SIZES))]
+
+    def draw(seed):
+        return spice.run(mismatch_deck(kit, seed), Path(folder) / f"mismatch_{seed}", "mismatch.sp")
+
+    outputs = pool.map(draw, seeds)
+    samples = [read_values(output, names, f"mismatch seed {seed}") for seed, output in zip(seeds, outputs)]
+    pelgrom = {}
+    for kind in ("nmos", "pmos"):
+        thresholds = [[sample[f"x{kind}{index}"] for sample in samples] for index in range(len(MISMATCH_SIZES))]
+        a_vt, spread = fit_pelgrom(MISMATCH_SIZES, thresholds)
+        pelgrom[kind] = {"a_vt_mv_um": a_vt, "samples": SAMPLES, "sigma_mv": spread}
+    return pelgrom
+
+
+def characterise(kit, folder, sizes=None):
+    """Fit tables by type and length, and Pelgrom coefficients by type."""
+    sizes = sizes or design_sizes(kit["name"])
+    jobs = [(kind, w, l) for kind, values in sizes.items() for w, l in values]
+
+    def run(job):
+        kind, w, l = job
+        return fit_device(kit, kind, w, l, Path(folder) / f"{kind}_w{w:g}_l{l:g}")
+
+    with ThreadPoolExecutor(JOBS) as pool:
+        tables = pool.map(run, jobs)
+        fits = {kind: {} for kind in sizes}
+        for (kind, w, l), table in zip(jobs, tables):
+            fits[kind][(w, l)] = table
+        pelgrom = mismatch(kit, folder, pool)
+    return fits, pelgrom
+
+
+def number(value):
+    if isinstance(value, list):
+        return "[" + ", ".join(number(item) for item in value) + "]"
+    return str(value) if isinstance(value, int) else f"{value:.4g}"
+
+
+def fit_toml(kit, fits, pelgrom):
+    command = f"`python -m solvesense characterise {kit['name']}`"
+    step = FIT_VGS[1] - FIT_VGS[0]
+    vds = ", ".join(f"{value:g}" for value in FIT_VDS)
+    sizes = " and ".join(f"{w:g} x {l:g}" for w, l in MISMATCH_SIZES)
     lines = [
         "# WEAK-INVERSION FIT",
-        f"# Written by `python -m solvesense characterise {kit['name']}` at tt, 27 C, VGS = VDS = VDD / 2 = {VDD / 2} V,",
-        "# from one ngspice operating point of each device at the size fit_w, fit_l.",
+        f"# Written by {command} at tt, 27 C, one table a device type and finger size",
+        f"# (the key, W/L in um). Equation (1) is fitted on log(Id) over VDS = {vds} V",
+        f"# and VGS = {FIT_VGS[0]:g} V to {FIT_VGS[-1]:g} V in {step:g} V steps, up to vgs_max, which stays "
+        f"{WEAK_MARGIN:g} V below Vth.",
+        f"# vt0 is the model's Vth at VGS = VDS = {CAP_BIAS:g} V, and gds_gm and the capacitances are taken there too,",
+        "# with the drain strip shared as in an inner finger of the netlist.",
     ]
-    for kind, values in fits.items():
-        lines.append(f"[fit.{kind}]")
-        lines += [f"{key} = {value:.4g}" for key, value in values.items()]
+    for kind, tables in fits.items():
+        for (w, l), table in sorted(tables.items()):
+            lines.append(f'[fit.{kind}."{w:g}/{l:g}"]')
+            lines += [f"{key} = {number(value)}" for key, value in table.items()]
+            lines.append("")
+    lines += [
+        "# PELGROM",
+        f"# Written by {command}: sigma(Vth) = a_vt_mv_um / sqrt(W L), fitted on {SAMPLES} draws",
+        f"# of the kit's mismatch model ({MISMATCH_CORNER}, seeds 1 to {SAMPLES}) at W x L = {sizes} um.",
+        "# sigma_mv holds the spread at each of the two sizes.",
+    ]
+    for kind, table in pelgrom.items():
+        lines.append(f"[pelgrom.{kind}]")
+        lines += [f"{key} = {number(value)}" for key, value in table.items()]
         lines.append("")
     return "\n".join(lines)
 
 
 def write_fit(kit_name, folder):
     kit = load_kit(kit_name)
-    fits = characterise(kit, folder)
+    fits, pelgrom = characterise(kit, folder)
     text = kit["path"].read_text()
     head = text.split("# WEAK-INVERSION FIT")[0]
-    kit["path"].write_text(head + fit_toml(kit, fits))
-    return fits
+    kit["path"].write_text(head + fit_toml(kit, fits, pelgrom))
+    summary = {f"{kind} {w:g}/{l:g}": table for kind, tables in fits.items() for (w, l), table in tables.items()}
+    for kind, table in pelgrom.items():
+        summary[f"{kind} pelgrom"] = {"a_vt_mv_um": table["a_vt_mv_um"], "samples": table["samples"]}
+        for (w, l), value in zip(MISMATCH_SIZES, table["sigma_mv"]):
+            summary[f"{kind} pelgrom"][f"sigma_mv_{w:g}x{l:g}"] = value
+    return summary

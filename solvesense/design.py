@@ -101,7 +101,25 @@ def parse_design(data):
         design["cap"][role] = entry
     if cell == "cdet":
         design["trigger"] = _trigger(data.get("trigger"))
+        design["wiring"] = _wiring(data.get("wiring", {}))
     return design
+
+
+WIRING = ("amp_in_ff", "amp_out_ff", "amp_in_out_ff", "ccouple_ff")
+
+
+def _wiring(table):
+    """Estimated layout capacitances of the amplifier's nets, in fF; none is zero."""
+    if not isinstance(table, dict):
+        raise DesignError("wiring must be a table of capacitances in fF")
+    for key in table:
+        if key not in WIRING:
+            raise DesignError(f"wiring: unknown capacitance '{key}' (known: {', '.join(WIRING)})")
+    values = {key: _number(table, "wiring", key) for key in table}
+    for key, value in values.items():
+        if value < 0:
+            raise DesignError(f"wiring: {key} must not be negative ({value!r})")
+    return values
 
 
 def _trigger(table):

@@ -151,3 +151,22 @@ def test_launch_delay_missing_or_garbled(design_text, line, message):
 def test_unknown_cell(design_text):
     with pytest.raises(DesignError, match="unknown cell 'nocell'"):
         parse('cell = "nocell"\n' + design_text)
+
+
+@pytest.mark.parametrize("table, message", [("[wiring]\nnoise_ff = 1.0\n", "unknown capacitance 'noise_ff'"),
+                                            ("[wiring]\namp_in_ff = -0.1\n", "must not be negative"),
+                                            ('[wiring]\namp_in_ff = "20"\n', "is not a number"),
+                                            ("wiring = 3\n", "must be a table")])
+def test_bad_wiring_fails(design_text, table, message):
+    text = re.sub(r"\[wiring\]\n(\w+ = .*\n)+", "", design_text)
+    if table.startswith("wiring"):
+        text = table + text
+    else:
+        text += "\n" + table
+    with pytest.raises(DesignError, match=message):
+        parse(text)
+
+
+def test_wiring_at_zero_is_accepted(design_text):
+    text = re.sub(r"amp_in_ff = \S+", "amp_in_ff = 0", design_text)
+    assert parse(text)["wiring"]["amp_in_ff"] == 0
