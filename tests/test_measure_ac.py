@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from solvesense.measure import MeasureError
-from solvesense.measure.ac import band, main
+from solvesense.measure.ac import band, main, model_ratios
 
 from conftest import CASES, ROOT
 
@@ -72,3 +72,34 @@ def test_prints_figures_as_name_equals_value(tmp_path, monkeypatch):
     assert result.returncode == 0
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert {"gain_db", "bw_hz", "f_low_hz", "f_high_hz"} <= set(names)
+
+
+@pytest.mark.parametrize("predicted_db, ratio", [(20 * math.log10(2.0), 2.0), (-20 * math.log10(2.0), 0.5)])
+def test_model_ratios_in_both_senses(predicted_db, ratio):
+    figures = {"gain_db": 0.0, "bw_hz": 1e5}
+    ratios = model_ratios(figures, {"gain_db": predicted_db, "bw_hz": ratio * 1e5})
+    assert ratios["gain_model_ratio"] == pytest.approx(ratio)
+    assert ratios["bw_model_ratio"] == pytest.approx(ratio)
+
+
+def test_model_without_a_figure_fails():
+    with pytest.raises(MeasureError, match="no bw_hz"):
+        model_ratios({"gain_db": 10.0, "bw_hz": 1e5}, {"gain_db": 10.0, "bw_hz": float("nan")})
+
+
+@pytest.mark.parametrize("design", ["no_such_design.toml", "tests/cases/ac_garbled.txt"])
+def test_missing_or_garbled_design_fails(design, tmp_path, capsys, monkeypatch):
+    data = "\n".join(f"{f:.8e} {m:.8e}" for f, m in zip(FREQ, response(FREQ, 5.0, 1e4, 1e6)))
+    (tmp_path / "ac.txt").write_text(data + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["ac.txt", "--design", str(ROOT / design)]) == 1
+    assert "ac:" in capsys.readouterr().err
+
+
+def test_prints_the_model_ratios_of_the_committed_design(tmp_path, capsys, monkeypatch):
+    data = "\n".join(f"{f:.8e} {m:.8e}" for f, m in zip(FREQ, response(FREQ, 5.0, 1e4, 1e6)))
+    (tmp_path / "ac.txt").write_text(data + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["ac.txt", "--design", str(ROOT / "design/cdet_sky130.toml")]) == 0
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert {"gain_model_ratio", "bw_model_ratio"} <= set(names)
