@@ -6,6 +6,7 @@ from .design import DesignError, load_design
 from .kits import KitError
 from .layout.devices import LayoutError
 from .measure import MeasureError, print_figures
+from .size import SizeError
 from .spice import SpiceError
 from .vectors import VectorError
 
@@ -54,6 +55,17 @@ def _startup(args):
     print_figures(trial(args.design, args.load, args.vectors, args.corner, Path(args.folder)))
 
 
+def _size(args):
+    from .size import read_limits, read_targets, report, size, write
+    targets = read_targets(args.targets)
+    limits = read_limits(args.limits or targets["limits"])
+    result = size(targets, limits)
+    print(report(result))
+    command = f"python -m solvesense size {args.targets}"
+    if args.output:
+        write(result, args.output, command, targets)
+
+
 def _margins(args):
     from .measure.vectors import margins, read_rows
     print("\n".join(margins(read_rows(args.first), read_rows(args.second))))
@@ -70,6 +82,11 @@ def main(argv=None):
     layout.add_argument("design")
     layout.add_argument("-f", "--folder", required=True, help="build folder; cdet.gds is written there")
     layout.set_defaults(run=_layout)
+    sizing = commands.add_parser("size", help="size cdet from the kit's fit, the limits and the sizing targets")
+    sizing.add_argument("targets", help="sizing targets, such as design/targets_sky130.toml")
+    sizing.add_argument("--limits", help="limits file, in place of the one that the targets name")
+    sizing.add_argument("-o", "--output", help="design file to write; without it the bounds are only printed")
+    sizing.set_defaults(run=_size)
     characterise = commands.add_parser("characterise", help="fit the weak-inversion parameters of a kit file")
     characterise.add_argument("kit")
     characterise.add_argument("-f", "--folder", default="build/characterise")
@@ -111,7 +128,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (DesignError, KitError, LayoutError, SpiceError, MeasureError, VectorError) as error:
+    except (DesignError, KitError, LayoutError, SizeError, SpiceError, MeasureError, VectorError) as error:
         print(f"solvesense: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,0 +1,477 @@
+"""Analytic sizing of cdet from the kit's weak-inversion fit, the specification's limits and the sizing targets."""
+
+import itertools
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from . import physics
+from .design import WIRING, DesignError, mim_capacitance_ff, parse_design
+from .kits import KitError, load_kit
+from .topology import CAPS, MOS
+
+AMPLIFIER = ("mp1", "mn1", "mp2", "mn2")
+ROWS = ("amp_gain", "ccouple", "quiescent", "startup", "amp_gain_mismatch")
+
+
+class SizeError(ValueError):
+    pass
+
+
+# INPUTS
+def _read_toml(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError(f"{what} {path} not found")
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise SizeError(f"{path}: {error}") from None
+
+
+def read_limits(path):
+    """The binding limits of the rows that the sizing answers, by row name."""
+    data = _read_toml(path, "limits file")
+    rows = {row.get("name"): row for row in data.get("spec", []) if isinstance(row, dict)}
+    limits = {}
+    for name in ROWS:
+        if name not in rows:
+            raise SizeError(f"{path}: no row '{name}' in the specification")
+        row = rows[name]
+        bound = row.get("min", row.get("max"))
+        if isinstance(bound, bool) or not isinstance(bound, (int, float)):
+            raise SizeError(f"{path}: row '{name}' has no numeric min or max")
+        limits[name] = {"value": float(bound), "sense": "min" if "min" in row else "max",
+                        "samples": row.get("samples")}
+    return limits
+
+
+def _number(table, section, key, positive=True):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizeError(f"targets: [{section}] {key} must be a number ({value!r})")
+    if positive and value <= 0:
+        raise SizeError(f"targets: [{section}] {key} must be positive ({value!r})")
+    return float(value)
+
+
+def _section(data, name):
+    table = data.get(name)
+    if not isinstance(table, dict):
+        raise SizeError(f"targets: no [{name}] table")
+    return table
+
+
+def read_targets(path):
+    data = _read_toml(path, "targets file")
+    if "kit" not in data:
+        raise SizeError("targets: no kit named")
+    try:
+        kit = load_kit(data["kit"])
+    except KitError as error:
+        raise SizeError(str(error)) from None
+    if not isinstance(data.get("limits"), str):
+        raise SizeError("targets: no limits file named")
+    targets = {"kit": kit, "path": Path(path), "limits": data["limits"]}
+
+    amplifier = _section(data, "amplifier")
+    targets["amplifier"] = {
+        "finger_w": {kind: _number(amplifier, "amplifier", f"finger_w_{kind}") for kind in ("pmos", "nmos")},
+        "l": {kind: [float(value) for value in amplifier.get(f"l_{kind}", [])] for kind in ("pmos", "nmos")},
+        "fingers": {kind: [int(value) for value in amplifier.get(f"fingers_{kind}", [])]
+                    for kind in ("pmos", "nmos")},
+        "ratio": [float(value) for value in amplifier.get("inverter_ratio", [])],
+        "gain_margin_db": _number(amplifier, "amplifier", "gain_margin_db", positive=False),
+        "sigmas": _number(amplifier, "amplifier", "offset_sigmas"),
+    }
+    for key in ("l", "fingers"):
+        for kind, values in targets["amplifier"][key].items():
+            if not values:
+                raise SizeError(f"targets: [amplifier] {key}_{kind} lists no candidates")
+    if not targets["amplifier"]["ratio"]:
+        raise SizeError("targets: [amplifier] inverter_ratio lists no candidates")
+
+    load = _section(data, "load")
+    targets["load"] = {key: _number(load, "load", key) for key in ("full_carry_ns", "vlog_creep_mv", "vlog_creep_us")}
+
+    ccouple = _section(data, "ccouple")
+    targets["ccouple"] = {"step_um": _number(ccouple, "ccouple", "step_um")}
+    wiring = _section(data, "wiring")
+    targets["wiring"] = {key: _number(wiring, "wiring", key, positive=False) for key in WIRING}
+
+    monostable = _section(data, "monostable")
+    targets["monostable"] = {"idle_request_ns": _number(monostable, "monostable", "idle_request_ns"),
+                             "width_factor": _number(monostable, "monostable", "width_factor"),
+                             "step_um": _number(monostable, "monostable", "step_um"),
+                             "settle_mv": _number(monostable, "monostable", "settle_mv")}
+
+    given = data.get("mos", {})
+    sized = set(AMPLIFIER)
+    for mos in MOS:
+        if mos.role not in sized and mos.role not in given:
+            raise SizeError(f"targets: {mos.role} is neither sized by the tool nor given in [mos.{mos.role}]")
+    for role in given:
+        if role in sized:
+            raise SizeError(f"targets: {role} is sized by the tool and must not be given")
+    targets["mos"] = given
+    trigger = _section(data, "trigger")
+    latch = trigger.get("latch_ns")
+    if not isinstance(latch, dict) or not latch:
+        raise SizeError("targets: [trigger] latch_ns must give the latch time at each corner")
+    targets["trigger"] = {
+        "latch_ns": {corner: _number(latch, "trigger", corner) for corner in latch},
+        "latch_factor": _number(trigger, "trigger", "latch_factor"),
+        "delay_ns": _number(trigger, "trigger", "delay_ns", positive=False),
+        "launch_min_ns": _number(trigger, "trigger", "launch_min_ns"),
+    }
+    targets["comments"] = data.get("comments", {})
+    return targets
+
+
+# AMPLIFIER
+def _fit(kit, kind, width, length):
+    try:
+        return physics.device_fit(kit, kind, width, length)
+    except (KitError, DesignError) as error:
+        raise SizeError(str(error)) from None
+
+
+def _design(kit, mos, caps, trigger, wiring):
+    data = {"kit": kit["name"], "mos": mos, "cap": caps, "trigger": trigger, "wiring": wiring}
+    try:
+        return parse_design(data)
+    except DesignError as error:
+        raise SizeError(str(error)) from None
+
+
+def offset_sigma_mv(kit, mos):
+    """Input-referred offset between the diode pair's operating point and the inverter's trip point.
+
+    A threshold step moves a balanced pair's trip point by its device's share 1/n over the pair's sum of 1/n.
+    """
+    pelgrom = kit.get("pelgrom")
+    if not isinstance(pelgrom, dict):
+        raise SizeError(f"kit {kit['name']} has no [pelgrom] coefficients")
+    variance = 0.0
+    for pmos, nmos in (("mp1", "mn1"), ("mp2", "mn2")):
+        slopes = {}
+        for role, kind in ((pmos, "pmos"), (nmos, "nmos")):
+            size = mos[role]
+            slopes[role] = 1 / _fit(kit, kind, size["w"], size["l"])["n"]
+        total = sum(slopes.values())
+        for role, kind in ((pmos, "pmos"), (nmos, "nmos")):
+            size = mos[role]
+            sigma = physics.pelgrom_sigma(pelgrom[kind]["a_vt_mv_um"], size["w"], size["l"], size["nf"])
+            variance += (slopes[role] / total * sigma) ** 2
+    return math.sqrt(variance)
+
+
+def _inverter_point(design, shift):
+    """Output level and small-signal elements of the inverter with its input moved by shift from amp_in."""
+    kit, mos = design["kit"], design["mos"]
+    elements = physics.amplifier(design)
+    vin = elements["amp_in_v"] + shift
+    fits = {role: _fit(kit, "nmos" if role.startswith("mn") else "pmos", mos[role]["w"], mos[role]["l"])
+            for role in ("mn2", "mp2")}
+    wn, ln = mos["mn2"]["w"] * mos["mn2"]["nf"], mos["mn2"]["l"]
+    wp, lp = mos["mp2"]["w"] * mos["mp2"]["nf"], mos["mp2"]["l"]
+
+    def current(vout):
+        down = physics.drain_current(fits["mn2"], wn, ln, vin, vout)
+        up = physics.drain_current(fits["mp2"], wp, lp, physics.VDD - vin, physics.VDD - vout)
+        return down - up
+
+    low, high = 1e-4, physics.VDD - 1e-4
+    if current(low) > 0 or current(high) < 0:
+        return None
+    for _ in range(100):
+        middle = (low + high) / 2
+        if current(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    vout = (low + high) / 2
+    step = 1e-5
+    gds = (current(vout + step) - current(vout - step)) / (2 * step)
+    delta = 1e-5
+    dn = physics.drain_current(fits["mn2"], wn, ln, vin + delta, vout) - physics.drain_current(
+        fits["mn2"], wn, ln, vin - delta, vout)
+    dp = physics.drain_current(fits["mp2"], wp, lp, physics.VDD - vin + delta, physics.VDD - vout) - \
+        physics.drain_current(fits["mp2"], wp, lp, physics.VDD - vin - delta, physics.VDD - vout)
+    gm = (dn + dp) / (2 * delta)
+    return {"vout": vout, "gain": gm / gds, "rout": 1 / gds, "elements": elements}
+
+
+def peak_gain_db(elements, gain, rout):
+    freq = np.logspace(2, 8, 601)
+    return 20 * math.log10(float(np.max(np.abs(physics.response(elements, freq, gain, rout)))))
+
+
+def output_window(design, floor_db):
+    """Lowest and highest idle level of amp_out at which the predicted peak gain still reaches floor_db."""
+    def gain_at(shift):
+        point = _inverter_point(design, shift)
+        if point is None:
+            return None, -math.inf
+        return point["vout"], peak_gain_db(point["elements"], point["gain"], point["rout"])
+
+    if gain_at(0.0)[1] < floor_db:
+        return None
+    edges = []
+    for direction in (-1, 1):
+        good, bad = 0.0, None
+        for step in range(1, 61):
+            shift = direction * step * 0.001
+            if gain_at(shift)[1] < floor_db:
+                bad = shift
+                break
+            good = shift
+        if bad is None:
+            edges.append(gain_at(good)[0])
+            continue
+        for _ in range(20):
+            middle = (good + bad) / 2
+            if gain_at(middle)[1] >= floor_db:
+                good = middle
+            else:
+                bad = middle
+        edges.append(gain_at(good)[0])
+    return min(edges), max(edges)
+
+
+def amplifier_figures(design, limits, targets):
+    band = physics.amplifier_band(design)
+    nominal = _inverter_point(design, 0.0)
+    sigma_in = offset_sigma_mv(design["kit"], design["mos"])
+    sigma_out = band["gain"] * sigma_in
+    window = output_window(design, limits["amp_gain_mismatch"]["value"])
+    figures = dict(band)
+    figures.update({
+        "amp_out_v": nominal["vout"] if nominal else float("nan"),
+        "offset_sigma_mv": sigma_in,
+        "out_sigma_mv": sigma_out,
+        "window_low_v": window[0] if window else float("nan"),
+        "window_high_v": window[1] if window else float("nan"),
+    })
+    if window and nominal:
+        room = min(window[1] - nominal["vout"], nominal["vout"] - window[0]) * 1e3
+        figures["offset_margin_mv"] = room - targets["amplifier"]["sigmas"] * sigma_out
+    else:
+        figures["offset_margin_mv"] = -math.inf
+    # R8: VLOG creeps up after the ramp, the creep reaches amp_in through Ccouple, and amp_out settles with
+    # the input time constant until the gain times the tail is within the monostable's tolerance
+    tau = band["rin"] * (band["cin"] + band["ccouple"])
+    kick = targets["load"]["vlog_creep_mv"] * band["ccouple"] / (band["ccouple"] + band["cin"])
+    tail = max(1.0, math.log(band["gain"] * kick / targets["monostable"]["settle_mv"]))
+    figures["tau_in_us"] = tau * 1e6
+    figures["settle_us"] = targets["load"]["vlog_creep_us"] + tau * 1e6 * tail
+    return figures
+
+
+def candidates(targets):
+    amplifier = targets["amplifier"]
+    for lp, ln, fp, fn, ratio in itertools.product(amplifier["l"]["pmos"], amplifier["l"]["nmos"],
+                                                   amplifier["fingers"]["pmos"], amplifier["fingers"]["nmos"],
+                                                   amplifier["ratio"]):
+        inverter_p, inverter_n = fp * ratio, fn * ratio
+        if abs(inverter_p - round(inverter_p)) > 1e-9 or abs(inverter_n - round(inverter_n)) > 1e-9:
+            continue
+        wp, wn = amplifier["finger_w"]["pmos"], amplifier["finger_w"]["nmos"]
+        yield {
+            "mp1": {"w": wp, "l": lp, "nf": fp}, "mn1": {"w": wn, "l": ln, "nf": fn},
+            "mp2": {"w": wp, "l": lp, "nf": int(round(inverter_p))},
+            "mn2": {"w": wn, "l": ln, "nf": int(round(inverter_n))},
+        }
+
+
+# BOUNDS
+def bounds(figures, limits, targets, quiescent_na):
+    """Each bound of the sizing with its value, limit and margin (positive when met)."""
+    full_carry = targets["load"]["full_carry_ns"] * 1e-9
+    idle = targets["monostable"]["idle_request_ns"] * 1e-9
+    gain_floor = limits["amp_gain"]["value"] + targets["amplifier"]["gain_margin_db"]
+    rows = [
+        ("amp_gain", "predicted peak gain (dB)", figures["gain_db"], gain_floor, "min"),
+        # the high pass must hold amp_out up over a full ripple, and the low pass follow within half the idle width
+        ("band", "low corner (kHz)", figures["f_low_hz"] / 1e3, 1 / (2 * math.pi * full_carry) / 1e3, "max"),
+        ("band", "high corner (kHz)", figures["f_high_hz"] / 1e3, 1 / (math.pi * idle) / 1e3, "min"),
+        ("ccouple", "Ccouple with extraction (fF)", figures["ccouple_ff"], limits["ccouple"]["value"], "max"),
+        ("quiescent", "amplifier and bleeder (nA)", quiescent_na, limits["quiescent"]["value"], "max"),
+        ("startup", "settling after VLOG's creep (us)", figures["settle_us"], limits["startup"]["value"], "max"),
+        ("amp_gain_mismatch", f"room of amp_out less {targets['amplifier']['sigmas']:g} sigma (mV)",
+         figures["offset_margin_mv"], 0.0, "min"),
+    ]
+    result = []
+    for row, name, value, limit, sense in rows:
+        margin = (value - limit) if sense == "min" else (limit - value)
+        result.append({"row": row, "bound": name, "value": value, "limit": limit, "sense": sense,
+                       "margin": margin})
+    return result
+
+
+# TRIGGER
+SERIES = (1.0, 1.5, 2.0, 3.0, 5.0)
+
+
+def round_up_series(value):
+    """The least number of the series 1, 1.5, 2, 3, 5 times a power of ten that is not below value."""
+    decade = 10 ** math.floor(math.log10(value))
+    for factor in SERIES + (10.0,):
+        if factor * decade >= value * (1 - 1e-12):
+            return factor * decade
+    raise AssertionError("unreachable")
+
+
+def trigger(targets):
+    """Trigger widths that outlast the loop's latch time at each corner by the latch factor."""
+    given = targets["trigger"]
+    widths = {corner: round_up_series(given["latch_factor"] * latch) for corner, latch in given["latch_ns"].items()}
+    return {"width_ns": widths, "delay_ns": given["delay_ns"], "launch_min_ns": given["launch_min_ns"]}
+
+
+# MONOSTABLE
+def monostable(kit, mos, amp_out_v, targets):
+    """Cmono from equation (4), mres taken as R = VDD / I at its idle gate voltage, on the step grid.
+
+    The width factor is the idle Request of a simulated design over this law's width for it.
+    """
+    size = mos["mres"]
+    current = physics.drain_current(_fit(kit, "pmos", size["w"], size["l"]), size["w"] * size["nf"], size["l"],
+                                    physics.VDD - amp_out_v, physics.VDD / 2)
+    resistance = physics.VDD / current
+    factor = targets["monostable"]["width_factor"]
+    capacitance = targets["monostable"]["idle_request_ns"] * 1e-9 / (factor * math.log(2) * resistance) * 1e15
+    step = targets["monostable"]["step_um"]
+    mim = kit["device"]["mim"]
+    side = math.sqrt(capacitance / mim["area_ff_um2"]) - mim["dw_um"]
+    side = max(mim["w_min"], min(mim["w_max"], round(side / step) * step))
+    return {"side_um": side, "cmono_ff": capacitance, "mres_na": current * 1e9,
+            "idle_ns": factor * math.log(2) * resistance * mim_capacitance_ff(kit, side, side) * 1e-15 * 1e9}
+
+
+def ccouple_side(kit, limits, targets):
+    """The largest square MIM on the step grid whose extracted value stays within the ccouple row."""
+    mim = kit["device"]["mim"]
+    step = targets["ccouple"]["step_um"]
+    extra = targets["wiring"]["ccouple_ff"]
+    side = math.floor((mim["w_max"] + 1e-9) / step) * step
+    while side >= mim["w_min"] and mim_capacitance_ff(kit, side, side) + extra > limits["ccouple"]["value"]:
+        side -= step
+    if side < mim["w_min"]:
+        raise SizeError(f"ccouple: no MIM of at least {mim['w_min']} um fits within "
+                        f"{limits['ccouple']['value']:g} fF")
+    return round(side, 6)
+
+
+# SIZING
+def _hard(checked):
+    return [bound for bound in checked if bound["row"] != "amp_gain_mismatch"]
+
+
+def choose(tried):
+    """The candidate with the most offset room, then the most gain, then the least current, among those that
+    meet every other bound; a SizeError names the bound that the least failing candidate misses."""
+    feasible = [entry for entry in tried if all(bound["margin"] >= 0 for bound in _hard(entry[2]))]
+    if not feasible:
+        amplifier, figures, checked = max(tried, key=lambda entry: min(b["margin"] for b in _hard(entry[2])))
+        worst = min(_hard(checked), key=lambda bound: bound["margin"])
+        raise SizeError(f"infeasible: row {worst['row']}, {worst['bound']} = {worst['value']:.4g} against "
+                        f"{worst['sense']} {worst['limit']:.4g}, in the best of {len(tried)} amplifier candidates")
+    return max(feasible, key=lambda entry: (round(entry[1]["offset_margin_mv"], 3), round(entry[1]["gain_db"], 3),
+                                            -entry[1]["bias_a"]))
+
+
+def size(targets, limits):
+    kit = targets["kit"]
+    side = ccouple_side(kit, limits, targets)
+    caps = {"ccouple": {"w": side, "l": side}, "cmono": {"w": 10.0, "l": 10.0}}
+    base = {role: dict(table) for role, table in targets["mos"].items()}
+    widths = trigger(targets)
+    bleed = base["mbleed"]
+    bleeder = physics.drain_current(_fit(kit, "nmos", bleed["w"], bleed["l"]), bleed["w"] * bleed["nf"], bleed["l"],
+                                    physics.VDD, physics.VDD) * 1e9
+    tried = []
+    for amplifier in candidates(targets):
+        mos = dict(base)
+        mos.update(amplifier)
+        design = _design(kit, mos, caps, widths, targets["wiring"])
+        figures = amplifier_figures(design, limits, targets)
+        figures["ccouple_ff"] = figures["ccouple"] * 1e15
+        quiescent = figures["bias_a"] * 1e9 + bleeder
+        checked = bounds(figures, limits, targets, quiescent)
+        tried.append((amplifier, figures, checked))
+    if not tried:
+        raise SizeError("targets: the amplifier candidates are empty after the inverter ratio")
+
+    amplifier, figures, checked = choose(tried)
+    feasible = sum(all(bound["margin"] >= 0 for bound in _hard(entry[2])) for entry in tried)
+
+    mos = dict(base)
+    mos.update(amplifier)
+    mono = monostable(kit, mos, figures["amp_out_v"], targets)
+    caps["cmono"] = {"w": mono["side_um"], "l": mono["side_um"]}
+    design = _design(kit, mos, caps, widths, targets["wiring"])
+    return {"design": design, "figures": figures, "bounds": checked, "monostable": mono,
+            "candidates": len(tried), "feasible": feasible}
+
+
+# OUTPUT
+def design_text(result, command, targets):
+    design = result["design"]
+    comments = targets["comments"]
+    lines = [f"# Written by `{command}`; edit the targets, not this file.",
+             "# Widths are finger widths in um; each finger is its own device in the netlist.",
+             f'kit = "{design["kit"]["name"]}"', ""]
+    for mos in MOS:
+        size = design["mos"][mos.role]
+        if mos.role in comments:
+            lines.append(f"# {comments[mos.role]}")
+        lines += [f"[mos.{mos.role}]", f"w = {size['w']:g}", f"l = {size['l']:g}", f"nf = {size['nf']}", ""]
+    for cap in CAPS:
+        size = design["cap"][cap.role]
+        if cap.role in comments:
+            lines.append(f"# {comments[cap.role]}")
+        lines += [f"[cap.{cap.role}]", f"w = {size['w']:g}", f"l = {size['l']:g}", ""]
+    lines.append("# estimated wiring of the amplifier's nets, in fF")
+    lines.append("[wiring]")
+    lines += [f"{key} = {value:g}" for key, value in design["wiring"].items()]
+    lines.append("")
+    trigger = design["trigger"]
+    widths = ", ".join(f"{corner} = {value:g}" for corner, value in trigger["width_ns"].items())
+    if "trigger" in comments:
+        lines.append(f"# {comments['trigger']}")
+    lines += ["[trigger]", f"width_ns = {{{widths}}}", f"delay_ns = {trigger['delay_ns']:g}",
+              f"launch_min_ns = {trigger['launch_min_ns']:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def report(result):
+    figures, mono = result["figures"], result["monostable"]
+    chosen = ", ".join(f"{role} {size['nf']} x {size['w']:g}/{size['l']:g}" for role, size in
+                       ((role, result["design"]["mos"][role]) for role in AMPLIFIER))
+    lines = [f"amplifier: {result['feasible']} of {result['candidates']} candidates meet the hard bounds; chosen "
+             f"{chosen}",
+             "row | bound | value | limit | margin"]
+    for bound in result["bounds"]:
+        word = "at least" if bound["sense"] == "min" else "at most"
+        lines.append(f"{bound['row']} | {bound['bound']} | {bound['value']:.4g} | {word} {bound['limit']:.4g} | "
+                     f"{bound['margin']:+.4g}")
+    lines.append(f"predicted: {figures['gain_db']:.2f} dB, {figures['f_low_hz'] / 1e3:.1f} to "
+                 f"{figures['f_high_hz'] / 1e3:.1f} kHz, amp_out {figures['amp_out_v']:.3f} V, "
+                 f"bias {figures['bias_a'] * 1e9:.2f} nA, tau_in {figures['tau_in_us']:.2f} us")
+    lines.append(f"offset: {figures['offset_sigma_mv']:.2f} mV at the input, {figures['out_sigma_mv']:.1f} mV at "
+                 f"amp_out, window {figures['window_low_v']:.3f} to {figures['window_high_v']:.3f} V")
+    lines.append(f"monostable: mres {mono['mres_na']:.2f} nA at idle, Cmono {mono['cmono_ff']:.1f} fF, side "
+                 f"{mono['side_um']:g} um, idle width {mono['idle_ns']:.0f} ns")
+    return "\n".join(lines)
+
+
+def write(result, path, command, targets):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(path.suffix + ".part")
+    partial.write_text(design_text(result, command, targets))
+    partial.replace(path)

@@ -1,0 +1,255 @@
+import math
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+import pytest
+
+from solvesense import physics, size
+from solvesense.design import load_design
+from solvesense.size import SizeError
+
+from conftest import ROOT
+
+TARGETS = ROOT / "design/targets_sky130.toml"
+LIMITS = ROOT / "signoff/cdet_sky130.limits.toml"
+
+
+@pytest.fixture
+def targets_text():
+    return TARGETS.read_text()
+
+
+def targets_from(tmp_path, text):
+    path = tmp_path / "targets.toml"
+    path.write_text(text.replace('limits = "signoff/', f'limits = "{ROOT}/signoff/'))
+    return size.read_targets(path)
+
+
+# SERIES
+@pytest.mark.parametrize("value, expected", [(100, 100), (100.01, 150), (150.01, 200), (200.01, 300), (300.01, 500),
+                                             (500.01, 1000), (282.9, 300), (804.3, 1000), (126.6, 150)])
+def test_round_up_series(value, expected):
+    assert size.round_up_series(value) == pytest.approx(expected)
+
+
+def test_trigger_outlasts_the_latch_by_the_factor(tmp_path, targets_text):
+    widths = size.trigger(targets_from(tmp_path, targets_text))["width_ns"]
+    assert widths == {"tt": 300, "ss": 1000, "ff": 150}
+
+
+# EQUATION (3)
+def test_predicted_gain_against_the_hand_formula_of_equation_3():
+    # two real poles: the peak of s Cc Rin A / ((1 + s tau1)(1 + s tau2)) is A Cc Rin / (tau1 + tau2)
+    design = load_design(ROOT / "design/cdet_sky130.toml")
+    elements = physics.amplifier(design)
+    tau1 = elements["rin"] * (elements["cin"] + elements["ccouple"])
+    tau2 = elements["rout"] * elements["cload"]
+    hand = 20 * math.log10(elements["gain"] * elements["ccouple"] * elements["rin"] / (tau1 + tau2))
+    freq = np.logspace(1, 10, 1801)
+    equation = np.abs(physics.bandpass(freq, elements["ccouple"], elements["rin"], elements["cin"], elements["gain"],
+                                       elements["rout"], elements["cload"]))
+    assert 20 * math.log10(equation.max()) == pytest.approx(hand, abs=0.05)
+    # the two-node response keeps the Miller current, which moves the gain by far less than a factor of 2
+    assert physics.amplifier_band(design)["gain_db"] == pytest.approx(hand, abs=1.5)
+    assert size.peak_gain_db(elements, elements["gain"], elements["rout"]) == pytest.approx(
+        physics.amplifier_band(design)["gain_db"], abs=0.05)
+
+
+def test_two_node_response_without_miller_is_equation_3():
+    elements = {"rin": 5e6, "cin": 180e-15, "ccouple": 250e-15, "gain": 30.0, "rout": 2e8, "cload": 20e-15,
+                "miller": 0.0}
+    freq = np.logspace(2, 8, 601)
+    two_node = physics.response(elements, freq)
+    equation = physics.bandpass(freq, 250e-15, 5e6, 180e-15, 30.0, 2e8, 20e-15)
+    assert np.allclose(two_node, equation, rtol=1e-9)
+
+
+# OFFSET
+def test_offset_of_a_balanced_pair_by_hand():
+    kit = load_design(ROOT / "design/cdet_sky130.toml")["kit"]
+    mos = {role: {"w": 4.0, "l": 1.0 if role.startswith("mp") else 0.5, "nf": 2} for role in size.AMPLIFIER}
+    sigma = size.offset_sigma_mv(kit, mos)
+    n_p = physics.device_fit(kit, "pmos", 4.0, 1.0)["n"]
+    n_n = physics.device_fit(kit, "nmos", 4.0, 0.5)["n"]
+    share_p, share_n = (1 / n_p) / (1 / n_p + 1 / n_n), (1 / n_n) / (1 / n_p + 1 / n_n)
+    sigma_p = kit["pelgrom"]["pmos"]["a_vt_mv_um"] / math.sqrt(8 * 1.0)
+    sigma_n = kit["pelgrom"]["nmos"]["a_vt_mv_um"] / math.sqrt(8 * 0.5)
+    pair = math.hypot(share_p * sigma_p, share_n * sigma_n)
+    assert sigma == pytest.approx(math.sqrt(2) * pair, rel=1e-9)
+
+
+def test_offset_falls_with_area():
+    kit = load_design(ROOT / "design/cdet_sky130.toml")["kit"]
+    small = {role: {"w": 4.0, "l": 0.5, "nf": 1} for role in size.AMPLIFIER}
+    large = {role: {"w": 4.0, "l": 0.5, "nf": 4} for role in size.AMPLIFIER}
+    assert size.offset_sigma_mv(kit, large) == pytest.approx(size.offset_sigma_mv(kit, small) / 2, rel=1e-9)
+
+
+def test_kit_without_pelgrom_fails():
+    kit = dict(load_design(ROOT / "design/cdet_sky130.toml")["kit"])
+    del kit["pelgrom"]
+    with pytest.raises(SizeError, match="no \\[pelgrom\\]"):
+        size.offset_sigma_mv(kit, {role: {"w": 4.0, "l": 0.5, "nf": 1} for role in size.AMPLIFIER})
+
+
+# CHOICE
+def entry(name, offset, gain, bias, hard_margin=1.0):
+    checked = [{"row": "amp_gain", "bound": "gain", "value": gain, "limit": 15, "sense": "min",
+                "margin": hard_margin},
+               {"row": "amp_gain_mismatch", "bound": "room", "value": offset, "limit": 0, "sense": "min",
+                "margin": offset}]
+    return ({"name": name}, {"offset_margin_mv": offset, "gain_db": gain, "bias_a": bias}, checked)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_takes_the_most_offset_room_in_both_orders(order):
+    tried = [entry("a", -150.0, 16.0, 1e-8), entry("b", -120.0, 15.5, 2e-8)][::order]
+    assert size.choose(tried)[0]["name"] == "b"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_breaks_a_tie_on_gain_then_current(order):
+    tried = [entry("a", -120.0, 16.0, 2e-8), entry("b", -120.0, 15.5, 1e-8)][::order]
+    assert size.choose(tried)[0]["name"] == "a"
+    tried = [entry("a", -120.0, 16.0, 2e-8), entry("b", -120.0, 16.0, 1e-8)][::order]
+    assert size.choose(tried)[0]["name"] == "b"
+
+
+def test_choice_skips_a_candidate_just_past_a_hard_bound():
+    tried = [entry("a", -10.0, 16.0, 1e-8, hard_margin=-0.001), entry("b", -120.0, 15.5, 1e-8, hard_margin=0.0)]
+    assert size.choose(tried)[0]["name"] == "b"
+
+
+def test_no_feasible_candidate_names_the_row():
+    tried = [entry("a", -10.0, 14.0, 1e-8, hard_margin=-1.0), entry("b", -10.0, 14.5, 1e-8, hard_margin=-0.5)]
+    with pytest.raises(SizeError, match="infeasible: row amp_gain"):
+        size.choose(tried)
+
+
+# BOUNDS
+def test_ccouple_side_just_within_the_row(tmp_path, targets_text):
+    targets = targets_from(tmp_path, targets_text)
+    kit = targets["kit"]
+    limits = size.read_limits(LIMITS)
+    side = size.ccouple_side(kit, limits, targets)
+    extra = targets["wiring"]["ccouple_ff"]
+    assert size.mim_capacitance_ff(kit, side, side) + extra <= limits["ccouple"]["value"]
+    step = targets["ccouple"]["step_um"]
+    assert size.mim_capacitance_ff(kit, side + step, side + step) + extra > limits["ccouple"]["value"]
+
+
+def test_ccouple_row_too_tight_fails(tmp_path, targets_text):
+    targets = targets_from(tmp_path, targets_text)
+    limits = size.read_limits(LIMITS)
+    limits["ccouple"]["value"] = 10.0
+    with pytest.raises(SizeError, match="ccouple: no MIM"):
+        size.ccouple_side(targets["kit"], limits, targets)
+
+
+def test_infeasible_gain_row_stops_with_its_name(tmp_path, targets_text):
+    targets = targets_from(tmp_path, targets_text)
+    limits = size.read_limits(LIMITS)
+    limits["amp_gain"]["value"] = 40.0
+    with pytest.raises(SizeError, match="infeasible: row amp_gain"):
+        size.size(targets, limits)
+
+
+def test_startup_row_just_below_the_settling_fails(tmp_path, targets_text):
+    targets = targets_from(tmp_path, targets_text)
+    limits = size.read_limits(LIMITS)
+    result = size.size(targets, limits)
+    settle = next(b["value"] for b in result["bounds"] if b["row"] == "startup")
+    assert settle <= limits["startup"]["value"]
+    limits["startup"]["value"] = 0.5
+    with pytest.raises(SizeError, match="infeasible: row startup"):
+        size.size(targets, limits)
+
+
+# INPUTS
+def test_missing_row_fails(tmp_path):
+    text = LIMITS.read_text()
+    path = tmp_path / "limits.toml"
+    path.write_text(re.sub(r'\[\[spec\]\]\nname = "ccouple"', '[[spec]]\nname = "nocouple"', text))
+    with pytest.raises(SizeError, match="no row 'ccouple'"):
+        size.read_limits(path)
+
+
+@pytest.mark.parametrize("text, message", [("[[spec]\n", "Expected|expected|Invalid|invalid"),
+                                           ("", "no row")])
+def test_garbled_limits_fail(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(SizeError, match=message):
+        size.read_limits(path)
+
+
+def test_unknown_kit_fails(tmp_path, targets_text):
+    with pytest.raises(SizeError, match="unknown kit 'nokit'"):
+        targets_from(tmp_path, targets_text.replace('kit = "sky130"', 'kit = "nokit"'))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("idle_request_ns = 2850", 'idle_request_ns = "2850"', "idle_request_ns must be a number"),
+    ("width_factor = 0.936", "width_factor = -0.936", "width_factor must be positive"),
+    ("amp_out_ff = 9.4", "", "amp_out_ff must be a number"),
+    ("full_carry_ns = 4906", "full_carry_ns = 0", "full_carry_ns must be positive"),
+    ("[mos.mres]\nw = 3.0\nl = 0.5\nnf = 2\n", "", "mres is neither sized"),
+    ("latch_factor = 3.0", "", "latch_factor must be a number"),
+])
+def test_bad_targets_fail(tmp_path, targets_text, old, new, message):
+    assert old in targets_text
+    with pytest.raises(SizeError, match=message):
+        targets_from(tmp_path, targets_text.replace(old, new))
+
+
+def test_a_given_amplifier_device_fails(tmp_path, targets_text):
+    with pytest.raises(SizeError, match="mp1 is sized by the tool"):
+        targets_from(tmp_path, targets_text + "\n[mos.mp1]\nw = 4.0\nl = 1.0\nnf = 4\n")
+
+
+def test_garbled_kit_fit_fails(tmp_path, targets_text, monkeypatch):
+    targets = targets_from(tmp_path, targets_text)
+    targets["kit"] = dict(targets["kit"])
+    targets["kit"]["fit"] = {"nmos": {"4/0.5": {"n": "x"}}, "pmos": {}}
+    with pytest.raises(SizeError):
+        size.size(targets, size.read_limits(LIMITS))
+
+
+# COMMAND
+def test_committed_design_is_the_tool_output(tmp_path):
+    output = tmp_path / "cdet.toml"
+    result = subprocess.run([sys.executable, "-m", "solvesense", "size", "design/targets_sky130.toml",
+                             "-o", str(output)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert output.read_text() == (ROOT / "design/cdet_sky130.toml").read_text()
+
+
+def test_command_writes_nothing_on_an_infeasible_row(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(re.sub(r'(name = "amp_gain"\nfigure = "ac.gain_db"\nmin = )12', r"\g<1>40",
+                             LIMITS.read_text()))
+    output = tmp_path / "cdet.toml"
+    result = subprocess.run([sys.executable, "-m", "solvesense", "size", "design/targets_sky130.toml",
+                             "--limits", str(limits), "-o", str(output)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "infeasible: row amp_gain" in result.stderr
+    assert not output.exists()
+
+
+# MONOSTABLE
+def test_cmono_from_the_width_law_by_hand(tmp_path, targets_text):
+    targets = targets_from(tmp_path, targets_text)
+    kit = targets["kit"]
+    mos = {"mres": {"w": 3.0, "l": 0.5, "nf": 2}}
+    result = size.monostable(kit, mos, 0.24, targets)
+    current = physics.drain_current(physics.device_fit(kit, "pmos", 3.0, 0.5), 6.0, 0.5, 0.16, 0.2)
+    hand = targets["monostable"]["idle_request_ns"] * 1e-9 * current / (
+        targets["monostable"]["width_factor"] * math.log(2) * 0.4) * 1e15
+    assert result["cmono_ff"] == pytest.approx(hand, rel=1e-9)
+    side = result["side_um"]
+    step = targets["monostable"]["step_um"]
+    assert abs(size.mim_capacitance_ff(kit, side, side) - hand) <= size.mim_capacitance_ff(
+        kit, side + step / 2, side + step / 2) - size.mim_capacitance_ff(kit, side, side) + 1e-9
