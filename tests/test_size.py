@@ -11,7 +11,7 @@ from solvesense import physics, size
 from solvesense.design import load_design
 from solvesense.size import SizeError
 
-from conftest import ROOT
+from conftest import ROOT, need_tool
 
 TARGETS = ROOT / "design/targets_sky130.toml"
 LIMITS = ROOT / "signoff/cdet_sky130.limits.toml"
@@ -253,3 +253,29 @@ def test_cmono_from_the_width_law_by_hand(tmp_path, targets_text):
     step = targets["monostable"]["step_um"]
     assert abs(size.mim_capacitance_ff(kit, side, side) - hand) <= size.mim_capacitance_ff(
         kit, side + step / 2, side + step / 2) - size.mim_capacitance_ff(kit, side, side) + 1e-9
+
+
+# OFFSET AGAINST MISMATCH SAMPLES
+def test_offset_at_amp_out_against_30_mismatch_samples(tmp_path):
+    # the spread of amp_out over 30 instances of the schematic, each with its own draw of the kit's
+    # mismatch model, against the prediction gain times the input-referred sigma; 30 draws leave about
+    # 13 % on a sigma
+    need_tool("ngspice")
+    from solvesense import spice
+    from solvesense.netlist import write_netlist
+    design = load_design(ROOT / "design/cdet_sky130.toml")
+    kit = design["kit"]
+    write_netlist(design, tmp_path / "cdet.spice")
+    count = 30
+    lines = ["* amp_out of 30 instances under mismatch", ".option seed=1", spice.model_header(kit, "tt_mm").rstrip(),
+             f".include {tmp_path / 'cdet.spice'}", "vdd vdd 0 0.4", "vlog vlog 0 0.4", "vtrig trig 0 0"]
+    lines += [f"xdut{index} vdd 0 vlog trig req{index} cdet" for index in range(count)]
+    lines += [".control", "op"]
+    lines += [f'echo "amp_out{index} = $&v(xdut{index}.amp_out)"' for index in range(count)]
+    lines += [".endc", ".end"]
+    output = spice.run("\n".join(lines) + "\n", tmp_path)
+    levels = [float(re.search(rf"^amp_out{index} = (\S+)", output, re.M).group(1)) for index in range(count)]
+    simulated = float(np.std(levels, ddof=1)) * 1e3
+    predicted = physics.amplifier(design)["gain"] * size.offset_sigma_mv(kit, design["mos"])
+    print(f"amp_out sigma: predicted {predicted:.1f} mV, simulated {simulated:.1f} mV")
+    assert 0.5 < predicted / simulated < 2.0, (predicted, simulated)

@@ -18,6 +18,15 @@ On a machine with Python 3.11, Magic, netgen, ngspice, KLayout, `signoff` and th
 `build/`. `make test` runs the unit tests and `signoff run` on each configuration. CI runs the same through
 `.ci/run`.
 
+`design/cdet_sky130.toml` is written by the sizing tool from the kit's fit, the locked limits and the targets
+file, whose given devices and choices say where they came from:
+
+    .venv/bin/python -m solvesense characterise sky130      # refit solvesense/kits/sky130.toml
+    .venv/bin/python -m solvesense size design/targets_sky130.toml -o design/cdet_sky130.toml
+
+The tool prints each bound with its margin. A row that no candidate can meet stops it with the row's name and
+writes nothing. `docs/sizing_sky130.md` explains the bounds and the choices.
+
 The load of the benches is `rca8`, an 8-bit ripple-carry adder of mirror full adders, written from
 `design/rca8_sky130.toml`. The vectors bench runs 200 fixed-seed operand pairs from `tests/cases/vectors.txt`,
 which `python -m solvesense vectors --seed 1` wrote. For sizing trials on the schematics:
@@ -61,7 +70,7 @@ diffusion and tap as gate, source or drain, and bulk.
 | folder | contents |
 |---|---|
 | `solvesense/` | the tool: design reader, netlist, physics, layout, measurements, kit files |
-| `design/` | sized design files, one a kit |
+| `design/` | sizing targets and the design files that the tool writes, one a kit |
 | `benches/` | ngspice decks of the benches |
 | `signoff/` | configurations, locked limits, the pending list |
 | `docs/` | sizing notes, bench rules, review table |

@@ -7,7 +7,7 @@ mismatch samples that the rows ask for. A bench prints its figures as `name = va
 
 | bench | deck or command | figures |
 |---|---|---|
-| ac | `benches/ac.sp`, then `python3 -m solvesense.measure.ac` on the sweep | gain_db, f_low_hz, f_high_hz, bw_hz, f_peak_hz, amp_in_v, amp_out_v |
+| ac | `benches/ac.sp`, then `python3 -m solvesense.measure.ac` on the sweep and the design file | gain_db, f_low_hz, f_high_hz, bw_hz, f_peak_hz, amp_in_v, amp_out_v, gain_model_db, bw_model_hz, gain_model_ratio, bw_model_ratio |
 | caps | `python3 -m solvesense.measure.caps --kit sky130` | ccouple_ff, cmono_ff |
 | iq | `benches/iq.sp` | iq_na |
 | vectors | `python3 -m solvesense.measure.vectors` on `cdet` and `rca8` | after_settle_pct, correlation, mean_saving_pct, worst_comp_ns, full_carry_ns, longest_draw_ns, mean_delay_ns, missing_pulses, unsettled, vlog_drop_mv, vlog_recovery_ns, vlog_idle_mv, period_ns, step_ns, the pre-run ripples |
@@ -17,7 +17,8 @@ mismatch samples that the rows ask for. A bench prints its figures as `name = va
 - ac. VLOG is held by a source with 1 V of AC from 1 kHz to 1 GHz. Its DC level is VDD, the idle level without a
   load, because Ccouple keeps it off the amplifier's operating point. gain_db is the peak of |v(amp_out)/v(VLOG)|,
   and f_low_hz and f_high_hz are the -3 dB points on either side of the peak. A sweep that does not fall by 3 dB
-  on both sides gives no figure.
+  on both sides gives no figure. With `--design`, the post also prints the sizing tool's prediction from the
+  design file (gain_model_db, bw_model_hz) and the ratios predicted over simulated, the gain as a linear ratio.
 - caps. The command reads the extracted netlist, takes the MIM device and every plain capacitor between the same
   two nets, and drives each group from an AC source in ngspice with the kit's model. The capacitance comes from the
   current at 1 MHz.

@@ -53,4 +53,5 @@ startup bench 1.1, against the plan's estimate of 28 for both.
 That whole run took 1,324 core-seconds of user time (22 core-minutes; less than the table's sum, whose wall
 seconds count processes that shared the cores) and 5 min 24 s of wall time; with the unit
 tests (about 1.2 core-minutes) and the builds, a kit stays within 25 of its 60 core-minutes. The whole `.ci/run`
-time of issue 7 is in its closing note.
+on a clean clone with an empty HOME took 371 s at commit 7a5f296 and 392 s at commit d9cdfbf, whose unit tests
+(now with the sizing tool's and the characterisation's) took 89 s.

@@ -6,19 +6,19 @@ names the pending row that stands for it.
 | finding | covered by | status |
 |---|---|---|
 | R1 Settling measured against VDD | the vectors bench: t_comp is the last 50 % VDD crossing at load inverters on VDD (the rule of case 2, which replaced R1's half of v(VLOG)), and VLOG's dip, recovery and idle drop are printed apart; `tests/test_measure_vectors.py` (glitch that returns, output that never crosses, output that ends wrong, VLOG recovery after settling) | built |
-| R2 Pulse width under mismatch | the handshake bench over 10 mismatch samples (row handshake_margin_mismatch), `amp_gain_mismatch` over 30; `plan:sizing_tool` for the offset budget | missed: -4081.75 ns in sample 1 (no trigger latched), 5 of 10 samples negative; amp_gain_mismatch 8.33 dB; both in `signoff/pending` (`docs/sizing_sky130.md`, Handshake rows at the corners) |
+| R2 Pulse width under mismatch | the handshake bench over 10 mismatch samples (row handshake_margin_mismatch) and `amp_gain_mismatch` over 30; the offset arithmetic of `solvesense size` (input-referred sigma from the Pelgrom fits, the gain window of amp_out, 3 sigma), held to 30 mismatch draws by `tests/test_size.py::test_offset_at_amp_out_against_30_mismatch_samples` | missed: amp_gain_mismatch 9.73 dB (4 of 30 under 12 dB) and handshake_margin_mismatch -4167.75 ns, both in `signoff/pending`; attempts O1 to O9 in `docs/sizing_sky130.md` (Offset budget) |
 | R3 Back-to-back triggers | the handshake bench: the committed sequence (long after long, long after short, no change after long) launched a set delay after each REQ rise; `tests/test_measure_handshake.py` | met with the schematic of rca8: 159.7 ns at tt and 29.7 ns at ff, 0 pulse errors (signoff run at commit 36df371); the rows' own items wait for the rca8 layout |
 | R4 one_pulse at SS, trigger width | one_pulse binds at tt and ff, ss_one_pulse is stretch; the handshake bench prints trig_min_ns, and `tests/test_latch.py` compares it with the shortest trigger that latches in a second simulation | built: trig_min_ns 94.3 at tt, 42.2 at ff, 268.1 at ss against triggers of 300, 150 and 1000 ns; 0 pulse errors at all three |
 | R5 CI budget | the vectors bench runs at tt and ss only; the measured table in `docs/budget.md`; `.ci/run` prints the CI time | measured: 22 core-minutes for the whole signoff run of SKY130 (commit 36df371) |
 | R6 Verilog-A model | `plan:verilog_a` | not built (step 6) |
 | R7 Table I taken as printed | `plan:table1` | not built (step 4) |
-| R8 Startup row | the startup bench (launches the minimum launch delay after REQ, resolution printed), `tests/test_measure_startup.py`; the second simulation and the inner nets in `docs/sizing_sky130.md` (Startup); `plan:sizing_tool` for the bound | missed: 27.17 us at tt, resolution 13.18 us; the second simulation puts the true time between 18 and 22 us; in `signoff/pending` after attempts S1 to S4 |
+| R8 Startup row | the startup bench (launches the minimum launch delay after REQ, resolution printed), `tests/test_measure_startup.py`; the second simulation and the inner nets in `docs/sizing_sky130.md` (Startup); the startup bound of `solvesense size`, VLOG's creep plus the input time constant times ln(A dV / 10 mV), and `tests/test_size.py::test_startup_row_just_below_the_settling_fails` | missed: 27.14 us at tt, resolution 13.14 us; the tool's bound gives 17.3 us against the 18 to 22 us of the second simulation; in `signoff/pending` after attempts S1 to S4 |
 | R9 Refinement budget | `plan:refine` | not built (step 4) |
 | R10 Ccouple perimeter term | the caps bench (row ccouple, 260.7 fF at tt) and `tests/test_measure_caps.py::test_caps_figure_against_the_drawn_area_and_perimeter` | met |
 | R11 Halved Cmono only in the layout | three `[[fault]]` entries in `signoff/cdet_sky130.toml`: the layout patch against spec:request_after_settle and lvs, the design-file patch against spec:request_after_settle | caught in the signoff run of 2026-12-22: lvs (Xcmono area 35.6 um2 in the layout against 72.25 um2) and request_after_settle/schematic at 81.5 % for both spec entries |
 | R12 Trigger paired with the wrong REQ edge | `solvesense/measure/settle.py` request(); `tests/test_measure_vectors.py` (no fall of its own, REQ already low, a pulse of the previous trigger ending after the edge); the period is the greater of twice the full carry and the ripples' t_req plus VLOG's recovery | built |
 | R13 Saving against the longest of the draw | worst_comp_ns is the greater of the pre-run's full carry and the draw's longest t_comp, both printed; `test_draw_without_the_full_carry_uses_the_pre_run` and the test with the draw longer in both orders | built |
-| R14 Halved Cmono not caught | the schematic run of both Cmono values over the 200 vectors (table in `docs/sizing_sky130.md`), and the three fault entries | caught: with half Cmono 17 of 200 Requests come early on the schematic (91.5 %) |
+| R14 Halved Cmono not caught | the schematic run of both Cmono values over the 200 vectors (table in `docs/sizing_sky130.md`), and the three fault entries | caught: with half Cmono 17 of 200 Requests come early on the schematic (91.5 %); the design-file patch now halves the sized 9.2 um Cmono to 6.46 um |
 | R15 Startup triggers closer than the Request delay | the startup bench launches each short computation the minimum launch delay after REQ rises, or after its own trigger where REQ gave none; `tests/test_measure_startup.py` | built; no startup pulse errors at tt or ss |
 | R16 CI budget for the handshake bench and the fault builds | the measured table in `docs/budget.md`: maximum step of 1 % of the full carry in every bench, the saved nodes that each bench measures, fault builds that remake only what the patch touches | measured: handshake 14.5 and startup 1.1 core-minutes a kit |
 | R17 VLOG drift moves amp_out | the vectors bench keeps its fixed order; the handshake sequence holds long after long and long after short; the minimum launch delay of 12 us outlasts the undershoot of `amp_out` (`docs/sizing_sky130.md`, Launch delay and the handshake rows) | built; the launch delay is long until the sizing tool (step 3) |

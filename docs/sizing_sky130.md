@@ -1,21 +1,35 @@
 # Sizing of cdet on SKY130
 
-`design/cdet_sky130.toml` was first sized by hand with equations (1) to (4) of "Design of Completion Detection
-Circuits for Self-timed Systems Operating in Subthreshold Regime", before the sizing tool exists, for the ac, caps
-and iq rows at tt: gain of at least 12 dB, Ccouple of at most 270 fF with its perimeter term, and a quiescent
-current of at most 200 nA. The sensor, the monostable and the trigger were then sized against the vectors bench
-with the test load `rca8` (sections Test load to Halved Cmono below). Every device is an LVT device, since the
-standard-threshold pair is too slow at 0.4 V.
+`design/cdet_sky130.toml` is written by `python -m solvesense size design/targets_sky130.toml`. The tool sizes the
+amplifier, Ccouple and Cmono from the kit's weak-inversion fit and the limits of
+`signoff/cdet_sky130.limits.toml`, and sets the trigger widths from the latch times. The sensor, the bleeder, the
+monostable's gates and the buffer were sized against the vectors bench with the test load `rca8` (sections Test
+load to Halved Cmono below) and are given in the targets file. Every device is an LVT device, since the
+standard-threshold pair is too slow at 0.4 V. The first sizing, by hand with equations (1) to (4) of "Design of
+Completion Detection Circuits for Self-timed Systems Operating in Subthreshold Regime", is described in the
+sections Amplifier to Monostable; its amplifier was 4 x 4 um / 1.0 um PMOS and 2 x 4 um / 0.5 um NMOS in both
+stages, with Cmono 8.5 um square.
 
 ## Device parameters
 
-The weak-inversion parameters come from `python -m solvesense characterise sky130`, one ngspice operating point
-of each device at VGS = VDS = 0.2 V, tt and 27 C. The results are written into `solvesense/kits/sky130.toml`.
+`python -m solvesense characterise sky130` fits equation (1) to each device type at each finger size that the
+design files and the sizing candidates use. The LVT PMOS's current per um changes by up to 2.6 times between
+0.84 and 4 um wide, so a fit holds at its own width only. Each fit runs ngspice at tt and 27 C over VGS = 0.05 to
+0.30 V and VDS = 0.1 to 0.4 V, keeps the points at least 0.1 V below Vth, and fits n, Is per square and the DIBL
+slope by least squares on log(Id), with Vt0 the model's Vth at VGS = VDS = 0.2 V. The output conductance (gds/gm)
+and the capacitances are taken at that bias, with the drain strip shared as in an inner finger of the netlist.
+The results are in `solvesense/kits/sky130.toml`. Some of them:
 
-| device | size (um) | n | Is per square (nA) | Vt0 (V) | sigma (DIBL) |
-|---|---|---|---|---|---|
-| nfet_01v8_lvt | 4 / 0.5 | 1.39 | 552 | 0.518 | 0.020 |
-| pfet_01v8_lvt | 4 / 1.0 | 1.67 | 173 | 0.442 | 0.042 |
+| device | W / L (um) | n | Is per square (nA) | Vt0 (V) | DIBL slope | gds/gm | worst fit error |
+|---|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | 4 / 0.5 | 1.385 | 546 | 0.518 | 0.0177 | 0.0202 | 2.4 % |
+| pfet_01v8_lvt | 4 / 1.0 | 1.644 | 170 | 0.442 | 0.0388 | 0.0419 | 14 % |
+| pfet_01v8_lvt | 3 / 0.5 | 1.84 | 129 | 0.387 | 0.0855 | 0.0943 | 13 % |
+
+`tests/test_characterise.py` compares the fitted current with ngspice at six sizes and biases off the fit points,
+each within 20 %. The same command draws 40 samples of the kit's mismatch model (`tt_mm`) at 1 x 0.5 and 4 x 1 um
+and fits the Pelgrom coefficient: 6.26 mV um for the NMOS and 10.09 mV um for the PMOS. The kit's own mismatch
+parameters give 5.46 and 10.89 mV um, within the sampling error of 40 draws.
 
 ## Amplifier
 
@@ -335,6 +349,9 @@ the minimum and its run is taken over).
 | ff | 29.7 | 29.7 | 33.0 | 0 | 42.2 | 150 |
 | ss (stretch) | -24263 | -12295 | -24263 | 0 | 268.1 | 1000 |
 
+The design that `solvesense size` wrote since (section Sizing tool) gives 500.8 ns at tt, 20.4 ns at ff and
+-24370 ns at ss, with no pulse error and latch times of 95.7, 43.3 and 264.9 ns (CI at commit d9cdfbf).
+
 Each trigger outlasts the latch time of the loop by a factor of 3.2 (tt), 3.6 (ff) and 3.7 (ss).
 `tests/test_latch.py` holds the latch time to the shortest trigger that still latches, found by bisection in a
 second simulation. At ss the Requests of the long ripples come early, as in the vectors bench (53.5 % after
@@ -359,6 +376,109 @@ in the sizing step, and where Pelgrom area cannot close it, biases the gate of `
 AC-coupled onto it, which is a change of the block that step 3 decides. The amplifier attempts above each failed
 another row on the schematic at tt before mismatch.
 
+## Sizing tool
+
+`solvesense size` tries every amplifier of the short list in `design/targets_sky130.toml` (diode pair mp1/mn1 of
+2, 4 or 6 PMOS and 1, 2 or 3 NMOS fingers of 4 um, PMOS at L = 0.5 or 1 um, NMOS at 0.5 um, and the inverter
+mp2/mn2 at 1, 1.5 or 2 times the pair's fingers), 42 candidates in all. For each it computes the small-signal
+elements from the fits, adds the wiring estimate of the last extraction (20.1 fF on amp_in, 9.4 fF on amp_out,
+1.64 fF between them and 12.1 fF beside the MIM, from the layout at commit d3898f4), and solves the two nodes
+amp_in and amp_out for the response from VLOG. Equation (3) multiplies the Miller capacitance by the DC gain onto
+amp_in, which holds only well below the output pole; with 8.5 fF between the nodes that moved the upper corner of
+the first sizing from 143 to 110 kHz against 158 kHz on the extracted layout, so the two-node form is used.
+`tests/test_size.py` holds the predicted peak gain to the hand formula of equation (3), A Cc Rin / (tau1 + tau2),
+within 1.5 dB, and shows that the two-node response is equation (3) when the Miller capacitance is zero.
+
+Each candidate is held to these bounds; the figures are the tool's report for the committed design.
+
+| row | bound | value | limit |
+|---|---|---|---|
+| amp_gain | predicted peak gain, with 3 dB kept for the model | 15.58 dB | at least 15 dB |
+| band | low corner, which must hold amp_out up over a full ripple of 4906 ns | 22.5 kHz | at most 32.4 kHz |
+| band | high corner, which must follow within half the idle Request | 191 kHz | at least 112 kHz |
+| ccouple | 11 x 11 um MIM with its perimeter term and the wiring beside it | 260.7 fF | at most 270 fF |
+| quiescent | both amplifier branches and the bleeder | 30.9 nA | at most 200 nA |
+| startup | VLOG's creep (4 us) and the input time constant times ln(A dV / 10 mV) | 17.3 us | at most 20 us |
+| amp_gain_mismatch | room of amp_out in the gain window less 3 sigma of its offset | -122 mV | at least 0 |
+
+An infeasible row stops the tool with the row's name, a non-zero exit and no file written. The offset row is
+met by no candidate, so it ranks them instead: the tool takes the most room, then the higher gain, then the lower
+current. Nine candidates meet every other bound, and the chosen amplifier is mp1 4 x 4 / 1, mn1 3 x 4 / 0.5,
+mp2 8 x 4 / 1 and mn2 6 x 4 / 0.5 um. The startup bound is the settling after VLOG's creep, which the waveforms
+of the startup section showed to be the input time constant times the logarithm of the gain times the kick at
+amp_in over the tolerance at amp_out. It gives 17.3 us, against 27.1 us from the bench, whose launches are 13 us
+apart. The extraction of the first sizing settled between 18 and 22 us.
+
+Cmono follows equation (4) with mres taken as a resistor VDD / I at amp_out's idle level, scaled by a width
+factor of 0.936. That factor is the measured idle Request of the first sizing (vector 0 of the vectors bench,
+2851 ns on its extracted layout, signoff run at commit 36df371) over the 3047 ns that the law gives it. With
+mres at 16.0 nA the chosen amplifier needs 176 fF, so Cmono is 9.2 um square. The sized design's idle Request is
+3031 ns, 6.8 % over the 2837 ns that the tool predicts. The trigger widths are three times the latch time of
+the handshake bench at each corner, rounded up to the series 1, 1.5, 2, 3, 5: 300, 1000 and 150 ns at tt, ss and
+ff.
+
+Two amplifiers were run in full before this one was kept, each through the whole `signoff run` in a copy of the
+project:
+
+| design | Cmono (um) | vectors at tt | handshake tt, ff (ns) | gain, worst sample (dB) | model ratios |
+|---|---|---|---|---|---|
+| first sizing | 8.5 | 100 %, 0.797, 12.3 % | 160, 30 | 14.99, 8.33 | not printed |
+| tool's choice with Cmono to the nearest 0.5 um | 9.0 | 100 %, 0.847, 12.7 % | 263, -12 | 14.03, 9.73 | 1.25, 0.60 (equation (3)) |
+| the same with Cmono 9.5 um (ff and vectors only) | 9.5 | 100 %, 0.865, 8.5 % | -, 67 | - | - |
+| committed: tool's choice with the width factor and 0.1 um steps (CI at commit d9cdfbf) | 9.2 | 100 %, 0.855, 11.0 % | 501, 20 | 14.03, 9.73 | 1.19, 0.98 |
+| first sizing's diode pair with the inverter doubled | 8.5 | 100 %, 0.817, 10.7 % | -, 77 | 14.99, 9.07 | 1.21, 0.96 |
+
+Between 9.0 and 9.5 um of Cmono the ff margin and the saving trade about 80 ns against 4 %, so the 0.1 um step
+and the width factor were needed to meet both. The committed design keeps every row that the first sizing met.
+
+## Model rows
+
+The ac bench prints the model's prediction from the design file over the simulated figures. On the extracted
+layout at tt the tool predicts 15.58 dB and 22.5 to 191.0 kHz, and the bench gives 14.03 dB and 22.6 to
+193.7 kHz, so gain_model_ratio is 1.19 and bw_model_ratio 0.98, both within 0.67 to 1.5 (CI at commit d9cdfbf;
+the same figures came from the run in a copy before it).
+
+## Offset budget
+
+The input-referred offset is the difference between the diode pair's operating point and the inverter's trip
+point. A threshold step in one device moves a balanced pair's point by that device's share, (1/n) over the
+pair's sum of 1/n, so the tool adds the four devices' Pelgrom sigmas with those weights. For the committed
+amplifier that is 2.21 mV at the input and, times the DC gain, 73.3 mV at amp_out. The predicted gain stays at
+12 dB or more while amp_out idles between 0.070 and 0.328 V (a gain ratio computed from equation (1) with its
+drain term, which falls as either device leaves saturation), so the idle level of 0.231 V leaves 97 mV of room on
+the high side, 122 mV short of three sigma.
+
+Two comparisons hold the arithmetic. Over 30 instances of the schematic, each with its own draw of the kit's
+mismatch model, amp_out spreads by 59.2 mV (`test_offset_at_amp_out_against_30_mismatch_samples`), and over the
+30 samples of the extracted ac bench by 47.6 mV. The prediction is 1.2 and 1.5 times these, so it errs on the
+safe side. The extracted samples whose amp_out idles above about 0.31 V or below 0.06 V are those under 12 dB,
+as the window predicts.
+
+Attempts against amp_gain_mismatch, each the extracted ac bench over its 30 samples (`signoff sim
+signoff/cdet_sky130.toml ac --samples 30` on the variant's own layout, built in a copy of the project):
+
+| attempt | change from the first sizing | gain at tt (dB) | worst sample (dB) | under 12 dB | sigma of amp_out (mV) |
+|---|---|---|---|---|---|
+| - | first sizing | 14.99 | 8.33 | 7 | 79.2 |
+| O1 | inverter 1.5 times (mp2 6, mn2 3 fingers) | 15.04 | 11.15 | 1 | 58.3 |
+| O2 | O1 with the mn2 fingers 4.15 um wide, amp_out 23 mV lower | 15.41 | 11.97 | 1 | 61.6 |
+| O3 | inverter 2 times | 14.99 | 9.07 | 4 | 70.3 |
+| O4 | inverter 3 times | 14.32 | 9.91 | 3 | 66.6 |
+| O5 | mp1 and mp2 at L = 0.75 um | 14.35 | 9.96 | 6 | 66.9 |
+| O6 | O3 with mp1 and mp2 at L = 0.75 um | 14.36 | 9.14 | 5 | 47.6 |
+| O7 | mn2 fingers 4.2 um wide, amp_out 31 mV lower, no other change | 15.46 | 6.67 | 4 | 81.7 |
+| O8 | a diode-connected pair at amp_out, 1/16 of the inverter | 7.97 | 6.11 | 30 | 16.0 |
+| O9 | the tool's choice (committed) | 14.03 | 9.73 | 4 | 47.6 |
+
+Area and the inverter ratio lower the spread by at most a third, and moving amp_out toward the middle of the
+window (O2, O7) helps only once the spread is small. The diode-connected load of O8 sets the DC gain by a ratio
+and cuts the spread to 16 mV, but the midband gain falls to 8 dB with it. Three sigma inside the window needs
+about 40 mV of spread at amp_out, about 0.6 times the least product of DC gain and input offset that a candidate of the
+short list reaches. The plan's replica-biased gate of `mres` would make the pulse width independent of amp_out's
+DC level, but not the amplifier's own gain, which this row measures. amp_gain_mismatch therefore stays in
+`signoff/pending` with 9.73 dB, the committed design's figure. O2 reached 11.97 dB on these 30 samples but leaves
+the same 3-sigma shortfall, and it was not run against the other rows.
+
 ## Quiescent current
 
 The amplifier draws 7.7 nA by equation (1) and the sensor's bleeder about 12.6 nA (30 nA/um for nfet_01v8_lvt at
@@ -369,9 +489,10 @@ signoff/cdet_sky130.toml iq`). The rest is the leakage of the monostable and the
 ## Mismatch
 
 With the kit's Pelgrom coefficients (5.46 mV um for the NMOS and 10.9 mV um for the PMOS), the input offset of the
-amplifier is 2.7 mV (1 sigma), and A = 33 turns it into 90 mV at amp_out. This is far more than the 2.8 % a
-millivolt of the pulse width can take, and it also moves amp_out off the high-gain point. The extracted layout
-gave 10.3 dB in the worst of the 30 samples of amp_gain_mismatch with the first sizing. The amplifier's sizes are
-unchanged since, but the sign-off run of this sizing gives 8.33 dB in the worst sample (sample 30, 7 of 30 under
-12 dB, 14.99 dB at tt). The layout and the device list changed, so each sample may draw other values, and the
-cause was not traced further. The row stands in `signoff/pending` for the offset budget of the sizing tool.
+first sizing's amplifier is 2.7 mV (1 sigma), and A = 33 turns it into 90 mV at amp_out. This is far more than
+the 2.8 % a millivolt of the pulse width can take, and it also moves amp_out off the high-gain point. Its
+sign-off run gave 8.33 dB in the worst sample of amp_gain_mismatch (sample 30, 7 of 30 under 12 dB). The sized
+design gives 9.73 dB (sample 13, 4 of 30 under 12 dB); the section Offset budget holds the arithmetic and the
+attempts. Over the 10 samples of the handshake bench the sized design latched every trigger and gave no pulse
+error, but six samples are negative, down to -4167.75 ns in sample 8, since the offset still moves the pulse
+width by microseconds (R2).
