@@ -279,3 +279,44 @@ def test_offset_at_amp_out_against_30_mismatch_samples(tmp_path):
     predicted = physics.amplifier(design)["gain"] * size.offset_sigma_mv(kit, design["mos"])
     print(f"amp_out sigma: predicted {predicted:.1f} mV, simulated {simulated:.1f} mV")
     assert 0.5 < predicted / simulated < 2.0, (predicted, simulated)
+
+
+# EACH BOUND JUST PAST ITS LIMIT
+def figures_at(**values):
+    figures = {"gain_db": 16.0, "f_low_hz": 20e3, "f_high_hz": 200e3, "ccouple_ff": 250.0, "settle_us": 15.0,
+               "offset_margin_mv": -100.0}
+    figures.update(values)
+    return figures
+
+
+@pytest.mark.parametrize("row, bound, inside, outside", [
+    ("amp_gain", "gain", {"gain_db": 15.0}, {"gain_db": 14.999}),
+    ("band", "low corner", {"f_low_hz": 32440.0}, {"f_low_hz": 32450.0}),
+    ("band", "high corner", {"f_high_hz": 111700.0}, {"f_high_hz": 111600.0}),
+    ("ccouple", "Ccouple", {"ccouple_ff": 270.0}, {"ccouple_ff": 270.001}),
+    ("startup", "settling", {"settle_us": 20.0}, {"settle_us": 20.001}),
+    ("amp_gain_mismatch", "room", {"offset_margin_mv": 0.0}, {"offset_margin_mv": -0.001}),
+])
+def test_each_bound_either_side_of_its_limit(tmp_path, targets_text, row, bound, inside, outside):
+    targets = targets_from(tmp_path, targets_text)
+    limits = size.read_limits(LIMITS)
+
+    def margin(values, quiescent=30.0):
+        checked = size.bounds(figures_at(**values), limits, targets, quiescent)
+        return next(b["margin"] for b in checked if b["row"] == row and bound in b["bound"])
+
+    assert margin(inside) >= -1e-6
+    assert margin(outside) < 0
+
+
+def test_quiescent_either_side_of_its_limit(tmp_path, targets_text):
+    targets = targets_from(tmp_path, targets_text)
+    limits = size.read_limits(LIMITS)
+    for quiescent, met in ((200.0, True), (200.001, False)):
+        checked = size.bounds(figures_at(), limits, targets, quiescent)
+        assert (next(b["margin"] for b in checked if b["row"] == "quiescent") >= 0) == met
+
+
+def test_missing_targets_file_fails(tmp_path):
+    with pytest.raises(SizeError, match="targets file .* not found"):
+        size.read_targets(tmp_path / "absent.toml")
