@@ -1,4 +1,4 @@
-"""Weak-inversion fit of a kit's devices a type and length, and their Pelgrom coefficients, from ngspice."""
+"""Weak-inversion fit of a kit's devices a type and finger size, and their Pelgrom coefficients, from ngspice."""
 
 import math
 import re
@@ -11,6 +11,7 @@ import numpy as np
 from . import spice
 from .design import load_design
 from .kits import KitError, load_kit
+from .netlist import diffusion
 from .topology import MOS, RCA8_GROUPS
 
 UT = 0.02585            # kT/q at 27 C
@@ -58,10 +59,10 @@ def design_sizes(kit_name, folder=ROOT / "design"):
 
 def device_line(kit, kind, name, drain, gate, w, l):
     model = kit["device"][kind]["model"]
-    sd = kit["device"][kind]["sd_um"]
-    # an inner finger of the netlist: its drain strip is shared with the next finger
-    area, perimeter = w * sd, 2 * (w + sd)
-    size = f"w={w:g} l={l:g} ad={area / 2:g} as={area:g} pd={perimeter / 2:g} ps={perimeter:g}"
+    # the second of two fingers in the netlist, whose drain strip is shared
+    junction = diffusion(w, 2, 1, kit["device"][kind]["sd_um"])
+    size = (f"w={w:g} l={l:g} ad={junction['ad']:g} as={junction['as']:g} pd={junction['pd']:g} "
+            f"ps={junction['ps']:g}")
     if kind == "nmos":
         return f"{name} {drain} {gate} 0 0 {model} {size}"
     return f"{name} {drain} {gate} vdd vdd {model} {size}"

@@ -109,7 +109,7 @@ WIRING = ("amp_in_ff", "amp_out_ff", "amp_in_out_ff", "ccouple_ff")
 
 
 def _wiring(table):
-    """Estimated layout capacitances of the amplifier's nets, in fF; none is zero."""
+    """Estimated layout capacitances of the amplifier's nets, in fF; none may be negative."""
     if not isinstance(table, dict):
         raise DesignError("wiring must be a table of capacitances in fF")
     for key in table:

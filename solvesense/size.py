@@ -371,16 +371,20 @@ def _hard(checked):
     return [bound for bound in checked if bound["row"] != "amp_gain_mismatch"]
 
 
+def feasible(tried):
+    return [entry for entry in tried if all(bound["margin"] >= 0 for bound in _hard(entry[2]))]
+
+
 def choose(tried):
     """The candidate with the most offset room, then the most gain, then the least current, among those that
     meet every other bound; a SizeError names the bound that the least failing candidate misses."""
-    feasible = [entry for entry in tried if all(bound["margin"] >= 0 for bound in _hard(entry[2]))]
-    if not feasible:
+    candidates = feasible(tried)
+    if not candidates:
         amplifier, figures, checked = max(tried, key=lambda entry: min(b["margin"] for b in _hard(entry[2])))
         worst = min(_hard(checked), key=lambda bound: bound["margin"])
         raise SizeError(f"infeasible: row {worst['row']}, {worst['bound']} = {worst['value']:.4g} against "
                         f"{worst['sense']} {worst['limit']:.4g}, in the best of {len(tried)} amplifier candidates")
-    return max(feasible, key=lambda entry: (round(entry[1]["offset_margin_mv"], 3), round(entry[1]["gain_db"], 3),
+    return max(candidates, key=lambda entry: (round(entry[1]["offset_margin_mv"], 3), round(entry[1]["gain_db"], 3),
                                             -entry[1]["bias_a"]))
 
 
@@ -407,7 +411,6 @@ def size(targets, limits):
         raise SizeError("targets: the amplifier candidates are empty after the inverter ratio")
 
     amplifier, figures, checked = choose(tried)
-    feasible = sum(all(bound["margin"] >= 0 for bound in _hard(entry[2])) for entry in tried)
 
     mos = dict(base)
     mos.update(amplifier)
@@ -415,7 +418,7 @@ def size(targets, limits):
     caps["cmono"] = {"w": mono["side_um"], "l": mono["side_um"]}
     design = _design(kit, mos, caps, widths, targets["wiring"])
     return {"design": design, "figures": figures, "bounds": checked, "monostable": mono,
-            "candidates": len(tried), "feasible": feasible}
+            "candidates": len(tried), "feasible": len(feasible(tried))}
 
 
 # OUTPUT
