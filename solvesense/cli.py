@@ -2,6 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from .band import BandError
 from .design import DesignError, load_design
 from .kits import KitError
 from .layout.devices import LayoutError
@@ -128,7 +129,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (DesignError, KitError, LayoutError, SizeError, SpiceError, MeasureError, VectorError) as error:
+    except (BandError, DesignError, KitError, LayoutError, SizeError, SpiceError, MeasureError,
+            VectorError) as error:
         print(f"solvesense: {error}", file=sys.stderr)
         return 2
     return 0

@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 
+from .band import band
 from .kits import KitError
 
 UT = 0.02585            # kT/q at 27 C
@@ -177,7 +178,6 @@ def response(elements, freq, gain=None, rout=None):
 
 def amplifier_band(design, points_per_decade=200):
     """Peak gain and -3 dB band that the two-node response predicts for a design."""
-    from .measure.ac import band
     elements = amplifier(design)
     freq = np.logspace(1, 10, 9 * points_per_decade + 1)
     figures = band(list(freq), list(np.abs(response(elements, freq))))

@@ -5,8 +5,9 @@ import sys
 import numpy as np
 import pytest
 
+from solvesense.band import BandError, band
 from solvesense.measure import MeasureError
-from solvesense.measure.ac import band, main, model_ratios
+from solvesense.measure.ac import main, model_ratios
 
 from conftest import CASES, ROOT
 
@@ -39,20 +40,20 @@ def test_the_greater_of_two_peaks(first, second):
 def test_a_fall_just_short_of_3_db_is_no_corner():
     freq = [1e3, 1e4, 1e5, 1e6]
     level = 10 ** (-2.9 / 20)
-    with pytest.raises(MeasureError, match="below the peak"):
+    with pytest.raises(BandError, match="below the peak"):
         band(freq, [level, 1.0, 1.0, 0.1])
-    with pytest.raises(MeasureError, match="above the peak"):
+    with pytest.raises(BandError, match="above the peak"):
         band(freq, [0.1, 1.0, 1.0, level])
     just_past = 10 ** (-3.1 / 20)
     assert band(freq, [just_past, 1.0, 1.0, just_past])["f_low_hz"] < 1e4
 
 
 def test_bad_sweeps():
-    with pytest.raises(MeasureError):
+    with pytest.raises(BandError):
         band([1e3, 1e3, 1e4], [0.1, 1.0, 0.1])
-    with pytest.raises(MeasureError):
+    with pytest.raises(BandError):
         band([1e3, 1e4, 1e5], [0.1, -1.0, 0.1])
-    with pytest.raises(MeasureError):
+    with pytest.raises(BandError):
         band([1e3, 1e4], [0.1, 1.0])
 
 

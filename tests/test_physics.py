@@ -6,7 +6,7 @@ import pytest
 from solvesense import physics, spice
 from solvesense.design import load_design
 from solvesense.measure import read_columns
-from solvesense.measure.ac import band
+from solvesense.band import band
 
 from conftest import ROOT, built, need_tool
 

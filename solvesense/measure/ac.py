@@ -7,40 +7,7 @@ import sys
 from pathlib import Path
 
 from . import MeasureError, print_figures, read_columns
-
-
-def _crossing(f0, m0, f1, m1, level):
-    """Frequency where the magnitude passes level, interpolated in log frequency and dB."""
-    d0, d1, dl = (20 * math.log10(value) for value in (m0, m1, level))
-    share = (dl - d0) / (d1 - d0)
-    return 10 ** (math.log10(f0) + share * (math.log10(f1) - math.log10(f0)))
-
-
-def band(freq, mag):
-    """Peak gain in dB and the -3 dB points on each side of the peak."""
-    if len(freq) < 3 or len(freq) != len(mag):
-        raise MeasureError("the sweep needs at least three points")
-    if any(f1 <= f0 for f0, f1 in zip(freq, freq[1:])) or freq[0] <= 0:
-        raise MeasureError("frequencies must be positive and rising")
-    if any(value <= 0 or not math.isfinite(value) for value in mag):
-        raise MeasureError("magnitudes must be positive and finite")
-    peak = max(range(len(mag)), key=lambda index: mag[index])
-    level = mag[peak] / math.sqrt(2)
-    low = next((index for index in range(peak, 0, -1) if mag[index - 1] < level), None)
-    high = next((index for index in range(peak, len(mag) - 1) if mag[index + 1] < level), None)
-    if low is None:
-        raise MeasureError("the gain does not fall by 3 dB below the peak within the sweep")
-    if high is None:
-        raise MeasureError("the gain does not fall by 3 dB above the peak within the sweep")
-    f_low = _crossing(freq[low - 1], mag[low - 1], freq[low], mag[low], level)
-    f_high = _crossing(freq[high], mag[high], freq[high + 1], mag[high + 1], level)
-    return {
-        "gain_db": 20 * math.log10(mag[peak]),
-        "f_low_hz": f_low,
-        "f_high_hz": f_high,
-        "bw_hz": f_high - f_low,
-        "f_peak_hz": freq[peak],
-    }
+from ..band import BandError, band
 
 
 def model_ratios(figures, predicted):
@@ -77,7 +44,7 @@ def main(argv=None):
             except (DesignError, KitError) as error:
                 raise MeasureError(str(error)) from None
             figures.update(model_ratios(figures, predicted))
-    except MeasureError as error:
+    except (MeasureError, BandError) as error:
         print(f"ac: {error}", file=sys.stderr)
         return 1
     print_figures(figures)
