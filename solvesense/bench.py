@@ -26,13 +26,18 @@ def inverter_subckt(rca8):
     return "\n".join(lines)
 
 
+def ns(value):
+    """A time in ns to 1 ps, whatever its size: six significant digits turn a 5 ns ramp past 1 ms into a step."""
+    return f"{value:.3f}n"
+
+
 def _pwl(levels, times):
     """PWL text of a source that starts at levels[0] and moves to levels[k] at times[k]."""
     points = [(0.0, levels[0])]
     for level, start in zip(levels[1:], times[1:]):
         if level != points[-1][1]:
             points += [(start, points[-1][1]), (start + EDGE_NS, level)]
-    return " ".join(f"{time:.6g}n {'{vdd}' if level else '0'}" for time, level in points)
+    return " ".join(f"{ns(time)} {'{vdd}' if level else '0'}" for time, level in points)
 
 
 def edge_times(count, lead_ns, period_ns):
@@ -77,8 +82,8 @@ def deck(title, sequence, period_ns, trig_ns, step_ns, rca8, lead_ns=None, trig_
     points = ["0 0"]
     for start in starts:
         rise = start + trig_delay_ns
-        points.append(f"{rise:.6g}n 0 {rise + EDGE_NS:.6g}n {{vdd}} {rise + EDGE_NS + trig_ns:.6g}n {{vdd}} "
-                      f"{rise + 2 * EDGE_NS + trig_ns:.6g}n 0")
+        points.append(f"{ns(rise)} 0 {ns(rise + EDGE_NS)} {{vdd}} {ns(rise + EDGE_NS + trig_ns)} {{vdd}} "
+                      f"{ns(rise + 2 * EDGE_NS + trig_ns)} 0")
     lines.append(f"vtrig trig 0 pwl({' '.join(points)})")
 
     nodes += ["req", "vlog", "trig"] + [f"xdut.{probe}" for probe in probes]
@@ -92,7 +97,7 @@ def _end(lines, nodes, step_ns, stop_ns):
         ".save " + " ".join(f"v({node})" for node in nodes),
         ".control",
         "set wr_singlescale",
-        f"tran {step_ns / 10:.6g}n {stop_ns:.6g}n 0 {step_ns:.6g}n",
+        f"tran {step_ns / 10:.6g}n {ns(stop_ns)} 0 {step_ns:.6g}n",
         "wrdata wave.txt " + " ".join(f"v({node})" for node in nodes),
         ".endc",
         ".end",
@@ -144,7 +149,7 @@ def launched_deck(title, sequence, rca8, vdd, trig_ns, trig_delay_ns, launch_ns,
     at stop_ns. Saved: the load outputs, req, vlog, trig, tog (its crossings are the operand edges) and fin.
     """
     half = vdd / 2
-    supply = f"vdd vdd 0 pwl(0 0 {ramp_ns:.6g}n {vdd:.6g})" if ramp_ns else f"vdd vdd 0 {vdd:.6g}"
+    supply = f"vdd vdd 0 pwl(0 0 {ns(ramp_ns)} {vdd:.6g})" if ramp_ns else f"vdd vdd 0 {vdd:.6g}"
     operands = [f"a{bit}n" for bit in range(RCA8_BITS)] + [f"b{bit}n" for bit in range(RCA8_BITS)]
     lines = [f"* {title}", inverter_subckt(rca8), "", supply,
              "xdut vdd 0 vlog trig req cdet",
@@ -159,7 +164,7 @@ def launched_deck(title, sequence, rca8, vdd, trig_ns, trig_delay_ns, launch_ns,
 
     def delay(name, value):
         value = max(value, DIGITAL_NS)
-        return (f".model {name} d_buffer(rise_delay={value:.6g}n fall_delay={value:.6g}n "
+        return (f".model {name} d_buffer(rise_delay={ns(value)} fall_delay={ns(value)} "
                 "inertial_delay=false)")
 
     # LAUNCH CONTROL
@@ -167,8 +172,8 @@ def launched_deck(title, sequence, rca8, vdd, trig_ns, trig_delay_ns, launch_ns,
     started = lead_ns + trig_delay_ns + trig_ns + 2 * EDGE_NS
     lines += [
         "vzero zero_a 0 0",
-        f"vstart start_a 0 pwl(0 0 {lead_ns:.9g}n 0 {lead_ns + 1:.9g}n 1 {lead_ns + EDGE_NS:.9g}n 1 "
-        f"{lead_ns + EDGE_NS + 1:.9g}n 0)",
+        f"vstart start_a 0 pwl(0 0 {ns(lead_ns)} 0 {ns(lead_ns + 1)} 1 {ns(lead_ns + EDGE_NS)} 1 "
+        f"{ns(lead_ns + EDGE_NS + 1)} 0)",
         "aadc_req [req] [req_d] adc_half",
         "aadc_ctl [zero_a start_a] [zero_d start_d] adc_unit",
         f".model adc_half adc_bridge(in_low={half:.6g} in_high={half:.6g})",
@@ -221,7 +226,7 @@ def launched_deck(title, sequence, rca8, vdd, trig_ns, trig_delay_ns, launch_ns,
         # ngspice reports the stop as "Too many iterations without convergence"; the waveforms up to it were
         # the same as those of a run to that time without the stop (compared once, on the handshake sequence)
         f"stop when v(fin) > {half:.6g}",
-        f"tran {step_ns / 10:.6g}n {stop_ns:.6g}n 0 {step_ns:.6g}n",
+        f"tran {step_ns / 10:.6g}n {ns(stop_ns)} 0 {step_ns:.6g}n",
         "wrdata wave.txt " + " ".join(f"v({node})" for node in nodes),
         ".endc",
         ".end",

@@ -27,8 +27,10 @@ def run(deck, folder, name="run.sp"):
                             stdin=subprocess.DEVNULL)
     log = result.stdout + result.stderr
     (folder / (name + ".log")).write_text(log)
+    # a source with non-increasing time points is only a warning, but its edges are not where the deck put them
     failed = result.returncode != 0 or any(
-        marker in log for marker in ("Error:", "ERROR:", "could not find a valid modelname", "failed!"))
+        marker in log for marker in ("Error:", "ERROR:", "could not find a valid modelname", "failed!",
+                                     "non-increasing"))
     if failed:
         raise SpiceError(f"ngspice failed on {folder / name} (see {name}.log)")
     return result.stdout

@@ -18,10 +18,12 @@ EDGE_NS = 5.0
 def pulse_run(folder, header, width_ns):
     """cdet with an idle stand-in load on VLOG and one trigger of width_ns (flat top); returns time and waves."""
     fall = RISE_NS + EDGE_NS + width_ns
+    # a trigger with no flat top is a triangle, since two points at one time are a fault of the deck
+    top = f"{fall}n {{vdd}} " if width_ns > 0 else ""
     text = "\n".join([
         "* one trigger", "vdd vdd 0 {vdd}", "xdut vdd 0 vlog trig req cdet",
         "vsense vlog vlog_load 0", "iload vlog_load 0 1n", "cload vlog_load 0 1p",
-        f"vtrig trig 0 pwl(0 0 {RISE_NS}n 0 {RISE_NS + EDGE_NS}n {{vdd}} {fall}n {{vdd}} {fall + EDGE_NS}n 0)",
+        f"vtrig trig 0 pwl(0 0 {RISE_NS}n 0 {RISE_NS + EDGE_NS}n {{vdd}} {top}{fall + EDGE_NS}n 0)",
         ".control", "set wr_singlescale", "tran 1n 5u 0 2n",
         f"wrdata wave.txt v(req) v(trig) v(xdut.{LATCH_PROBE})", ".endc", ".end", ""])
     spice.run(header + text, folder, "pulse.sp")
