@@ -62,6 +62,8 @@ class VectorError(ValueError):
 
 def draw(seed, count=COUNT):
     """count operand pairs from seed, the first one 0 + 0."""
+    if count < 1:
+        raise VectorError(f"a draw holds at least one pair, not {count}")
     generator = random.Random(seed)
     pairs = [(0, 0)]
     while len(pairs) < count:
@@ -78,9 +80,10 @@ def text(seed, count=COUNT):
 
 def write(path, seed, count=COUNT):
     path = Path(path)
+    content = text(seed, count)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_suffix(path.suffix + ".part")
-    partial.write_text(text(seed, count))
+    partial.write_text(content)
     partial.replace(path)
 
 
