@@ -241,16 +241,14 @@ def test_garbled_rows_file(tmp_path, content):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_ripple_figures_take_the_longest_in_both_orders(order):
-    from solvesense.measure.vectors import ripple_figures
-    rows = [{"t_comp": 4000.0, "t_req": 4500.0, "recovery": 1500.0},
-            {"t_comp": 4800.0, "t_req": 5000.0, "recovery": 300.0}][::order]
-    full_carry, tail = ripple_figures(dict(zip(["rise_ab", "fall_ab"], rows)))
-    assert full_carry == 4800.0
-    assert tail == 6000.0
+    from solvesense.measure.timing import ripple_figures
+    rows = [{"t_comp": 4000.0, "t_req": 5000.0, "recovery": 1500.0},
+            {"t_comp": 4800.0, "t_req": 4500.0, "recovery": 300.0}][::order]
+    assert ripple_figures(dict(zip(["rise_ab", "fall_ab"], rows))) == (4800.0, 5000.0, 1500.0)
 
 
 def test_pre_run_without_ripples_fails():
-    from solvesense.measure.vectors import ripple_figures
+    from solvesense.measure.timing import ripple_figures
     with pytest.raises(MeasureError, match="no ripple"):
         ripple_figures({})
 
@@ -275,3 +273,85 @@ def test_bench_command_with_a_garbled_vectors_file_fails(tmp_path, monkeypatch, 
     assert main(["--design", str(ROOT / "design/cdet_sky130.toml"), "--load", str(ROOT / "design/rca8_sky130.toml"),
                  "--vectors", str(bad)]) == 1
     assert "first line" in capsys.readouterr().err
+
+
+# PEER FIGURES
+
+def test_peer_figures_of_a_hand_table():
+    rows = rows_of([0.0, 1000.0, 2000.0, 3000.0], [1500.0, 2000.0, 2500.0, 3500.0])
+    figures = settle.figures(rows, 4000.0, VDD)
+    peers = settle.peer_figures(rows, figures, 1600.0, 12000.0)
+    # mean t_req 2375 ns and mean t_comp 1500 ns against a worst case of 4000 ns
+    assert figures["mean_saving_pct"] == pytest.approx(40.625)
+    assert peers["ideal_supply_carry_ns"] == 1600.0
+    assert peers["sensor_penalty"] == pytest.approx(2.5)
+    assert peers["ideal_saving_pct"] == pytest.approx(62.5)
+    assert peers["saving_ratio"] == pytest.approx(0.65)
+    assert peers["cycle_ratio"] == pytest.approx((2375.0 + 12000.0) / 1600.0)
+
+
+def test_peer_figures_with_a_missing_pulse_and_a_longer_draw():
+    # the draw's 5000 ns is the worst case; the missing pulse counts in the ideal saving, not in the mean Request
+    rows = rows_of([5000.0, 1000.0, 2000.0, 0.0], [5200.0, None, 2600.0, 1000.0])
+    figures = settle.figures(rows, 4000.0, VDD)
+    peers = settle.peer_figures(rows, figures, 2000.0, 3000.0)
+    assert figures["worst_comp_ns"] == 5000.0
+    assert peers["sensor_penalty"] == pytest.approx(2.0)
+    assert peers["ideal_saving_pct"] == pytest.approx(60.0)
+    assert peers["saving_ratio"] == pytest.approx(100 * (1 - 2933.3333 / 5000.0) / 60.0, rel=1e-6)
+    assert peers["cycle_ratio"] == pytest.approx((8800.0 / 3 + 3000.0) / 2000.0)
+
+
+def test_peer_figures_without_an_ideal_carry_fail():
+    rows = rows_of([0.0, 1000.0, 2000.0], [1500.0, 2000.0, 2500.0])
+    with pytest.raises(MeasureError, match="ideal-supply"):
+        settle.peer_figures(rows, settle.figures(rows, 4000.0, VDD), 0.0, 12000.0)
+
+
+def test_peer_figures_of_a_draw_of_worst_cases_fail():
+    rows = rows_of([4000.0, 4000.0, 4000.0], [4100.0, 4200.0, 4300.0])
+    with pytest.raises(MeasureError, match="undefined"):
+        settle.peer_figures(rows, settle.figures(rows, 4000.0, VDD), 1600.0, 12000.0)
+
+
+# BAD COUNTS
+
+@pytest.mark.parametrize("count", [-4, 0])
+def test_vectors_command_refuses_a_count_below_one(tmp_path, capsys, count):
+    from solvesense.cli import main
+    path = tmp_path / "draw" / "vectors.txt"
+    assert main(["vectors", "--seed", "3", "--count", str(count), "-o", str(path)]) == 2
+    assert "at least one pair" in capsys.readouterr().err
+    assert not (tmp_path / "draw").exists()
+
+
+def test_vectors_command_writes_a_single_pair(tmp_path):
+    from solvesense.cli import main
+    path = tmp_path / "vectors.txt"
+    assert main(["vectors", "--seed", "3", "--count", "1", "-o", str(path)]) == 0
+    assert vectors.read(path) == (3, [(0, 0)])
+
+
+@pytest.mark.parametrize("count", [199, 1])
+def test_bench_command_refuses_a_short_draw(tmp_path, monkeypatch, capsys, count):
+    from solvesense.measure.vectors import main
+    from conftest import ROOT
+    path = tmp_path / "vectors.txt"
+    vectors.write(path, 3, count)
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                        ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "0.4")):
+        monkeypatch.setenv(name, value)
+    assert main(["--design", str(ROOT / "design/cdet_sky130.toml"), "--load", str(ROOT / "design/rca8_sky130.toml"),
+                 "--vectors", str(path)]) == 1
+    assert f"holds {count} pairs" in capsys.readouterr().err
+    assert not (tmp_path / "vectors.tsv").exists()
+
+
+@pytest.mark.parametrize("count", [0, -4, 201])
+def test_trial_refuses_a_count_outside_the_draw(tmp_path, count):
+    from solvesense.measure.vectors import trial
+    from conftest import ROOT
+    with pytest.raises(MeasureError, match="1 to 200 vectors"):
+        trial(ROOT / "design/cdet_sky130.toml", ROOT / "design/rca8_sky130.toml", ROOT / "tests/cases/vectors.txt",
+              "tt", count, tmp_path)
+    assert not (tmp_path / "cdet.spice").exists()

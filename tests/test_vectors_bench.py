@@ -7,7 +7,7 @@ from solvesense import spice
 from solvesense.bench import LOADS, deck, load_node
 from solvesense.design import load_design
 from solvesense.measure import read_columns, settle
-from solvesense.measure.vectors import measure
+from solvesense.measure.timing import measure
 
 from conftest import ROOT, built, need_tool
 

@@ -1,7 +1,6 @@
 """The handshake bench: the committed sequence, each pair launched a set delay after REQ rises, at three delays."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 
 from . import MeasureError, print_figures, read_columns
 from . import settle
-from .vectors import BENCH_ERRORS, STEP_SHARE, PERIOD_GRID_NS, pre_run, schematic_setup, signoff_setup
+from .timing import BENCH_ERRORS, corner_timing, schematic_setup, signoff_setup
 from .. import spice, vectors
 from ..bench import LOADS, expected, launched_deck, load_node, state_table
 
@@ -130,19 +129,6 @@ def bound(count, launch_ns, setup, longest_req_ns):
     """A generous end of a launched run, by count: each launch with its delay, trigger and Request."""
     per_launch = launch_ns + setup["trig_delay_ns"] + setup["trig_ns"] + STOP_SHARE * longest_req_ns
     return count * per_launch
-
-
-def corner_timing(setup, folder):
-    """The pre-run's full carry, step, settling lead, longest Request and VLOG recovery at the corner."""
-    full_carry, tail, ripples = pre_run(setup, folder)
-    lead = math.ceil(max(2 * full_carry, tail) / PERIOD_GRID_NS) * PERIOD_GRID_NS
-    return {
-        "full_carry_ns": full_carry,
-        "step_ns": STEP_SHARE * full_carry,
-        "period_ns": lead,
-        "longest_req_ns": max(row["t_req"] for row in ripples.values()),
-        "recovery_ns": max(row["recovery"] for row in ripples.values()),
-    }
 
 
 def launch_delays(launch_min_ns, recovery_ns):

@@ -139,3 +139,22 @@ def figures(rows, full_carry_ns, vdd):
         "vlog_drop_mv": 1000 * max(row["dip"] for row in rows),
         "vlog_recovery_ns": max(row["recovery"] for row in rows),
     }
+
+
+def peer_figures(rows, figures, ideal_carry_ns, launch_min_ns):
+    """The figures that set the block beside an ideal detector and a pipeline with no sensor; they gate nothing.
+
+    figures: the vectors figures of the same rows; ideal_carry_ns: the pre-run's full carry with VLOG tied to VDD.
+    """
+    if not ideal_carry_ns > 0:
+        raise MeasureError("the ideal-supply pre-run gave no full-carry time")
+    ideal_saving = 100.0 * (1 - sum(row["t_comp"] for row in rows) / len(rows) / figures["worst_comp_ns"])
+    if not ideal_saving > 0:
+        raise MeasureError("every vector of the draw takes the worst case, so the saving ratio is undefined")
+    return {
+        "ideal_supply_carry_ns": ideal_carry_ns,
+        "sensor_penalty": figures["full_carry_ns"] / ideal_carry_ns,
+        "ideal_saving_pct": ideal_saving,
+        "saving_ratio": figures["mean_saving_pct"] / ideal_saving,
+        "cycle_ratio": (figures["mean_delay_ns"] + launch_min_ns) / ideal_carry_ns,
+    }

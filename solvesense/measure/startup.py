@@ -10,8 +10,8 @@ import sys
 from pathlib import Path
 
 from . import MeasureError, print_figures
-from .handshake import bound, corner_timing, launches, simulate
-from .vectors import BENCH_ERRORS, schematic_setup, signoff_setup
+from .handshake import bound, launches, simulate
+from .timing import BENCH_ERRORS, corner_timing, schematic_setup, signoff_setup
 from .. import vectors
 
 RAMP_NS = 1000.0

@@ -2,136 +2,77 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from . import MeasureError, print_figures, read_columns
+from . import MeasureError, print_figures
 from . import settle
-from .. import spice, vectors
-from ..bench import LOADS, deck, expected, load_node
-from ..design import DesignError, load_design
-from ..physics import VDD
-
-PRE_PERIOD_NS = 20000.0     # first pre-run period; doubled while a ripple has not settled
-PRE_DOUBLINGS = 3
-STEP_SHARE = 0.01           # maximum step as a share of the full-carry time
-PERIOD_GRID_NS = 10.0
+from .timing import (BENCH_ERRORS, PERIOD_GRID_NS, corner_timing, ideal_supply_carry, launch_rule, least_gap,
+                     measure, schematic_setup, signoff_setup, simulate)
+from .. import vectors
 
 
-def simulate(sequence, period_ns, step_ns, setup, folder, name, probes=()):
-    """One transient of a sequence; returns the time in ns, the saved waveforms and the operand edges."""
-    text, nodes, edges, stop = deck(f"vectors bench, {name}", sequence, period_ns, setup["trig_ns"], step_ns,
-                              setup["rca8"], trig_delay_ns=setup["trig_delay_ns"], probes=probes)
-    text = setup["header"] + text
-    folder = Path(folder)
-    spice.run(text, folder, f"{name}.sp")
-    rows = read_columns(folder / "wave.txt", len(nodes) + 1)
-    (folder / "wave.txt").replace(folder / f"{name}.txt")
-    table = np.array(rows)
-    time = table[:, 0] * 1e9
-    waves = {node: table[:, index + 1] for index, node in enumerate(nodes)}
-    return time, waves, edges, stop
+class LaunchRuleError(MeasureError):
+    pass
 
 
-def measure(time, waves, edges, stop, sequence, vdd):
-    loads = [waves[load_node(name)] for name in LOADS]
-    return settle.vectors(time, loads, waves["req"], waves["vlog"], edges, expected(sequence), vdd, stop)
+def keep_launch_rule(run_draw, period_ns, rule_ns):
+    """Run the draw at period_ns and hold every edge at least rule_ns after the REQ rise before it.
 
-
-def pre_run(setup, folder):
-    """Full-carry time, the longest ripple's Request plus VLOG's recovery, and the ripples' rows."""
-    sequence, ripples = vectors.pre_run()
-
-    def attempt(period, step):
-        time, waves, edges, stop = simulate(sequence, period, step, setup, folder, "pre_run")
-        rows = measure(time, waves, edges, stop, sequence, setup["vdd"])
-        chosen = {name: rows[index] for name, index in ripples.items()}
-        return chosen, all(row["settled"] and row["t_req"] is not None for row in chosen.values())
-
-    period = PRE_PERIOD_NS
-    for _ in range(PRE_DOUBLINGS + 1):
-        step = period / 200
-        chosen, done = attempt(period, step)
-        if done:
-            break
-        period *= 2
-    else:
-        raise MeasureError(f"a full ripple did not settle with a Request within a {period / 2:g} ns period")
-
-    # the first period is a guess, so its step may be coarser than 1 % of the full carry found
-    full_carry, tail = ripple_figures(chosen)
-    if step > STEP_SHARE * full_carry:
-        chosen, done = attempt(period, STEP_SHARE * full_carry)
-        if not done:
-            raise MeasureError("a full ripple lost its sum or its Request at the finer step")
-        full_carry, tail = ripple_figures(chosen)
-    return full_carry, tail, chosen
-
-
-def ripple_figures(ripples):
-    """The full-carry time (the longest t_comp of the ripples) and the longest t_req plus VLOG's recovery."""
-    if not ripples:
-        raise MeasureError("the pre-run holds no ripple")
-    full_carry = max(row["t_comp"] for row in ripples.values())
-    tail = max(row["t_req"] + row["recovery"] for row in ripples.values())
-    return full_carry, tail
-
-
-def setup_from(design_path, rca8_path, corner, vdd, header):
-    design = load_design(design_path)
-    trigger = design["trigger"]
-    if corner not in trigger["width_ns"]:
-        raise MeasureError(f"{design_path} gives no trigger width at corner {corner}")
-    return {
-        "rca8": load_design(rca8_path),
-        "trig_ns": trigger["width_ns"][corner],
-        "trig_delay_ns": trigger["delay_ns"],
-        "launch_min_ns": trigger["launch_min_ns"],
-        "vdd": vdd,
-        "header": header,
-    }
+    run_draw(period) returns the rows, the operand edges and whatever else the caller keeps. Where a Request ends
+    later than the pre-run's and the least gap falls short, the draw repeats once at a longer period.
+    Returns the period, the least gap, the number of repeats, and run_draw's result.
+    """
+    for repeats in range(2):
+        result = run_draw(period_ns)
+        gap = least_gap(result[0], result[1])
+        if gap >= rule_ns:
+            return period_ns, gap, repeats, result
+        tried = period_ns
+        # the shortfall is added twice, because a Request grows with the quiet time before it (R17): at tt on the
+        # extracted cdet the longest one grew by 16 ns when the period grew by its 460 ns shortfall
+        period_ns = math.ceil((period_ns + 2 * (rule_ns - gap)) / PERIOD_GRID_NS) * PERIOD_GRID_NS
+    raise LaunchRuleError(f"launch rule broken: an edge came {gap:.1f} ns after a REQ rise against {rule_ns:g} ns, "
+                          f"at a period of {tried:g} ns after one repeat")
 
 
 def run(setup, pairs, folder, probes=()):
-    """Pre-run and draw; returns the figures and the per-vector rows of the draw."""
+    """Pre-run, draw and ideal-supply pre-run; returns the figures, the draw's rows and its waveforms."""
     folder = Path(folder)
-    full_carry, tail, ripples = pre_run(setup, folder)
-    period = max(2 * full_carry, tail)
-    period = math.ceil(period / PERIOD_GRID_NS) * PERIOD_GRID_NS
-    step = STEP_SHARE * full_carry
-    time, waves, edges, stop = simulate(pairs, period, step, setup, folder, "draw", probes)
-    rows = measure(time, waves, edges, stop, pairs, setup["vdd"])
-    figures = settle.figures(rows, full_carry, setup["vdd"])
-    figures["period_ns"] = period
-    figures["step_ns"] = step
-    figures["vlog_idle_mv"] = 1000 * (setup["vdd"] - settle.value_at(time, waves["vlog"], edges[0]))
-    for name, row in ripples.items():
+    timing = corner_timing(setup, folder)
+    step = timing["step_ns"]
+    rule = launch_rule(setup["launch_min_ns"], timing["recovery_ns"])
+
+    def run_draw(period):
+        time, waves, edges, stop = simulate(pairs, period, step, setup, folder, "draw", probes)
+        return measure(time, waves, edges, stop, pairs, setup["vdd"]), edges, time, waves
+
+    period, gap, repeats, (rows, edges, time, waves) = keep_launch_rule(run_draw, timing["period_ns"], rule)
+    figures = settle.figures(rows, timing["full_carry_ns"], setup["vdd"])
+    ideal = ideal_supply_carry(setup, timing, folder)
+    figures.update(settle.peer_figures(rows, figures, ideal, setup["launch_min_ns"]))
+    figures.update({
+        "period_ns": period,
+        "step_ns": step,
+        "least_gap_ns": gap,
+        "launch_rule_ns": rule,
+        "draw_repeats": repeats,
+        "vlog_idle_mv": 1000 * (setup["vdd"] - settle.value_at(time, waves["vlog"], edges[0])),
+    })
+    for name, row in timing["ripples"].items():
         figures[f"ripple_{name}_comp_ns"] = row["t_comp"]
         figures[f"ripple_{name}_req_ns"] = row["t_req"]
-    figures["ripples_early"] = sum(1 for row in ripples.values() if row["t_req"] < row["t_comp"])
+    figures["ripples_early"] = sum(1 for row in timing["ripples"].values() if row["t_req"] < row["t_comp"])
     return figures, rows, (time, waves, edges)
-
-
-def schematic_setup(design_path, load_path, corner, folder):
-    """The setup of a bench on the schematics of cdet and rca8 written into folder, for sizing trials."""
-    from ..netlist import write_netlist
-    folder = Path(folder)
-    design, load = load_design(design_path), load_design(load_path)
-    write_netlist(design, folder / "cdet.spice")
-    write_netlist(load, folder / "rca8.spice")
-    header = spice.model_header(design["kit"], corner) + f".param vdd={VDD}\n"
-    header += f".include {(folder / 'cdet.spice').resolve()}\n.include {(folder / 'rca8.spice').resolve()}\n"
-    return setup_from(design_path, load_path, corner, VDD, header)
 
 
 def trial(design_path, load_path, vectors_path, corner, count, folder):
     """The vectors bench on the schematics at a corner, over the first count vectors of a draw."""
     folder = Path(folder)
-    setup = schematic_setup(design_path, load_path, corner, folder)
     _, pairs = vectors.read(vectors_path)
+    if not 1 <= count <= len(pairs):
+        raise MeasureError(f"a trial runs 1 to {len(pairs)} vectors of {vectors_path}, not {count}")
+    setup = schematic_setup(design_path, load_path, corner, folder)
     pairs = pairs[:count]
     figures, rows, _ = run(setup, pairs, folder, probes=("amp_out", "mono_n1", "mono_n2"))
     write_rows(folder / "vectors.tsv", pairs, rows)
@@ -188,21 +129,6 @@ def margins(first, second, per_line=10):
     return lines
 
 
-BENCH_ERRORS = (MeasureError, DesignError, vectors.VectorError, spice.SpiceError)
-
-
-def signoff_setup(design_path, load_path):
-    """The run folder and the bench setup from the environment that `signoff` sets for a bench command."""
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        raise MeasureError(f"{error.args[0]} is not set") from None
-    return folder, setup_from(design_path, load_path, corner, vdd, header)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m solvesense.measure.vectors")
     parser.add_argument("--design", required=True, help="design file of cdet, for the trigger")
@@ -212,6 +138,9 @@ def main(argv=None):
     try:
         folder, setup = signoff_setup(args.design, args.load)
         _, pairs = vectors.read(args.vectors)
+        if len(pairs) < vectors.COUNT:
+            raise MeasureError(f"{args.vectors} holds {len(pairs)} pairs; the vectors rows are judged on "
+                               f"{vectors.COUNT}")
         figures, rows, _ = run(setup, pairs, folder)
     except BENCH_ERRORS as error:
         print(f"vectors: {error}", file=sys.stderr)

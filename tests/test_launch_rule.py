@@ -1,0 +1,101 @@
+import pytest
+
+from solvesense.measure import MeasureError
+from solvesense.measure.timing import launch_rule, least_gap, period_of
+from solvesense.measure.vectors import LaunchRuleError, keep_launch_rule
+
+
+# PERIOD
+
+@pytest.mark.parametrize("carry, period", [(8001.0, 16010.0), (7999.0, 16000.0)])
+def test_twice_the_full_carry_either_side_of_the_request_term(carry, period):
+    # the Request term is 4000 + 12000 = 16000 ns
+    assert period_of(carry, 4000.0, 1000.0, 12000.0) == period
+
+
+@pytest.mark.parametrize("recovery, period", [(12001.0, 16010.0), (11999.0, 16000.0)])
+def test_recovery_either_side_of_the_launch_delay(recovery, period):
+    assert period_of(1000.0, 4000.0, recovery, 12000.0) == period
+
+
+@pytest.mark.parametrize("longest, period", [(4001.0, 16010.0), (3999.0, 16000.0)])
+def test_longest_request_just_past_its_term(longest, period):
+    # twice the full carry is 16000 ns, so only a longer Request moves the period
+    assert period_of(8000.0, longest, 1000.0, 12000.0) == period
+
+
+def test_launch_rule_takes_the_greater_in_both_orders():
+    assert launch_rule(12000.0, 3000.0) == launch_rule(3000.0, 12000.0) == 12000.0
+    assert period_of(1000.0, 4000.0, 3000.0, 12000.0) == period_of(1000.0, 4000.0, 12000.0, 3000.0) == 16000.0
+
+
+# LEAST GAP
+
+def rows_of(requests):
+    return [{"t_req": request} for request in requests]
+
+
+@pytest.mark.parametrize("requests, gap", [([5000.0, 7000.0, 100.0], 3000.0), ([7000.0, 5000.0, 100.0], 3000.0)])
+def test_least_gap_in_both_orders(requests, gap):
+    assert least_gap(rows_of(requests), [0.0, 10000.0, 20000.0]) == gap
+
+
+def test_least_gap_skips_missing_pulses_and_the_last_vector():
+    # the last Request has no edge after it, and a vector with no pulse has no REQ rise of its own
+    assert least_gap(rows_of([None, 6000.0, 9900.0]), [0.0, 10000.0, 20000.0]) == 4000.0
+
+
+def test_request_past_the_next_edge_gives_a_negative_gap():
+    assert least_gap(rows_of([10500.0, 100.0]), [0.0, 10000.0]) == -500.0
+
+
+def test_no_request_before_an_edge_fails():
+    with pytest.raises(MeasureError, match="cannot be checked"):
+        least_gap(rows_of([None, 5000.0]), [0.0, 10000.0])
+
+
+# REPEAT AND FAILURE
+
+def fake_draw(request_of_period):
+    """A draw of three vectors whose middle Request depends on the period; records every period run."""
+    periods = []
+
+    def run_draw(period):
+        periods.append(period)
+        rows = rows_of([1000.0, request_of_period(period), 500.0])
+        return rows, [0.0, period, 2 * period], "waves"
+
+    return run_draw, periods
+
+
+def test_draw_that_keeps_the_rule_runs_once():
+    run_draw, periods = fake_draw(lambda period: 4000.0)
+    period, gap, repeats, result = keep_launch_rule(run_draw, 16000.0, 12000.0)
+    assert (period, gap, repeats, periods) == (16000.0, 12000.0, 0, [16000.0])
+    assert result[2] == "waves"
+
+
+def test_gap_just_short_repeats_at_a_longer_period():
+    # a Request 0.5 ns longer than the pre-run's leaves the gap 0.5 ns short; the period grows by one grid step
+    run_draw, periods = fake_draw(lambda period: 4000.5)
+    period, gap, repeats, _ = keep_launch_rule(run_draw, 16000.0, 12000.0)
+    assert periods == [16000.0, 16010.0]
+    assert repeats == 1
+    assert gap == pytest.approx(12009.5)
+
+
+def test_request_that_grows_with_the_period_is_caught_up_by_the_repeat():
+    # 500 ns short at first; the Request then grows by 0.3 ns a ns of period, so once the shortfall would leave the
+    # repeat 150 ns short, and twice it leaves 200 ns to spare
+    run_draw, periods = fake_draw(lambda period: 4500.0 + 0.3 * (period - 16000.0))
+    period, gap, repeats, _ = keep_launch_rule(run_draw, 16000.0, 12000.0)
+    assert periods == [16000.0, 17000.0]
+    assert gap == pytest.approx(12200.0)
+
+
+def test_draw_that_breaks_the_rule_twice_fails():
+    # the Request stretches with the period, as a drifting sample might
+    run_draw, periods = fake_draw(lambda period: period - 11000.0)
+    with pytest.raises(LaunchRuleError, match="launch rule broken"):
+        keep_launch_rule(run_draw, 16000.0, 12000.0)
+    assert periods == [16000.0, 18000.0]
