@@ -56,6 +56,7 @@ def run(setup, pairs, folder, probes=()):
         "step_ns": step,
         "least_gap_ns": gap,
         "launch_rule_ns": rule,
+        "launch_min_ns": setup["launch_min_ns"],
         "draw_repeats": repeats,
         "vlog_idle_mv": 1000 * (setup["vdd"] - settle.value_at(time, waves["vlog"], edges[0])),
     })

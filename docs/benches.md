@@ -10,7 +10,7 @@ mismatch samples that the rows ask for. A bench prints its figures as `name = va
 | ac | `benches/ac.sp`, then `python3 -m solvesense.measure.ac` on the sweep and the design file | gain_db, f_low_hz, f_high_hz, bw_hz, f_peak_hz, amp_in_v, amp_out_v, gain_model_db, bw_model_hz, gain_model_ratio, bw_model_ratio |
 | caps | `python3 -m solvesense.measure.caps --kit sky130` | ccouple_ff, cmono_ff |
 | iq | `benches/iq.sp` | iq_na |
-| vectors | `python3 -m solvesense.measure.vectors` on `cdet` and `rca8` | after_settle_pct, correlation, mean_saving_pct, worst_comp_ns, full_carry_ns, longest_draw_ns, mean_delay_ns, missing_pulses, unsettled, vlog_drop_mv, vlog_recovery_ns, vlog_idle_mv, period_ns, step_ns, the pre-run ripples |
+| vectors | `python3 -m solvesense.measure.vectors` on `cdet` and `rca8` | after_settle_pct, correlation, mean_saving_pct, worst_comp_ns, full_carry_ns, longest_draw_ns, mean_delay_ns, missing_pulses, unsettled, vlog_drop_mv, vlog_recovery_ns, the five peer figures, period_ns, step_ns, least_gap_ns, launch_rule_ns, launch_min_ns, draw_repeats, vlog_idle_mv, the pre-run ripples |
 | handshake | `python3 -m solvesense.measure.handshake` on `cdet` and `rca8` | min_margin_ns, pulse_errors, trig_min_ns, unlatched, each launch delay's margin and pulse errors, trig_ns, launch_min_ns, full_carry_ns, vlog_recovery_ns, step_ns |
 | startup | `python3 -m solvesense.measure.startup` on `cdet` and `rca8` | valid_after_us, confirmed, resolution_us, first_valid_us, confirmations, startup_pulse_errors, launch_ns, period_ns, step_ns |
 
@@ -35,16 +35,34 @@ next stage. The inverters have the sizes of the adder's own output inverters. TR
 after the operand edge and stays high for the design's trigger width at the corner (`[trigger]` in the design
 file). The operand edge is the 50 % point of the sources' ramp.
 
-The bench runs two transients at the corner.
+The bench runs three transients at the corner.
 
 1. Pre-run. Four settling vectors, then the rising full ripple (0 + 0 to FF + 01) and the falling one (FF + 01 to
    FF + 00), each in both operand orders, at a 20 us period with a step of 1/200 of it. If any ripple has not
-   settled with a Request of its own, the period doubles and the pre-run repeats, three times at most, and then
-   the bench fails. full_carry_ns is the longest t_comp of the four ripples. Where the step was coarser than 1 %
-   of that time, the pre-run runs once more at the same period with a step of 1 % of it.
-2. Draw. The 200 committed vectors of `tests/cases/vectors.txt` at a period of the greater of twice full_carry_ns
-   and the longest ripple's t_req plus its VLOG recovery, rounded up to 10 ns, with a maximum step of 1 % of
-   full_carry_ns. The run starts from the DC state of 0 + 0, one period before the first edge.
+   settled with a Request of its own, or an edge comes sooner after a REQ rise than the launch rule below, the
+   period doubles and the pre-run repeats, three times at most, and then the bench fails. full_carry_ns is the
+   longest t_comp of the four ripples. Where the step was coarser than 1 % of that time, the pre-run runs once
+   more at the same period with a step of 1 % of it.
+2. Draw. The 200 committed vectors of `tests/cases/vectors.txt` at the fixed period, with a maximum step of 1 % of
+   full_carry_ns. The run starts from the DC state of 0 + 0, one period before the first edge. The bench refuses a
+   draw of fewer than 200 pairs.
+3. Ideal supply. The pre-run's sequence once more, with VLOG tied to VDD by a 0 V source and no `cdet`, at a period
+   of twice full_carry_ns and a step of 1 % of the carry it finds. Its longest ripple is ideal_supply_carry_ns.
+
+The fixed period is the greater of twice full_carry_ns and the longest ripple's t_req plus the launch rule,
+rounded up to 10 ns. The launch rule is the greater of the design's least launch delay (`launch_min_ns`) and VLOG's
+recovery after the ripples, so every edge of the draw comes at least as long after the REQ rise before it as the
+handshake bench allows a pipeline (R21). The bench prints the least gap from a REQ rise to the next edge
+(least_gap_ns). A Request of the draw can still end later than any ripple's (R26). Where the least gap then falls
+below the rule, the draw runs once more at a period longer by twice the shortfall (draw_repeats = 1), and where it
+falls short again the bench fails with "launch rule broken". The shortfall is added twice because a Request grows
+with the quiet time before it (R17). On the design of commit c8f6250 (extracted `cdet`, tt), the longest Request of the
+draw (vector 72, 07 + 78 after 7D + BB) came 460 ns after the ripples' longest at a 17800 ns period, and a repeat
+longer by that shortfall alone left it 15.6 ns short again.
+
+Every deck of the tool writes its source times and delays in ns to 1 ps (`solvesense.bench.ns`). With six
+significant digits, a 5 ns ramp past 1 ms became a step, and ngspice warned of non-increasing time points (R20).
+A run whose log holds that warning now fails, as one with an error does.
 
 The figures follow these rules, written once in `solvesense/measure/settle.py`.
 
@@ -62,6 +80,17 @@ The figures follow these rules, written once in `solvesense/measure/settle.py`.
 | vlog_recovery_ns | the longest time from a vector's t_comp until VLOG is back within 10 % of that dip (or 1 mV) |
 | vlog_idle_mv | VDD less VLOG at the first edge of the draw |
 | ripple_*_comp_ns, ripple_*_req_ns, ripples_early | the pre-run ripples, and how many gave a Request before their sum |
+| period_ns, least_gap_ns, launch_rule_ns, launch_min_ns, draw_repeats | the draw's period, the least time from a REQ rise to the next edge, the rule it is held to, the design's least launch delay, and whether the draw ran again |
+
+Five further figures set the block beside its peers and gate nothing.
+
+| figure | rule |
+|---|---|
+| ideal_supply_carry_ns | the longest t_comp of the four ripples with VLOG tied to VDD and no `cdet` |
+| sensor_penalty | full_carry_ns / ideal_supply_carry_ns, how much the sensor slows the adder's worst case |
+| ideal_saving_pct | 100 (1 - mean t_comp / worst_comp_ns) over the 200 vectors, the saving of a detector whose Request comes exactly at settling |
+| saving_ratio | mean_saving_pct / ideal_saving_pct |
+| cycle_ratio | (mean_delay_ns + launch_min_ns) / ideal_supply_carry_ns, the mean cycle of a 4-phase pipeline around the block against a fixed-delay pipeline with no sensor; below 1 the detector speeds the pipeline up |
 
 The command also writes `vectors.tsv` in the run folder, with t_comp, t_req and the VLOG dip of each vector.
 `python -m solvesense trial DESIGN -f FOLDER` runs the same bench on the schematics, at a corner and over the
@@ -103,7 +132,9 @@ The rules, in `solvesense/measure/handshake.py`, reuse the settling rules of the
 | trig_min_ns | the greatest latch time over every trigger: TRIG's 50 % rise to the 50 % rise of `mono_n3`, after which the NOR2 holds `mono_n1` low without TRIG; the trigger width (trig_ns) must outlast it |
 | launchK_ns, launchK_margin_ns, launchK_pulse_errors | each launch delay with its own figures |
 
-`tests/test_latch.py` compares the latch time with a second simulation: the shortest trigger that still latches
+`tests/test_second_simulations.py` holds min_margin_ns against a deck of its own with fixed-time sources and its own
+crossings: the falling full ripple launched the least launch delay after the rising one's REQ rise, on the
+schematics at tt. The two agreed within 7 ns (742.7 against 735.8 ns) when the test was written. `tests/test_latch.py` compares the latch time with a second simulation: the shortest trigger that still latches
 the monostable, found by bisection. The command writes `handshake.tsv` with each launch's t_comp, t_req, margin,
 pulse count and latch time. `python -m solvesense handshake DESIGN -f FOLDER [--launch NS]` runs the same bench on
 the schematics for sizing trials.
@@ -123,3 +154,7 @@ FF + 01) as its first trigger at that time. Where the confirmation fails, the ti
 first run and the confirmation repeats. valid_after_us is the first time that passes; resolution_us is the spacing
 from the launch before it (or from the end of the ramp). Where no time passes, valid_after_us is the end of the
 first run and confirmed is 0. The command writes `startup.tsv` with every launch and every confirmation.
+`tests/test_second_simulations.py` repeats each confirmation of a bench run on the schematics at tt as a full carry
+at a fixed time after the ramp, in a deck of its own. Every confirmation must pass or fail as the bench's did, with
+its margin within 60 ns. When the test was written, the three confirmations at 1.00, 13.89 and 27.59 us gave
+-4036, -790 and 733 ns in the bench and -4024, -819 and 734 ns in the own deck.
