@@ -1,7 +1,7 @@
 import pytest
 
 from solvesense.measure import MeasureError
-from solvesense.measure.timing import launch_rule, least_gap, period_of
+from solvesense.measure.timing import launch_rule, least_gap, period_of, refined
 from solvesense.measure.vectors import LaunchRuleError, keep_launch_rule
 
 
@@ -99,3 +99,47 @@ def test_draw_that_breaks_the_rule_twice_fails():
     with pytest.raises(LaunchRuleError, match="launch rule broken"):
         keep_launch_rule(run_draw, 16000.0, 12000.0)
     assert periods == [16000.0, 18000.0]
+
+
+# IDEAL-SUPPLY STEP
+
+def fake_attempt(carries):
+    steps = []
+
+    def attempt(step):
+        steps.append(step)
+        return carries[len(steps) - 1]
+
+    return attempt, steps
+
+
+def test_step_already_fine_runs_once():
+    attempt, steps = fake_attempt([2000.0])
+    assert refined(attempt, 20.0) == 2000.0 and steps == [20.0]
+
+
+def test_coarse_step_follows_the_carry_until_it_settles():
+    # as at ss: 7405 ns at the sensor's step, 6660 ns at 74 ns, 6640 ns at 66.6 ns
+    attempt, steps = fake_attempt([7405.0, 6660.0, 6640.0])
+    assert refined(attempt, 625.0) == 6640.0
+    assert steps == pytest.approx([625.0, 74.05, 66.6])
+
+
+@pytest.mark.parametrize("finer, calls", [(1981.0, 2), (1979.0, 3)])
+def test_carry_moving_either_side_of_one_percent(finer, calls):
+    # 19 ns is within 1 % of 1981 ns and 21 ns is not within 1 % of 1979 ns, which needs one more run
+    attempt, steps = fake_attempt([2000.0, finer, finer])
+    assert refined(attempt, 49.0) == finer
+    assert len(steps) == calls
+
+
+def test_carry_that_never_settles_fails():
+    attempt, _ = fake_attempt([8000.0, 6000.0, 4500.0, 3300.0])
+    with pytest.raises(MeasureError, match="did not settle"):
+        refined(attempt, 625.0)
+
+
+def test_no_ideal_carry_fails():
+    attempt, _ = fake_attempt([0.0])
+    with pytest.raises(MeasureError, match="no full-carry time"):
+        refined(attempt, 49.0)

@@ -190,9 +190,23 @@ def ideal_supply_carry(setup, timing, folder):
             times.append(t_comp)
         return max(times)
 
-    carry = attempt(timing["step_ns"])
-    if timing["step_ns"] > STEP_SHARE * carry:
-        carry = attempt(STEP_SHARE * carry)
-    if not carry > 0:
-        raise MeasureError("the ideal-supply pre-run gave no full-carry time")
-    return carry
+    return refined(attempt, timing["step_ns"])
+
+
+def refined(attempt, step):
+    """attempt(step) at the sensor's step, then at 1 % of the carry found until it moves by at most 1 % of itself.
+
+    The sensor's step can be several times too coarse for the faster carry (9 times at ss).
+    """
+    carry = attempt(step)
+    for _ in range(PRE_DOUBLINGS):
+        if not carry > 0:
+            raise MeasureError("the ideal-supply pre-run gave no full-carry time")
+        if step <= STEP_SHARE * carry:
+            return carry
+        step = STEP_SHARE * carry
+        finer = attempt(step)
+        if abs(finer - carry) <= STEP_SHARE * finer:
+            return finer
+        carry = finer
+    raise MeasureError(f"the ideal-supply carry did not settle with its step ({carry:g} ns at a {step:g} ns step)")
