@@ -47,7 +47,9 @@ The bench runs three transients at the corner.
    full_carry_ns. The run starts from the DC state of 0 + 0, one period before the first edge. The bench refuses a
    draw of fewer than 200 pairs.
 3. Ideal supply. The pre-run's sequence once more, with VLOG tied to VDD by a 0 V source and no `cdet`, at a period
-   of twice full_carry_ns and a step of 1 % of the carry it finds. Its longest ripple is ideal_supply_carry_ns.
+   of twice full_carry_ns. It starts at the draw's step, which can be nine times too coarse for the faster carry (at
+   ss), and repeats at 1 % of the carry it found until that carry moves by at most 1 %, three times at most, and
+   then the bench fails. Its longest ripple is ideal_supply_carry_ns.
 
 The fixed period is the greater of twice full_carry_ns and the longest ripple's t_req plus the launch rule,
 rounded up to 10 ns. The launch rule is the greater of the design's least launch delay (`launch_min_ns`) and VLOG's

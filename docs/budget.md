@@ -15,10 +15,12 @@ figures are upper bounds rather than exact.
 | ac (tt, ss, ff and 30 samples) | 33 | 1 kHz to 1 GHz | 601 | 0.9 | 0.5 |
 | caps | 1 | - | - | 1.4 | 0.1 |
 | iq (tt, ss, ff and 30 samples) | 33 | 20 us | - | 9.4 | 5.2 |
-| vectors at tt: pre-run at 100 ns, then at 49 ns | 2 | 220 us | 2,550 and 4,788 | 10 and 15 | 0.4 |
-| vectors at tt: 200 vectors | 1 | 1,964 us | 45,641 | 149 | 2.5 |
-| vectors at ss: pre-run (20, 40 and 80 us periods) | 3 | up to 880 us | 2,619 in the last | 35 in all | 0.6 |
-| vectors at ss: 200 vectors | 1 | 25,139 us | 45,577 | 218 | 3.6 |
+| vectors at tt: pre-run at 100 ns, then at 49 ns | 2 | 220 us | 2,550 and 4,788 | 13 in all | 0.2 |
+| vectors at tt: 200 vectors at 17,800 ns, then again at 18,710 ns (the launch rule's repeat) | 2 | 3,578 and 3,761 us | 82,885 in the second | 154 and 152 | 5.1 |
+| vectors at tt: ideal-supply pre-run at 49 and 18.9 ns | 2 | 108 us | 5,805 in the last | 17 in all | 0.3 |
+| vectors at ss: pre-run (20, 40 and 80 us periods) | 3 | up to 880 us | 2,619 in the last | 22 in all | 0.4 |
+| vectors at ss: 200 vectors | 1 | 25,143 us | 48,820 | 107 | 1.8 |
+| vectors at ss: ideal-supply pre-run at 625 and 74 ns | 2 | 1,376 us | 18,690 in the last | 22 in all | 0.4 |
 | handshake at tt: pre-run, then launch delays 12 and 24 us | 3 | 220, 403 and 698 us | 4,788, 9,055 and 15,103 rows | 66 in all | 1.1 |
 | handshake at ff: pre-run, then 12 and 24 us | 3 | 220, 315 and 603 us | 19,218, 28,703 and 54,334 rows | 151 in all | 2.5 |
 | handshake at ss: pre-run, then 12 and 24 us | 3 | 880, 736 and 1,027 us | 2,619, 2,329 and 2,808 rows | 41 in all | 0.7 |
@@ -26,9 +28,9 @@ figures are upper bounds rather than exact.
 | startup at tt: pre-run, first run and 3 confirmations | 5 | 220, 337, 14, 27 and 45 us | 7,802 rows in the first run | 33 in all | 0.6 |
 | startup at ss: pre-run and first run | 2 | 880 and 1,591 us | 3,819 rows in the first run | 31 in all | 0.5 |
 | fault cmono_half_layout_lvs (layout build, LVS) | 1 | - | - | 5 | 0.1 |
-| fault cmono_half_layout_spec (layout build, extraction, vectors at tt) | 1 | as vectors at tt | as vectors at tt | 179 | 3.0 |
-| fault cmono_half_design (netlist and layout builds, vectors at tt) | 1 | as vectors at tt | as vectors at tt | 168 | 2.8 |
-| sum of the table | | | | | about 36 |
+| fault cmono_half_layout_spec (layout build, extraction, vectors at tt with one repeat) | 1 | about as vectors at tt | about as vectors at tt | 280 | 4.7 |
+| fault cmono_half_design (netlist and layout builds, vectors at tt with one repeat) | 1 | about as vectors at tt | about as vectors at tt | 286 | 4.8 |
+| sum of the table | | | | | about 41 |
 
 The vectors bench at tt took 176 s of one core, pre-runs and draw together, within the 4 minutes of the plan
 (`signoff sim signoff/cdet_sky130.toml vectors --corner tt` at commit 13687c8, alone on the machine; its two rows
@@ -55,3 +57,23 @@ seconds count processes that shared the cores) and 5 min 24 s of wall time; with
 tests (about 1.2 core-minutes) and the builds, a kit stays within 25 of its 60 core-minutes. The whole `.ci/run`
 on a clean clone with an empty HOME took 371 s at commit 7a5f296 and 392 s at commit d9cdfbf, whose unit tests
 (now with the sizing tool's and the characterisation's) took 89 s.
+
+## Under the launch rule
+
+The vectors bench now holds every edge of the draw the design's least launch delay after a REQ rise (R21), which
+made the period at tt 17,800 ns against 9,820 ns, and repeats the draw once where a Request ends later than the
+ripples' (R26). The vectors rows of the table above come from `signoff run signoff/cdet_sky130.toml` at commit
+beb3d9f on the 8-core machine, with one more vectors run beside it. At tt the repeat ran, because vector 72 gave a Request 460 ns longer than
+the ripples' longest.
+
+The vectors bench at tt therefore takes 313 core-seconds (`signoff sim signoff/cdet_sky130.toml vectors --corner tt
+--samples 0` at commit beb3d9f, 5 min 29 s of wall time beside another signoff run), over the 4 minutes of one core
+that the plan allows. Two draws of about 80,000 time steps make it: the period has grown with the 12 us launch
+delay, and the repeat doubles the draw. One draw with its pre-runs takes about 185 s. The step stays at 1 % of the
+full carry and the count at 200. The launch delay is the design's, and the auto-zero of the next step (the plan's
+Hazards) is expected to bring it down to a few microseconds, and the period with it.
+
+The whole `signoff run` at commit beb3d9f took 10 min 28 s of wall time and 32.8 core-minutes of user time, against
+22 before the launch rule. With the unit tests, now with the second simulations of
+`tests/test_second_simulations.py`, and the builds, a kit stays within 40 of its 60 core-minutes. Since commit
+bdf823e the ideal-supply pre-run repeats until its carry settles to 1 %, which adds a third run of about 10 s at ss.

@@ -7,7 +7,7 @@ names the pending row that stands for it.
 |---|---|---|
 | R1 Settling measured against VDD | the vectors bench: t_comp is the last 50 % VDD crossing at load inverters on VDD (the rule of case 2, which replaced R1's half of v(VLOG)), and VLOG's dip, recovery and idle drop are printed apart; `tests/test_measure_vectors.py` (glitch that returns, output that never crosses, output that ends wrong, VLOG recovery after settling) | built |
 | R2 Pulse width under mismatch | the handshake bench over 10 mismatch samples (row handshake_margin_mismatch) and `amp_gain_mismatch` over 30; the offset arithmetic of `solvesense size` (input-referred sigma from the Pelgrom fits, the gain window of amp_out, 3 sigma), held to 30 mismatch draws by `tests/test_size.py::test_offset_at_amp_out_against_30_mismatch_samples` | missed: amp_gain_mismatch 9.73 dB (4 of 30 under 12 dB) and handshake_margin_mismatch -4167.75 ns, both in `signoff/pending`; attempts O1 to O9 in `docs/sizing_sky130.md` (Offset budget) |
-| R3 Back-to-back triggers | the handshake bench: the committed sequence (long after long, long after short, no change after long) launched a set delay after each REQ rise; `tests/test_measure_handshake.py` | met with the schematic of rca8: 159.7 ns at tt and 29.7 ns at ff, 0 pulse errors (signoff run at commit 36df371); the rows' own items wait for the rca8 layout |
+| R3 Back-to-back triggers | the handshake bench: the committed sequence (long after long, long after short, no change after long) launched a set delay after each REQ rise; `tests/test_measure_handshake.py` | met with the schematic of rca8: 500.8 ns at tt and 20.9 ns at ff, 0 pulse errors (signoff run at commit beb3d9f); the rows' own items wait for the rca8 layout |
 | R4 one_pulse at SS, trigger width | one_pulse binds at tt and ff, ss_one_pulse is stretch; the handshake bench prints trig_min_ns, and `tests/test_latch.py` compares it with the shortest trigger that latches in a second simulation | built: trig_min_ns 94.3 at tt, 42.2 at ff, 268.1 at ss against triggers of 300, 150 and 1000 ns; 0 pulse errors at all three |
 | R5 CI budget | the vectors bench runs at tt and ss only; the measured table in `docs/budget.md`; `.ci/run` prints the CI time | measured: 22 core-minutes for the whole signoff run of SKY130 (commit 36df371) |
 | R6 Verilog-A model | `plan:verilog_a` | not built (step 6) |
@@ -15,7 +15,7 @@ names the pending row that stands for it.
 | R8 Startup row | the startup bench (launches the minimum launch delay after REQ, resolution printed), `tests/test_measure_startup.py`; the second simulation and the inner nets in `docs/sizing_sky130.md` (Startup); the startup bound of `solvesense size`, VLOG's creep plus the input time constant times ln(A dV / 10 mV), and `tests/test_size.py::test_startup_row_just_below_the_settling_fails` | missed: 27.14 us at tt, resolution 13.14 us; the tool's bound gives 17.3 us against the 18 to 22 us of the second simulation; in `signoff/pending` after attempts S1 to S4 |
 | R9 Refinement budget | `plan:refine` | not built (step 4) |
 | R10 Ccouple perimeter term | the caps bench (row ccouple, 260.7 fF at tt) and `tests/test_measure_caps.py::test_caps_figure_against_the_drawn_area_and_perimeter` | met |
-| R11 Halved Cmono only in the layout | three `[[fault]]` entries in `signoff/cdet_sky130.toml`: the layout patch against spec:request_after_settle and lvs, the design-file patch against spec:request_after_settle | caught in the signoff run of 2026-12-22: lvs (Xcmono area 35.6 um2 in the layout against 72.25 um2) and request_after_settle/schematic at 81.5 % for both spec entries |
+| R11 Halved Cmono only in the layout | three `[[fault]]` entries in `signoff/cdet_sky130.toml`: the layout patch against spec:request_after_settle and lvs, the design-file patch against spec:request_after_settle | caught in the signoff run of 2026-12-22: lvs (Xcmono area 35.6 um2 in the layout against 72.25 um2) and request_after_settle/schematic at 81.5 % for both spec entries; under the launch rule both spec entries read 98.5 % (3 of 200 early, signoff run at commit beb3d9f), still caught |
 | R12 Trigger paired with the wrong REQ edge | `solvesense/measure/settle.py` request(); `tests/test_measure_vectors.py` (no fall of its own, REQ already low, a pulse of the previous trigger ending after the edge); the period is the greater of twice the full carry and the ripples' t_req plus VLOG's recovery | built |
 | R13 Saving against the longest of the draw | worst_comp_ns is the greater of the pre-run's full carry and the draw's longest t_comp, both printed; `test_draw_without_the_full_carry_uses_the_pre_run` and the test with the draw longer in both orders | built |
 | R14 Halved Cmono not caught | the schematic run of both Cmono values over the 200 vectors (table in `docs/sizing_sky130.md`), and the three fault entries | caught: with half Cmono 17 of 200 Requests come early on the schematic (91.5 %); the design-file patch now halves the sized 9.2 um Cmono to 6.46 um |
@@ -24,6 +24,17 @@ names the pending row that stands for it.
 | R17 VLOG drift moves amp_out | the vectors bench keeps its fixed order; the handshake sequence holds long after long and long after short; the minimum launch delay of 12 us outlasts the undershoot of `amp_out` (`docs/sizing_sky130.md`, Launch delay and the handshake rows) | built; the launch delay is long until the sizing tool (step 3) |
 | R18 Worst case from the rising full carry alone | the pre-run holds both ripple directions in both operand orders and prints each ripple's t_comp and t_req and ripples_early; `test_pre_run_holds_both_ripples_in_both_orders` | built; at tt every ripple's Request comes after its sum (least margin 438 ns); at ss all four are early (stretch) |
 | R19 Operand edges kick VLOG | TRIG rises 150 ns after the operand edge (attempt B5 of `docs/sizing_sky130.md` shows the early ripples without it); a MIM on VLOG was tried (A1, A4, B6) and not kept | built |
+| R20 Source times lose their digits | every deck writes source times and delays in ns to 1 ps (`solvesense.bench.ns`); `tests/test_source_times.py` holds the written times strictly increasing and in place for the longest run of the vectors, handshake and startup benches at each corner, and a run whose ngspice log warns of non-increasing time points fails (`test_ngspice_warning_of_non_increasing_times_fails_the_run`) | built; no bench log of the signoff run at commit beb3d9f holds the warning (882 in the tt draw before) |
+| R21 The vectors period forgets the amplifier's memory | the fixed period is the greater of twice the full carry and the longest pre-run t_req plus the launch rule (the greater of `launch_min_ns` and VLOG's recovery), in `solvesense/measure/timing.py`; the pre-run doubles its period while it breaks the rule; `tests/test_launch_rule.py` (each term just past the other, both orders) | built: 17800 ns at tt against 9820 ns before, least gap 12427 ns after the repeat; the saving row fell to 3.18 % under the rule and is in `signoff/pending` (`docs/sizing_sky130.md`, Saving under the launch rule) |
+| R22 Timing rows only at the nominal point | handshake_margin_mismatch over 10 samples; the width-spread arithmetic and the idle auto-zero, centred amplifier and matched monostable of step 4 (issue 13) | missed: handshake_margin_mismatch in `signoff/pending`; the design work is the next step |
+| R23 The amplifier idles at one point and senses towards another | the iq bench's idle `amp_out` over 30 samples and the sizing tool's drift figure, with the auto-zero of step 4 (issue 13) | not built: the auto-zero is the next step |
+| R24 The switch's gate edge lands on amp_out | the `buf_n` shield and its coupling in the wiring estimate, with the auto-zero's layout (issue 13) | not built: the auto-zero is the next step |
+| R25 One trigger delay for every corner | a trigger delay per corner in the design file and the opening time printed by the handshake bench (issue 13) | not built: the auto-zero is the next step |
+| R26 The vectors period trusts the ripples | the vectors bench prints least_gap_ns; below the launch rule it repeats once at a period longer by twice the shortfall and then fails with "launch rule broken"; `tests/test_launch_rule.py` (gap just short, a Request that grows with the period, the failure) | built: at tt the draw's longest Request (vector 72) ended 460 ns after the ripples' longest, and the repeat at 18710 ns kept the rule (signoff run at commit beb3d9f) |
+| R27 The mismatch gain is read at the open-loop point | amp_gain_mismatch from a transient that opens the auto-zero (issue 13) | not built: the auto-zero is the next step; amp_gain_mismatch stays in `signoff/pending` |
+| R28 The sensor costs the logic more than the detector saves | the vectors bench repeats its pre-run with VLOG tied to VDD and prints ideal_supply_carry_ns, sensor_penalty, ideal_saving_pct, saving_ratio and cycle_ratio; hand tables in `tests/test_measure_vectors.py`, the figures of a run recomputed from its `vectors.tsv` (`tests/test_peer_run.py`), and the ideal-supply carry against a deck of the ripples without `cdet` (`tests/test_second_simulations.py`); the sizing against these figures is step 4 (issues 14 and 15) | printed, gating nothing: at tt 1862.9 ns, 2.63, 62.0 %, 0.051 and 8.99 (signoff run at commit beb3d9f) |
+| R29 The bleeder fights the bypass | the bypass `mbypass` and the bleeder's removal of step 4 (issue 14) | not built: the next step |
+| R30 A faster amplifier and a wider sensor lose ff | sizing at tt and ff together (issues 14 and 15), held by handshake_margin and one_pulse at ff | not built: the next step; the committed narrow-sensor design passes ff |
 
 ## Second review
 

@@ -234,6 +234,11 @@ It was written by `python -m solvesense margins FULL/vectors.tsv HALF/vectors.ts
 | 190+ first | 2148 | 2090 | 2262 | 2361 | 2160 | 2356 | 1848 | 2441 | 2586 | 2230 |
 | 190+ second | 1560 | 1000 | 1386 | 1525 | 1476 | 1423 | 1011 | 1442 | 1602 | 1347 |
 
+Under the launch rule of the vectors bench (section Saving under the launch rule) the halved Cmono of both spec
+faults gives 98.5 % after settling on the extracted layout (3 of 200 Requests early, correlation 0.747, saving
+30.9 %; `signoff run` at commit beb3d9f), against 100 % with the full Cmono. Both entries are still caught, but
+only just, since 2 early Requests of 200 would meet the row.
+
 ## Launch delay and the handshake rows
 
 The handshake bench launches each pair a set delay after REQ rises. Its first run on the committed design, with a
@@ -291,7 +296,9 @@ The launches are 13.18 us apart (resolution_us): the 12 us launch delay after ea
 A second simulation placed the full carry as the first trigger at a fixed time after the same ramp, on the extracted
 `cdet` at tt, one run a time: it failed at 2, 4, 6, 8, 10, 14 and 18 us (Requests 0.96 to 3.07 us after the edge)
 and passed at 22 us with 18 ns of margin. The true valid time therefore lies between 18 and 22 us, and the bench's
-27.17 us, the first launch after it, agrees.
+27.17 us, the first launch after it, agrees. That sweep was a scratch script. Its committed form,
+`tests/test_second_simulations.py`, repeats each of the bench's confirmations as a full carry at a fixed time in a deck
+of its own (`docs/benches.md`, Startup bench).
 
 The inner nets show the cause. The bench's own deck of that run, with `amp_in`, `amp_out` and `mono_n2` saved as
 well and stopped at 80 us, gave:
@@ -496,3 +503,45 @@ design gives 9.73 dB (sample 13, 4 of 30 under 12 dB); the section Offset budget
 attempts. Over the 10 samples of the handshake bench the sized design latched every trigger and gave no pulse
 error, but six samples are negative, down to -4167.75 ns in sample 8, since the offset still moves the pulse
 width by microseconds (R2).
+
+## Saving under the launch rule
+
+The vectors bench now holds every edge of the draw at least the design's least launch delay (12 us) after the REQ
+rise before it (R21, `docs/benches.md`). Its period at tt grew from 9820 ns to 17800 ns. A Request of the draw then
+ended 460 ns later than the ripples' longest, and the draw ran again at 18710 ns. On the committed design (extracted
+`cdet`, schematic of `rca8`, `signoff run` on the tree of commit ab41be2) the three rows read:
+
+| period (ns) | after settle (%) | correlation | saving (%) | mean t_req (ns) | least margin (ns) | fit of t_req |
+|---|---|---|---|---|---|---|
+| 9820, edges 4.0 to 6.1 us after a REQ rise (CI at commit c8f6250) | 100 | 0.855 | 10.97 | 4370 | 864 | 3.36 us + 0.54 t_comp |
+| 18710, every edge at least 12.4 us after a REQ rise | 100 | 0.947 | 3.18 | 4752 | 1458 | 3.77 us + 0.53 t_comp |
+
+The saving row is missed. The inner nets give the cause. The schematic trial of the first 40 vectors saved
+`amp_out` at both periods (`python -m solvesense trial DESIGN --count 40`, the first with `launch_min_ns = 0` in a
+copy of the design file). At 9820 ns `amp_out` stood at 0.2167 V on average at the operand edges, and 0.1936 V
+after a long addition, against its idle 0.232 V, because the undershoot after a computation decays with the input
+time constant of several microseconds (R17). `mres` then conducted harder and every Request was shorter (mean
+3764 ns). Under the launch rule `amp_out` is within 5.4 mV of idle at every edge, and the mean Request is 3938 ns.
+The saving of 10.97 % thus came from edges that broke the design's own launch delay, the hazard of R21.
+
+Six attempts went at the row on the extracted `cdet`, each built in a copy of the project and run with
+`signoff sim signoff/cdet_sky130.toml vectors --corner tt` and `handshake` at tt and ff (no samples):
+
+| attempt | change | saving (%) | correlation | handshake tt (ns) | handshake ff (ns) |
+|---|---|---|---|---|---|
+| L1 | Cmono 8.9 um | 5.74 | 0.942 | 121.4 | -26.9 |
+| L2 | `launch_min_ns` 10000 | 3.97 | 0.942 | 202.4 | 20.1 |
+| L3 | amplifier mn1 2 and mn2 4 fingers (16.6 dB predicted), Cmono 8.9 um | -2.48 | 0.943 | 1063.7 | 157.1 |
+| L4 | L3 with Cmono 8.3 um | 3.20 | 0.933 | 192.1 | 37.5 |
+| L5 | L3 with Cmono 8.5 um, the sizing tool's Cmono for that amplifier | 1.29 | 0.937 | 504.5 | 77.4 |
+| L6 | mn1 1 and mn2 2 fingers (17.8 dB predicted), Cmono 8.3 um | -11.69 | 0.923 | 1524.9 | 303.3 |
+
+Every attempt kept 100 % after settling and no pulse error. The binding row is the handshake at ff, whose
+least margin is the rising full ripple launched by one operand bit (FF + 01 after FF + 00 and after AA + 55):
+there the Request ends 21 ns after the sum. More gain lengthens that Request at ff and the long ones at tt alike,
+and a smaller Cmono shortens both. Over L1 to L5 and the committed design the saving falls by about 0.05 points
+for each ns of margin at ff, so 10 % would need about -106 ns at ff in both families. The row is out of reach for
+this amplifier and monostable under the launch rule. It stays in `signoff/pending` with 3.18 %, the committed
+design's figure. L1's 5.74 % is the best reached, and it fails the handshake at ff; L2's 3.97 % is the best that
+keeps every other row. The auto-zero and the centred amplifier of the next step (the plan's Hazards) remove the
+memory that the launch delay waits for.
