@@ -76,4 +76,6 @@ Hazards) is expected to bring it down to a few microseconds, and the period with
 The whole `signoff run` at commit beb3d9f took 10 min 28 s of wall time and 32.8 core-minutes of user time, against
 22 before the launch rule. With the unit tests, now with the second simulations of
 `tests/test_second_simulations.py`, and the builds, a kit stays within 40 of its 60 core-minutes. Since commit
-bdf823e the ideal-supply pre-run repeats until its carry settles to 1 %, which adds a third run of about 10 s at ss.
+bdf823e the ideal-supply pre-run repeats until its carry settles to 1 %. In the clean-clone CI at commit a2759a4 that
+took three runs at both corners, 19 s at tt and 50 s at ss in all, and the whole `.ci/run` took 854 s with 265 unit
+tests in 246 s.
