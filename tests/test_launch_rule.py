@@ -143,3 +143,47 @@ def test_no_ideal_carry_fails():
     attempt, _ = fake_attempt([0.0])
     with pytest.raises(MeasureError, match="no full-carry time"):
         refined(attempt, 49.0)
+
+
+# PRE-RUN UNDER THE RULE
+
+def test_pre_run_doubles_its_period_while_an_edge_breaks_the_rule(monkeypatch):
+    from solvesense import vectors
+    from solvesense.measure import timing
+    sequence, ripples = vectors.pre_run()
+    periods = []
+
+    def fake_simulate(sequence, period, step, setup, folder, name):
+        periods.append((period, step))
+        return None, None, [period * (index + 1) for index in range(len(sequence))], None
+
+    def fake_measure(time, waves, edges, stop, sequence, vdd):
+        # every Request 5000 ns: at a 16000 ns period an edge follows 11000 ns after a REQ rise
+        return [{"t_comp": 4000.0, "settled": True, "t_req": 5000.0, "recovery": 1000.0} for _ in sequence]
+
+    monkeypatch.setattr(timing, "PRE_PERIOD_NS", 16000.0)
+    monkeypatch.setattr(timing, "simulate", fake_simulate)
+    monkeypatch.setattr(timing, "measure", fake_measure)
+    setup = {"launch_min_ns": 12000.0, "vdd": 0.4}
+    full_carry, longest_req, recovery, chosen = timing.pre_run(setup, "unused")
+    assert [period for period, _ in periods] == [16000.0, 32000.0, 32000.0]
+    assert periods[-1][1] == pytest.approx(40.0)
+    assert (full_carry, longest_req, recovery) == (4000.0, 5000.0, 1000.0)
+    assert set(chosen) == set(ripples)
+
+
+def test_pre_run_that_never_keeps_the_rule_fails(monkeypatch):
+    from solvesense.measure import timing
+
+    def fake_simulate(sequence, period, step, setup, folder, name):
+        return None, None, [period * (index + 1) for index in range(len(sequence))], None
+
+    def fake_measure(time, waves, edges, stop, sequence, vdd):
+        # the Request keeps pace with the period, so no doubling leaves the launch delay after it
+        period = edges[1] - edges[0]
+        return [{"t_comp": 4000.0, "settled": True, "t_req": period - 1000.0, "recovery": 1000.0} for _ in sequence]
+
+    monkeypatch.setattr(timing, "simulate", fake_simulate)
+    monkeypatch.setattr(timing, "measure", fake_measure)
+    with pytest.raises(MeasureError, match="at the launch delay"):
+        timing.pre_run({"launch_min_ns": 12000.0, "vdd": 0.4}, "unused")

@@ -9,9 +9,11 @@ from solvesense.measure.handshake import bound
 
 from conftest import CASES, ROOT, need_tool
 
-# the fixed period of each corner in the CI run at commit c8f6250 under the launch rule (17800 ns at tt); ff's is
-# the handshake pre-run's; the vectors bench runs tt and ss, the handshake bench all three, startup tt and ss
-PERIOD_NS = {"tt": 17800.0, "ff": 13140.0, "ss": 125090.0}
+# the fixed period of each corner in the clean-clone CI at commit a2759a4 (the handshake decks' lead); the vectors
+# bench runs tt and ss, the handshake bench all three, startup tt and ss
+PERIOD_NS = {"tt": 17800.0, "ff": 13290.0, "ss": 125090.0}
+# the longest ripple Request, rounded up; at ss the full carry (62.5 us) stands in for the 16.4 us Request, for a
+# longer run
 LONGEST_REQ_NS = {"tt": 5800.0, "ff": 1300.0, "ss": 62600.0}
 
 

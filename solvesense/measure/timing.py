@@ -112,7 +112,7 @@ def pre_run(setup, folder):
     """Full-carry time, the longest ripple Request, VLOG's recovery and the ripples' rows.
 
     The period doubles while a ripple has not settled with a Request of its own, or while an edge comes sooner
-    after a REQ rise than the design's launch delay.
+    after a REQ rise than the launch rule.
     """
     sequence, ripples = vectors.pre_run()
 
