@@ -27,14 +27,14 @@ names the pending row that stands for it.
 | R20 Source times lose their digits | every deck writes source times and delays in ns to 1 ps (`solvesense.bench.ns`); `tests/test_source_times.py` holds the written times strictly increasing and in place for the longest run of the vectors, handshake and startup benches at each corner, and a run whose ngspice log warns of non-increasing time points fails (`test_ngspice_warning_of_non_increasing_times_fails_the_run`) | built; no bench log of the signoff run at commit beb3d9f holds the warning (882 in the tt draw before) |
 | R21 The vectors period forgets the amplifier's memory | the fixed period is the greater of twice the full carry and the longest pre-run t_req plus the launch rule (the greater of `launch_min_ns` and VLOG's recovery), in `solvesense/measure/timing.py`; the pre-run doubles its period while it breaks the rule; `tests/test_launch_rule.py` (each term just past the other, both orders) | built: 17800 ns at tt against 9820 ns before, least gap 12427 ns after the repeat; the saving row fell to 3.18 % under the rule and is in `signoff/pending` (`docs/sizing_sky130.md`, Saving under the launch rule) |
 | R22 Timing rows only at the nominal point | handshake_margin_mismatch over 10 samples; the width-spread arithmetic and the idle auto-zero, centred amplifier and matched monostable of step 4 (issue 13) | missed: handshake_margin_mismatch in `signoff/pending`; the design work is the next step |
-| R23 The amplifier idles at one point and senses towards another | the iq bench's idle `amp_out` over 30 samples and the sizing tool's drift figure, with the auto-zero of step 4 (issue 13) | not built: the auto-zero is the next step |
-| R24 The switch's gate edge lands on amp_out | the `buf_n` shield and its coupling in the wiring estimate, with the auto-zero's layout (issue 13) | not built: the auto-zero is the next step |
-| R25 One trigger delay for every corner | a trigger delay per corner in the design file and the opening time printed by the handshake bench (issue 13) | not built: the auto-zero is the next step |
+| R23 The amplifier idles at one point and senses towards another | the iq bench's idle `amp_out` over 30 samples and the sizing tool's drift figure, with the auto-zero of step 4 (issue 13) | not built: the auto-zero is the next step (`plan:auto_zero`) |
+| R24 The switch's gate edge lands on amp_out | the `buf_n` shield and its coupling in the wiring estimate, with the auto-zero's layout (issue 13) | not built: the auto-zero is the next step (`plan:auto_zero`) |
+| R25 One trigger delay for every corner | a trigger delay per corner in the design file and the opening time printed by the handshake bench (issue 13) | not built: the next step (`plan:trigger_delay_per_corner`) |
 | R26 The vectors period trusts the ripples | the vectors bench prints least_gap_ns; below the launch rule it repeats once at a period longer by twice the shortfall and then fails with "launch rule broken"; `tests/test_launch_rule.py` (gap just short, a Request that grows with the period, the failure) | built: at tt the draw's longest Request (vector 72) ended 460 ns after the ripples' longest, and the repeat at 18710 ns kept the rule (signoff run at commit beb3d9f) |
-| R27 The mismatch gain is read at the open-loop point | amp_gain_mismatch from a transient that opens the auto-zero (issue 13) | not built: the auto-zero is the next step; amp_gain_mismatch stays in `signoff/pending` |
+| R27 The mismatch gain is read at the open-loop point | amp_gain_mismatch from a transient that opens the auto-zero (issue 13) | not built: the next step (`plan:gain_mismatch_transient`); amp_gain_mismatch stays in `signoff/pending` |
 | R28 The sensor costs the logic more than the detector saves | the vectors bench repeats its pre-run with VLOG tied to VDD and prints ideal_supply_carry_ns, sensor_penalty, ideal_saving_pct, saving_ratio and cycle_ratio; hand tables in `tests/test_measure_vectors.py`, the figures of a run recomputed from its `vectors.tsv` (`tests/test_peer_run.py`), and the ideal-supply carry against a deck of the ripples without `cdet` (`tests/test_second_simulations.py`); the sizing against these figures is step 4 (issues 14 and 15) | printed, gating nothing: at tt 1862.9 ns, 2.63, 62.0 %, 0.051 and 8.99 (signoff run at commit beb3d9f) |
-| R29 The bleeder fights the bypass | the bypass `mbypass` and the bleeder's removal of step 4 (issue 14) | not built: the next step |
-| R30 A faster amplifier and a wider sensor lose ff | sizing at tt and ff together (issues 14 and 15), held by handshake_margin and one_pulse at ff | not built: the next step; the committed narrow-sensor design passes ff |
+| R29 The bleeder fights the bypass | the bypass `mbypass` and the bleeder's removal of step 4 (issue 14) | not built: the next step (`plan:sensor_cost`) |
+| R30 A faster amplifier and a wider sensor lose ff | sizing at tt and ff together (issues 14 and 15), held by handshake_margin and one_pulse at ff | not built: the next step (`plan:sensor_cost`); the committed narrow-sensor design passes ff |
 
 ## Second review
 
