@@ -6,8 +6,9 @@ Mos = namedtuple("Mos", "role type drain gate source bulk")
 Cap = namedtuple("Cap", "role top bottom")
 
 PORTS = ["VDD", "VSS", "VLOG", "TRIG", "REQ"]
-# labelled in the layout for the benches; mono_n3 gives the latch time of the monostable
-PROBED = ["amp_in", "amp_out", "mono_n1", "mono_n2", "mono_n3"]
+# labelled in the layout for the benches; mono_n3 gives the latch time of the monostable, buf_n the opening
+# of the auto-zero
+PROBED = ["amp_in", "amp_out", "mono_n1", "mono_n2", "mono_n3", "buf_n"]
 
 MOS = [
     # SENSOR
@@ -18,6 +19,8 @@ MOS = [
     Mos("mn1", "nmos", "amp_in", "amp_in", "VSS", "VSS"),
     Mos("mp2", "pmos", "amp_out", "amp_in", "VDD", "VDD"),
     Mos("mn2", "nmos", "amp_out", "amp_in", "VSS", "VSS"),
+    # closes the inverter on itself while REQ is high, so every computation starts from its trip point
+    Mos("mzero", "pmos", "amp_out", "buf_n", "amp_in", "VDD"),
     # MONOSTABLE
     Mos("mres", "pmos", "mono_n2", "amp_out", "VDD", "VDD"),
     Mos("mnor_pa", "pmos", "nor_x", "TRIG", "VDD", "VDD"),

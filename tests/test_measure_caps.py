@@ -5,7 +5,7 @@ from solvesense import spice
 from solvesense.design import load_design, mim_capacitance_ff
 from solvesense.kits import load_kit
 from solvesense.measure import MeasureError
-from solvesense.measure.caps import between, find_capacitors, main, measure
+from solvesense.measure.caps import between, couplings, find_capacitors, main, measure
 
 from conftest import CASES, ROOT, built, need_tool
 
@@ -19,6 +19,21 @@ def test_finds_the_mim_and_the_wiring_between_its_nets():
     assert sum(value for kind, _, value in couple if kind == "c") == pytest.approx(12.6646e-15)
     assert all("other" not in str(cap) for cap in found)
     assert len([cap for cap in found if cap[0] == "mim"]) == 2
+
+
+def test_couplings_of_buf_n_add_up_in_both_node_orders():
+    found = find_capacitors((CASES / "caps_extracted.spice").read_text(), "cdet", MIM)
+    figures = couplings(found)
+    assert figures["buf_n_amp_out_ff"] == pytest.approx(0.0368 + 0.02)
+    # none is drawn between buf_n and amp_in in this netlist
+    assert figures["buf_n_amp_in_ff"] == 0.0
+
+
+def test_netlist_without_buf_n_fails(tmp_path):
+    text = "\n".join(line for line in (CASES / "caps_extracted.spice").read_text().splitlines()
+                     if "buf_n" not in line)
+    with pytest.raises(MeasureError, match="no net buf_n"):
+        measure(text, "", MIM, tmp_path)
 
 
 def test_garbled_value_fails():

@@ -13,8 +13,8 @@ from . import sky130
 from .devices import LIBNAME, LayoutError, device_cells, magic_script, mim_cell, mos_cell, read_pins, run_magic
 
 ROW_ORDER = [
-    "sensor", "mbleed", "mp1", "mp2", "mn1", "mn2", "mres", "minv_p", "minv_n",
-    "mnor_pa", "mnor_pb", "mnor_na", "mnor_nb", "mbuf1_p", "mbuf1_n", "mbuf2_p", "mbuf2_n",
+    "sensor", "mbleed", "mp1", "mp2", "mn1", "mn2", "mzero", "mbuf2_p", "mbuf2_n", "mbuf1_p", "mbuf1_n",
+    "mres", "minv_p", "minv_n", "mnor_pa", "mnor_pb", "mnor_na", "mnor_nb",
 ]
 CAP_ORDER = ["ccouple", "cmono"]
 
@@ -22,14 +22,18 @@ DEVICE_GAP = 1400       # between guard rings, above the nwell spacing rule
 CHANNEL_GAP = 900       # from the device row to the first track
 TRACK_PITCH = 600
 JUMPER_PITCH = 1000
+PIN_CLEARANCE = 400     # from a jumper to a device pin's line, which it would otherwise run over the channel's height
 CAP_GAP = 2000          # between capacitors, and from the top channel to them
 VIA3_DROP = 2000        # from the bottom plate's edge to the via of the top plate, past capm.11
 MARGIN = 1000
 
 # Supply tracks and quiet nets keep the amplifier's input and output apart, against Miller coupling,
-# and TRIG away from mono_n3, whose kick at the trigger's fall broke the latch.
+# and TRIG away from mono_n3, whose kick at the trigger's fall broke the latch. buf_n swings the full supply at
+# each trigger and amp_out holds its charge for microseconds, so buf_n's gate track runs next to the row with a
+# VSS track between it and the amplifier's tracks (R24).
 BOTTOM_TRACKS = ["VSS", "amp_in", "VLOG", "VDD", "amp_out", "nor_x", "mono_n2", "mono_n3", "mono_n1", "buf_n", "REQ"]
-TOP_TRACKS = ["VLOG", "amp_in", "VDD", "TRIG", "mono_n1", "mono_n3", "buf_n", "amp_out", "mono_n2"]
+TOP_TRACKS = ["buf_n", "VSS", "VLOG", "amp_in", "VDD", "amp_out", "TRIG", "mono_n1", "mono_n3", "mono_n2"]
+SHIELDS = {"VSS": "buf_n"}      # a track with no pins of its own, and the track whose length it covers
 
 
 def _snap(value):
@@ -136,7 +140,8 @@ def generate(design, folder):
               for net in jumper_nets}
     for net in sorted(jumper_nets, key=lambda name: wanted[name]):
         x = wanted[net]
-        while x in pin_xs or any(abs(x - other) < JUMPER_PITCH for other in taken):
+        while any(abs(x - pin) < PIN_CLEARANCE for pin in pin_xs) or any(abs(x - other) < JUMPER_PITCH
+                                                                          for other in taken):
             x += sky130.MANUFACTURING_GRID * 10
         jumper_x[net] = x
         taken.append(x)
@@ -189,6 +194,10 @@ def generate(design, folder):
                 dsn.route_via_track(grid=grid, mn=points, track=[None, track])
     for net, x in jumper_x.items():
         dsn.route(grid=grid, mn=[mn(x, track_y[("bottom", net)]), mn(x, track_y[("top", net)])], via_tag=[True, True])
+    for net, covered in SHIELDS.items():
+        xs_covered = [x for x, _, pin_net in top_pins if pin_net == covered] + [jumper_x[covered], jumper_x[net]]
+        track = track_y[("top", net)]
+        dsn.route(grid=grid, mn=[mn(min(xs_covered), track), mn(max(xs_covered), track)])
     cap_xs = list(cap_grid.vgrid.elements)
     for x, layer, net, y, via3_y in cap_columns:
         track = track_y[("top", net)]

@@ -11,6 +11,8 @@ from .. import spice
 from ..topology import CAPS
 
 FREQUENCY = 1e6
+# wiring between the switch's gate and the amplifier's nets, which kicks amp_out as the switch opens (R24)
+COUPLINGS = (("buf_n", "amp_in"), ("buf_n", "amp_out"))
 VALUE = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]*)$")
 SUFFIX = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 
@@ -86,8 +88,22 @@ def deck(header, groups, mim_model):
     return "\n".join(lines) + "\n"
 
 
+def couplings(capacitors):
+    """The extracted wiring capacitance of each pair of COUPLINGS, in fF; a pair with none drawn has zero."""
+    figures = {}
+    for net_a, net_b in COUPLINGS:
+        members = between(capacitors, net_a, net_b)
+        if any(kind != "c" for kind, _, _ in members):
+            raise MeasureError(f"a device between {net_a} and {net_b} where wiring was expected")
+        figures[f"{net_a}_{net_b}_ff"] = sum(value for _, _, value in members) * 1e15
+    return figures
+
+
 def measure(netlist_text, header, mim_model, folder, cell="cdet"):
     capacitors = find_capacitors(netlist_text, cell, mim_model)
+    for net in dict.fromkeys(net for pair in COUPLINGS for net in pair):
+        if not re.search(rf"(?<![\w.]){net}(?![\w.])", netlist_text):
+            raise MeasureError(f"the netlist holds no net {net}, so its couplings cannot be read")
     groups = {}
     for cap in CAPS:
         members = between(capacitors, cap.top, cap.bottom)
@@ -103,6 +119,7 @@ def measure(netlist_text, header, mim_model, folder, cell="cdet"):
         figures[f"{cap.role}_ff"] = float(match.group(1))
         if not math.isfinite(figures[f"{cap.role}_ff"]) or figures[f"{cap.role}_ff"] <= 0:
             raise MeasureError(f"{cap.role}_ff is not a positive capacitance")
+    figures.update(couplings(capacitors))
     return figures
 
 

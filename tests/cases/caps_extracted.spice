@@ -6,6 +6,9 @@ Cw19 VLOG amp_in 1.16646e-14
 Cw20 amp_in VLOG 1f
 Cw21 VSS amp_in 7.0f
 Cw33 mono_n1 mono_n2 0.5f
+Cw34 amp_out buf_n 3.68e-17
+Cw35 buf_n amp_out 0.02f
+Cw36 buf_n VSS 6f
 +
 .ends cdet
 .subckt other A B
