@@ -105,7 +105,7 @@ def parse_design(data):
     return design
 
 
-WIRING = ("amp_in_ff", "amp_out_ff", "amp_in_out_ff", "ccouple_ff")
+WIRING = ("amp_in_ff", "amp_out_ff", "amp_in_out_ff", "ccouple_ff", "buf_n_amp_in_ff", "buf_n_amp_out_ff")
 
 
 def _wiring(table):
@@ -123,24 +123,31 @@ def _wiring(table):
 
 
 def _trigger(table):
-    """Trigger width a corner, its delay after the operand edge and the least launch delay after REQ rises, in ns."""
+    """Trigger width and delay after the operand edge a corner, and the least launch delay after REQ rises, in ns."""
     if not isinstance(table, dict):
-        raise DesignError("no [trigger] table (width_ns a corner, delay_ns, launch_min_ns)")
-    widths = table.get("width_ns")
-    if not isinstance(widths, dict) or not widths:
-        raise DesignError("trigger: width_ns must give a width for each corner")
+        raise DesignError("no [trigger] table (width_ns and delay_ns a corner, launch_min_ns)")
+    widths = _per_corner(table, "width_ns")
+    delays = _per_corner(table, "delay_ns")
     for corner, width in widths.items():
-        _number(widths, "trigger", corner)
         if width <= 0:
             raise DesignError(f"trigger: the width at {corner} must be positive ({width!r})")
-    delay = _number(table, "trigger", "delay_ns")
-    if delay < 0:
-        raise DesignError(f"trigger: delay_ns must not be negative ({delay!r})")
+    for corner, delay in delays.items():
+        if delay < 0:
+            raise DesignError(f"trigger: the delay at {corner} must not be negative ({delay!r})")
+    if set(widths) != set(delays):
+        raise DesignError(f"trigger: width_ns and delay_ns must name the same corners "
+                          f"({', '.join(sorted(widths))} against {', '.join(sorted(delays))})")
     launch = _number(table, "trigger", "launch_min_ns")
     if launch < 0:
         raise DesignError(f"trigger: launch_min_ns must not be negative ({launch!r})")
-    return {"width_ns": {corner: float(width) for corner, width in widths.items()}, "delay_ns": delay,
-            "launch_min_ns": launch}
+    return {"width_ns": widths, "delay_ns": delays, "launch_min_ns": launch}
+
+
+def _per_corner(table, key):
+    values = table.get(key)
+    if not isinstance(values, dict) or not values:
+        raise DesignError(f"trigger: {key} must give a value for each corner")
+    return {corner: _number(values, "trigger", corner) for corner in values}
 
 
 def load_design(path):

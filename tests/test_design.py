@@ -129,9 +129,18 @@ def test_trigger_width_not_usable(design_text, value, message):
         parse(text)
 
 
-def test_negative_trigger_delay(design_text):
-    with pytest.raises(DesignError, match="must not be negative"):
-        parse(re.sub(r"delay_ns = \S+", "delay_ns = -1", design_text))
+def test_trigger_delay_just_below_zero_and_at_zero(design_text):
+    with pytest.raises(DesignError, match="the delay at ff must not be negative"):
+        parse(re.sub(r"(delay_ns = \{.*)ff = [^,}]+", r"\1ff = -0.001", design_text))
+    parse(re.sub(r"(delay_ns = \{.*)ff = [^,}]+", r"\1ff = 0", design_text))
+
+
+@pytest.mark.parametrize("line, message", [("delay_ns = 150", "delay_ns must give a value for each corner"),
+                                           ("delay_ns = {tt = 150, ff = 60}", "must name the same corners"),
+                                           ('delay_ns = {tt = 150, ss = 540, ff = "60ns"}', "is not a number")])
+def test_trigger_delay_not_per_corner_fails(design_text, line, message):
+    with pytest.raises(DesignError, match=message):
+        parse(re.sub(r"delay_ns = .*", line, design_text))
 
 
 def test_launch_delay_just_below_zero_and_at_zero(design_text):

@@ -44,14 +44,14 @@ def test_vectors_draw_times_increase(corner, stretch):
     period = stretch * PERIOD_NS[corner]
     trigger = cdet["trigger"]
     text, _, edges, stop = deck("draw", pairs, period, trigger["width_ns"][corner], period / 200, rca8,
-                                trig_delay_ns=trigger["delay_ns"])
+                                trig_delay_ns=trigger["delay_ns"][corner])
     sources = pwl_times(text)
     assert_increasing(sources)
 
     # the last trigger and the last operand ramp sit exactly where the deck put them, to 0.1 ns
     start = edge_times(len(pairs), period, period)[-1]
     trig = sources[-1]
-    assert trig[-4] == pytest.approx(start + trigger["delay_ns"], abs=0.05)
+    assert trig[-4] == pytest.approx(start + trigger["delay_ns"][corner], abs=0.05)
     assert trig[-1] - trig[-4] == pytest.approx(2 * EDGE_NS + trigger["width_ns"][corner], abs=0.05)
     ramps = [times[-1] - times[-2] for times in sources[:-1] if times[-1] > start - 1]
     assert ramps and all(ramp == pytest.approx(EDGE_NS, abs=0.05) for ramp in ramps)
@@ -64,7 +64,7 @@ def test_handshake_and_startup_times_increase(corner, tmp_path):
     cdet, rca8 = design()
     trigger = cdet["trigger"]
     _, sequence = vectors.read(CASES / "handshake.txt")
-    setup = {"trig_delay_ns": trigger["delay_ns"], "trig_ns": trigger["width_ns"][corner]}
+    setup = {"trig_delay_ns": trigger["delay_ns"][corner], "trig_ns": trigger["width_ns"][corner]}
     launch = 2 * trigger["launch_min_ns"]
     period = PERIOD_NS[corner]
     stop = period + bound(len(sequence), launch, setup, LONGEST_REQ_NS[corner])

@@ -24,7 +24,7 @@ def transient(tmp_path_factory):
     rca8 = load_design(ROOT / "design" / "rca8_sky130.toml")
     trig = cdet["trigger"]
     text, nodes, edges, stop = deck("full carry", SEQUENCE, 10000.0, trig["width_ns"]["tt"], 20.0, rca8,
-                                    trig_delay_ns=trig["delay_ns"])
+                                    trig_delay_ns=trig["delay_ns"]["tt"])
     header = spice.model_header(rca8["kit"]) + ".param vdd=0.4\n"
     header += built("sky130/cdet.spice").read_text() + built("sky130/rca8.spice").read_text()
     spice.run(header + text, folder, "bench.sp")

@@ -27,11 +27,11 @@ def setup_from(design_path, rca8_path, corner, vdd, header):
     design = load_design(design_path)
     trigger = design["trigger"]
     if corner not in trigger["width_ns"]:
-        raise MeasureError(f"{design_path} gives no trigger width at corner {corner}")
+        raise MeasureError(f"{design_path} gives no trigger width or delay at corner {corner}")
     return {
         "rca8": load_design(rca8_path),
         "trig_ns": trigger["width_ns"][corner],
-        "trig_delay_ns": trigger["delay_ns"],
+        "trig_delay_ns": trigger["delay_ns"][corner],
         "launch_min_ns": trigger["launch_min_ns"],
         "vdd": vdd,
         "header": header,
