@@ -1,4 +1,4 @@
-* cdet iq bench: quiescent current with TRIG low
+* cdet iq bench: quiescent current with TRIG low, where the auto-zero is closed
 vdd vdd 0 {vdd}
 vtrig trig 0 0
 xdut vdd 0 vlog trig req cdet
@@ -13,6 +13,7 @@ cload vlog_load 0 1p
 tran 10n 20u
 meas tran i_vdd avg i(vdd) from=19u to=20u
 meas tran i_vlog avg i(vsense) from=19u to=20u
+meas tran amp_out_idle_v avg v(xdut.amp_out) from=19u to=20u
 let iq = (-i_vdd - i_vlog) * 1e9
 echo "iq_na = $&iq"
 .endc

@@ -6,10 +6,10 @@ import numpy as np
 import pytest
 
 from solvesense.band import BandError, band
-from solvesense.measure import MeasureError
-from solvesense.measure.ac import main, model_ratios
+from solvesense.measure import MeasureError, read_columns
+from solvesense.measure.ac import main, model_ratios, sensing_gain
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, need_tool
 
 
 def response(freq, gain, f_low, f_high):
@@ -104,3 +104,57 @@ def test_prints_the_model_ratios_of_the_committed_design(tmp_path, capsys, monke
     assert main(["ac.txt", "--design", str(ROOT / "design/cdet_sky130.toml")]) == 0
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
     assert {"gain_model_ratio", "bw_model_ratio"} <= set(names)
+
+
+# SENSING GAIN FROM THE TRANSIENT
+def transient(gain=8.0, frequency=50e3, kick=0.0, opening=2e-6, stop=40e-6, step=20e-9):
+    """Rows of time, amp_out, VLOG and buf_n: amp_out follows the sine with a gain and a phase once buf_n rises,
+    after a kick that decays in 0.5 us."""
+    time = np.arange(0.0, stop, step)
+    vlog = 0.4 + 1e-3 * np.sin(2 * math.pi * frequency * time)
+    open_ = time >= opening
+    amp_out = 0.23 + open_ * (gain * 1e-3 * np.sin(2 * math.pi * frequency * time + 2.0)
+                             - kick * np.exp(-(time - opening) / 0.5e-6) + 2e3 * (time - opening) ** 2)
+    buf_n = 0.4 * open_
+    return np.column_stack([time, amp_out, vlog, buf_n]).tolist()
+
+
+@pytest.mark.parametrize("gain", [4.0, 8.0])
+def test_sensing_gain_of_a_known_sine(gain):
+    figures = sensing_gain(transient(gain=gain, kick=0.009), 0.4)
+    assert figures["tran_gain_db"] == pytest.approx(20 * math.log10(gain), abs=0.05)
+    assert figures["tran_freq_hz"] == pytest.approx(50e3, rel=1e-3)
+    assert figures["amp_out_closed_v"] == pytest.approx(0.23)
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([[0.0, 0.2, 0.4]] * 50, "must hold time, amp_out, VLOG and buf_n"),
+    (np.column_stack([np.arange(1000.0) * 2e-8, np.full(1000, 0.2), 0.4 + 1e-3 * np.sin(np.arange(1000.0) * 0.01),
+                      np.zeros(1000)]).tolist(), "must start low and rise once"),
+    (transient(frequency=200e3, stop=8e-6), "ends before the first whole period"),
+    (transient(frequency=5e3, stop=60e-6), "less than one period"),
+])
+def test_sensing_gain_refuses_a_transient_it_cannot_read(rows, message):
+    with pytest.raises(MeasureError, match=message):
+        sensing_gain(rows, 0.4)
+
+
+def test_sensing_gain_against_the_ac_sweep(tmp_path):
+    """The ac bench's deck on the schematic at tt without mismatch: the transient's gain over its fitted period
+    against the .ac at the same frequency."""
+    need_tool("ngspice")
+    from solvesense import spice
+    from solvesense.design import load_design
+    from solvesense.netlist import write_netlist
+    design = load_design(ROOT / "design/cdet_sky130.toml")
+    write_netlist(design, tmp_path / "cdet.spice")
+    header = spice.model_header(design["kit"]) + ".param vdd=0.4\n" + f".include {tmp_path / 'cdet.spice'}\n"
+    deck = (ROOT / "benches/ac.sp").read_text().split("\n", 1)
+    spice.run(deck[0] + "\n" + header + deck[1], tmp_path, "ac.sp")
+    rows = read_columns(tmp_path / "ac.txt", 2)
+    sensing = sensing_gain(read_columns(tmp_path / "tran.txt", 4), 0.4)
+    freq = np.array([row[0] for row in rows])
+    swept = 20 * np.log10(np.interp(np.log(sensing["tran_freq_hz"]), np.log(freq), [row[1] for row in rows]))
+    print(f"gain at {sensing['tran_freq_hz']:.0f} Hz: .ac {swept:.2f} dB, transient {sensing['tran_gain_db']:.2f} dB")
+    # a factor of 2 is 6 dB; the quarter period after the opening leaves a fraction of a dB
+    assert sensing["tran_gain_db"] == pytest.approx(swept, abs=1.0)
