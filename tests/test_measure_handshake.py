@@ -21,9 +21,12 @@ def wave(start, *changes):
     return values
 
 
-def waves(tog=(), req=(), trig=(), ls0=(), latch=(), fin=None):
+def waves(tog=(), req=(), trig=(), ls0=(), latch=(), fin=None, vlog=(), buf_n=None):
     """Saved waveforms of a launched run; each argument lists (time, level) changes of one node."""
     saved = {load_node(name): wave(VDD) for name in LOADS}
+    saved["vlog"] = wave(0.35, *vlog)
+    if buf_n is not None:
+        saved["buf_n"] = wave(0.0, *buf_n)
     saved[load_node("S0")] = wave(VDD, *ls0)
     saved["req"] = wave(VDD, *req)
     saved["trig"] = wave(0.0, *trig)
@@ -235,3 +238,47 @@ def test_bench_command_with_a_missing_or_garbled_sequence_fails(tmp_path, monkey
                  "--sequence", str(path)]) == 1
     assert message in capsys.readouterr().err
     assert not (tmp_path / "handshake.tsv").exists()
+
+
+# OPENING OF THE AUTO-ZERO
+def test_kick_end_and_dip_start_by_hand():
+    # the edge at 105 ns; VLOG rises 20 mV at 120 ns, falls back through its level at 250 ns and 1 mV below it at
+    # 255 ns on its way 30 mV down
+    vlog = wave(0.35, (120, 0.37), (240, 0.32))
+    kick_end, dip_start = handshake.vlog_events(TIME, vlog, 105.0, 3000.0)
+    assert kick_end == pytest.approx(240 + 10 * 20 / 50 - 105, abs=0.01)
+    assert dip_start == pytest.approx(240 + 10 * 21 / 50 - 105, abs=0.01)
+
+
+def test_a_rise_after_the_trigger_is_no_kick():
+    vlog = wave(0.35, (600, 0.37), (900, 0.32))
+    assert handshake.vlog_events(TIME, vlog, 105.0, 3000.0, kick_by=560.0)[0] is None
+    assert handshake.vlog_events(TIME, vlog, 105.0, 3000.0, kick_by=620.0)[0] == pytest.approx(900 + 4 - 105,
+                                                                                               abs=0.01)
+
+
+def test_no_kick_and_no_dip():
+    assert handshake.vlog_events(TIME, wave(0.35), 105.0, 3000.0) == (None, None)
+    # a move of less than the threshold is neither
+    assert handshake.vlog_events(TIME, wave(0.35, (120, 0.3509), (500, 0.3491)), 105.0, 3000.0) == (None, None)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_opening_figures_take_the_latest_kick_and_the_earliest_dip(order):
+    def launch(kick, dip, opening):
+        return {"margin": 10.0, "one_pulse": True, "latch": 50.0, "opening": opening, "kick_end": kick,
+                "dip_start": dip}
+
+    rows = [launch(70.0, 200.0, 150.0), launch(120.0, 90.0, 160.0)][::order]
+    figures = handshake.summary([(rows, 0)])
+    assert figures["kick_end_ns"] == 120.0
+    assert figures["dip_start_ns"] == 90.0
+    assert figures["opening_max_ns"] == 160.0
+    assert figures["opening_min_ns"] == 150.0
+
+
+def test_opening_from_buf_n():
+    saved = one_launch(900)
+    saved["buf_n"] = wave(0.0, (320, VDD), (900, 0.0))
+    rows, _ = handshake.launches(TIME, saved, ONE, VDD)
+    assert rows[0]["opening"] == pytest.approx(320 + 5 - 105, abs=0.01)

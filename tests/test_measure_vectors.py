@@ -355,3 +355,28 @@ def test_trial_refuses_a_count_outside_the_draw(tmp_path, count):
         trial(ROOT / "design/cdet_sky130.toml", ROOT / "design/rca8_sky130.toml", ROOT / "tests/cases/vectors.txt",
               "tt", count, tmp_path)
     assert not (tmp_path / "cdet.spice").exists()
+
+
+# LINE OF T_REQ AGAINST T_COMP
+def test_line_fit_by_hand():
+    # t_req = 3000 + 0.5 t_comp exactly, then one point moved so that the fit is worked by hand
+    assert settle.line_fit([0.0, 1000.0, 2000.0], [3000.0, 3500.0, 4000.0]) == pytest.approx((0.5, 3000.0))
+    # points (0, 0), (1, 1), (2, 3): slope 1.5, intercept -1/6
+    slope, intercept = settle.line_fit([0.0, 1.0, 2.0], [0.0, 1.0, 3.0])
+    assert slope == pytest.approx(1.5)
+    assert intercept == pytest.approx(-1 / 6)
+
+
+def test_line_fit_needs_three_points_and_a_spread():
+    with pytest.raises(MeasureError, match="at least three"):
+        settle.line_fit([1.0, 2.0], [1.0, 2.0])
+    with pytest.raises(MeasureError, match="t_comp does not vary"):
+        settle.line_fit([5.0, 5.0, 5.0], [1.0, 2.0, 3.0])
+
+
+def test_figures_print_the_line():
+    rows = [{"t_comp": t, "settled": True, "t_req": 3000.0 + 0.5 * t, "dip": 0.01, "recovery": 100.0}
+            for t in (0.0, 1000.0, 2000.0, 4000.0)]
+    figures = settle.figures(rows, 4000.0, 0.4)
+    assert figures["req_slope"] == pytest.approx(0.5)
+    assert figures["req_intercept_ns"] == pytest.approx(3000.0)

@@ -13,6 +13,8 @@ from .. import spice, vectors
 from ..bench import LOADS, expected, launched_deck, load_node, state_table
 
 LATCH_PROBE = "mono_n3"
+SWITCH_PROBE = "buf_n"
+EVENT_MV = 1.0          # VLOG's move from its level at the edge that counts as the kick or the dip
 STOP_SHARE = 3.0        # the run's bound: each launch may take this many times the longest pre-run Request
 
 
@@ -21,6 +23,24 @@ STOP_SHARE = 3.0        # the run's bound: each launch may take this many times 
 def launch_edges(time, tog, vdd, stop):
     """Operand edges of the launches: the crossings of the bench's tog node, which toggles at each launch."""
     return [at for at, _ in settle.crossings(time, tog, vdd / 2, time[0], stop)]
+
+
+def vlog_events(time, vlog, edge, end, kick_by=None):
+    """End of the operand edges' kick and start of the dip on VLOG, in ns after the edge, or None.
+
+    The kick is VLOG above its level at the edge by EVENT_MV, rising before kick_by (the trigger's fall), and it
+    ends where VLOG falls back to that level; the dip starts where VLOG first falls EVENT_MV below it. A later
+    rise is VLOG's recovery, not a kick.
+    """
+    level = settle.value_at(time, vlog, edge)
+    up = settle.crossings(time, vlog, level + EVENT_MV / 1000, edge, end)
+    kick_end = None
+    if up and up[0][1] and (kick_by is None or up[0][0] < kick_by):
+        back = settle.crossings(time, vlog, level, up[0][0], end)
+        kick_end = next((at - edge for at, rising in back if not rising), None)
+    down = settle.crossings(time, vlog, level - EVENT_MV / 1000, edge, end)
+    dip_start = next((at - edge for at, rising in down if not rising), None)
+    return kick_end, dip_start
 
 
 def launch_row(time, waves, levels, edge, end, vdd):
@@ -61,8 +81,14 @@ def launch_row(time, waves, levels, edge, end, vdd):
     if trig_rise is not None:
         after = [at for at, rising in settle.crossings(time, waves[LATCH_PROBE], vdd / 2, trig_rise, end) if rising]
         latch = after[0] - trig_rise if after else None
+    opening = None
+    if SWITCH_PROBE in waves:
+        rises_n = [at for at, rising in settle.crossings(time, waves[SWITCH_PROBE], vdd / 2, edge, end) if rising]
+        opening = rises_n[0] - edge if rises_n else None
+    kick_end, dip_start = vlog_events(time, waves["vlog"], edge, end, trig_fall)
     return {"edge": edge, "t_comp": t_comp, "settled": settled, "release": release, "t_req": None if release is None
-            else release - edge, "margin": margin, "one_pulse": one_pulse, "pulses": len(falls), "latch": latch}
+            else release - edge, "margin": margin, "one_pulse": one_pulse, "pulses": len(falls), "latch": latch,
+            "opening": opening, "kick_end": kick_end, "dip_start": dip_start}
 
 
 def launches(time, waves, sequence, vdd):
@@ -103,6 +129,18 @@ def summary(runs):
     if latches:
         figures["trig_min_ns"] = max(latches)
     figures["unlatched"] = sum(1 for rows, _ in runs for row in rows if row["latch"] is None)
+    # R25: the switch must open after the kick has ended and before the dip has started
+    rows = [row for rows, _ in runs for row in rows]
+    openings = [row["opening"] for row in rows if row.get("opening") is not None]
+    if openings:
+        figures["opening_max_ns"] = max(openings)
+        figures["opening_min_ns"] = min(openings)
+    kicks = [row["kick_end"] for row in rows if row.get("kick_end") is not None]
+    dips = [row["dip_start"] for row in rows if row.get("dip_start") is not None]
+    if kicks:
+        figures["kick_end_ns"] = max(kicks)
+    if dips:
+        figures["dip_start_ns"] = min(dips)
     return figures
 
 
@@ -116,7 +154,7 @@ def simulate(sequence, setup, launch_ns, step_ns, stop_ns, lead_ns, folder, name
     (folder / state_file).write_text(state_table(sequence, options.get("fixed_from")))
     text, nodes = launched_deck(f"{name}, launch delay {launch_ns:g} ns", sequence, setup["rca8"], setup["vdd"],
                                 setup["trig_ns"], setup["trig_delay_ns"], launch_ns, step_ns, stop_ns, lead_ns,
-                                state_file, probes=(LATCH_PROBE,) + tuple(probes), **options)
+                                state_file, probes=(LATCH_PROBE, SWITCH_PROBE) + tuple(probes), **options)
     spice.run(setup["header"] + text, folder, f"{name}.sp")
     rows = read_columns(folder / "wave.txt", len(nodes) + 1)
     (folder / "wave.txt").replace(folder / f"{name}.txt")
@@ -182,14 +220,17 @@ def trial(design_path, load_path, sequence_path, corner, folder, launch_ns=None)
 
 
 def write_rows(path, sequence, runs):
-    lines = ["run launch a b t_comp_ns t_req_ns margin_ns pulses one_pulse latch_ns"]
+    lines = ["run launch a b t_comp_ns t_req_ns margin_ns pulses one_pulse latch_ns opening_ns kick_end_ns dip_start_ns"]
+
+    def text(value):
+        return "none" if value is None else f"{value:.1f}"
+
     for number, (rows, _) in enumerate(runs):
         for index, row in enumerate(rows):
             a, b = sequence[index + 1]
-            t_req = "none" if row["t_req"] is None else f"{row['t_req']:.1f}"
-            latch = "none" if row["latch"] is None else f"{row['latch']:.1f}"
-            lines.append(f"{number} {index + 1} {a:02X} {b:02X} {row['t_comp']:.1f} {t_req} {row['margin']:.1f} "
-                         f"{row['pulses']} {int(row['one_pulse'])} {latch}")
+            lines.append(f"{number} {index + 1} {a:02X} {b:02X} {row['t_comp']:.1f} {text(row['t_req'])} "
+                         f"{row['margin']:.1f} {row['pulses']} {int(row['one_pulse'])} {text(row['latch'])} "
+                         f"{text(row.get('opening'))} {text(row.get('kick_end'))} {text(row.get('dip_start'))}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 

@@ -113,6 +113,18 @@ def pearson(xs, ys):
     return sxy / math.sqrt(sxx * syy)
 
 
+def line_fit(xs, ys):
+    """Slope and intercept of the least-squares line through the points (xs, ys)."""
+    if len(xs) != len(ys) or len(xs) < 3:
+        raise MeasureError("the line of t_req against t_comp needs at least three vectors with a Request")
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+    sxx = sum((x - mean_x) ** 2 for x in xs)
+    if sxx == 0:
+        raise MeasureError("the line of t_req against t_comp is undefined: t_comp does not vary")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sxx
+    return slope, mean_y - slope * mean_x
+
+
 def figures(rows, full_carry_ns, vdd):
     """The vectors figures of the draw, against the worst case of the draw and the pre-run's full carry."""
     if not rows:
@@ -126,9 +138,12 @@ def figures(rows, full_carry_ns, vdd):
     longest = max(row["t_comp"] for row in rows)
     worst = max(full_carry_ns, longest)
     mean_delay = sum(row["t_req"] for row in timed) / len(timed)
+    slope, intercept = line_fit([row["t_comp"] for row in timed], [row["t_req"] for row in timed])
     return {
         "after_settle_pct": 100.0 * len(after) / len(rows),
         "correlation": pearson([row["t_comp"] for row in timed], [row["t_req"] for row in timed]),
+        "req_slope": slope,
+        "req_intercept_ns": intercept,
         "mean_saving_pct": 100.0 * (1 - mean_delay / worst),
         "worst_comp_ns": worst,
         "full_carry_ns": full_carry_ns,
