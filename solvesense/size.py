@@ -83,7 +83,7 @@ def read_targets(path):
         "l": {kind: [float(value) for value in amplifier.get(f"l_{kind}", [])] for kind in ("pmos", "nmos")},
         "fingers": {kind: [int(value) for value in amplifier.get(f"fingers_{kind}", [])]
                     for kind in ("pmos", "nmos")},
-        "ratio": [float(value) for value in amplifier.get("inverter_ratio", [])],
+        "divider": [int(value) for value in amplifier.get("pair_divider", [])],
         "gain_margin_db": _number(amplifier, "amplifier", "gain_margin_db", positive=False),
         "sigmas": _number(amplifier, "amplifier", "offset_sigmas"),
     }
@@ -91,11 +91,12 @@ def read_targets(path):
         for kind, values in targets["amplifier"][key].items():
             if not values:
                 raise SizeError(f"targets: [amplifier] {key}_{kind} lists no candidates")
-    if not targets["amplifier"]["ratio"]:
-        raise SizeError("targets: [amplifier] inverter_ratio lists no candidates")
+    if not targets["amplifier"]["divider"] or min(targets["amplifier"]["divider"]) < 1:
+        raise SizeError("targets: [amplifier] pair_divider must list whole numbers of at least 1")
 
     load = _section(data, "load")
-    targets["load"] = {key: _number(load, "load", key) for key in ("full_carry_ns", "vlog_creep_mv", "vlog_creep_us")}
+    targets["load"] = {key: _number(load, "load", key)
+                       for key in ("full_carry_ns", "vlog_creep_mv", "vlog_creep_us", "carry_sigma_pct")}
 
     ccouple = _section(data, "ccouple")
     targets["ccouple"] = {"step_um": _number(ccouple, "ccouple", "step_um")}
@@ -121,12 +122,18 @@ def read_targets(path):
     latch = trigger.get("latch_ns")
     if not isinstance(latch, dict) or not latch:
         raise SizeError("targets: [trigger] latch_ns must give the latch time at each corner")
+    logic = trigger.get("logic_ns")
+    if not isinstance(logic, dict) or set(logic) != set(latch):
+        raise SizeError("targets: [trigger] logic_ns must give the logic's full carry at each corner of latch_ns")
     targets["trigger"] = {
         "latch_ns": {corner: _number(latch, "trigger", corner) for corner in latch},
         "latch_factor": _number(trigger, "trigger", "latch_factor"),
         "delay_ns": _number(trigger, "trigger", "delay_ns", positive=False),
+        "logic_ns": {corner: _number(logic, "trigger", corner) for corner in logic},
         "launch_min_ns": _number(trigger, "trigger", "launch_min_ns"),
     }
+    if "tt" not in latch:
+        raise SizeError("targets: [trigger] latch_ns must give the typical corner tt")
     targets["comments"] = data.get("comments", {})
     return targets
 
@@ -166,6 +173,20 @@ def offset_sigma_mv(kit, mos):
             size = mos[role]
             sigma = physics.pelgrom_sigma(pelgrom[kind]["a_vt_mv_um"], size["w"], size["l"], size["nf"])
             variance += (slopes[role] / total * sigma) ** 2
+    return math.sqrt(variance)
+
+
+def trip_sigma_mv(kit, mos):
+    """Sigma of the inverter's own trip point, where the closed auto-zero holds amp_in and amp_out."""
+    pelgrom = kit["pelgrom"]
+    slopes = {role: 1 / _fit(kit, kind, mos[role]["w"], mos[role]["l"])["n"]
+              for role, kind in (("mp2", "pmos"), ("mn2", "nmos"))}
+    total = sum(slopes.values())
+    variance = 0.0
+    for role, kind in (("mp2", "pmos"), ("mn2", "nmos")):
+        size = mos[role]
+        sigma = physics.pelgrom_sigma(pelgrom[kind]["a_vt_mv_um"], size["w"], size["l"], size["nf"])
+        variance += (slopes[role] / total * sigma) ** 2
     return math.sqrt(variance)
 
 
@@ -248,42 +269,71 @@ def amplifier_figures(design, limits, targets):
     sigma_in = offset_sigma_mv(design["kit"], design["mos"])
     sigma_out = band["gain"] * sigma_in
     window = output_window(design, limits["amp_gain_mismatch"]["value"])
+    tau = band["rin"] * (band["cin"] + band["ccouple"])
+    # the closed switch holds amp_out at the inverter's trip point; once it opens, amp_in creeps towards the
+    # pair's own point with the input time constant, so over an idle width amp_out moves by the pair's offset
+    # times the gain times the share of that creep (R23)
+    idle = targets["monostable"]["idle_request_ns"] * 1e-9
+    trip = trip_sigma_mv(design["kit"], design["mos"])
+    drift = sigma_out * (1 - math.exp(-idle / tau))
+    sense = math.hypot(trip, drift)
     figures = dict(band)
     figures.update({
         "amp_out_v": nominal["vout"] if nominal else float("nan"),
         "offset_sigma_mv": sigma_in,
         "out_sigma_mv": sigma_out,
+        "trip_sigma_mv": trip,
+        "drift_sigma_mv": drift,
+        "sense_sigma_mv": sense,
         "window_low_v": window[0] if window else float("nan"),
         "window_high_v": window[1] if window else float("nan"),
     })
     if window and nominal:
         room = min(window[1] - nominal["vout"], nominal["vout"] - window[0]) * 1e3
-        figures["offset_margin_mv"] = room - targets["amplifier"]["sigmas"] * sigma_out
+        figures["window_middle_v"] = (window[0] + window[1]) / 2
+        figures["offset_margin_mv"] = room - targets["amplifier"]["sigmas"] * sense
     else:
+        figures["window_middle_v"] = float("nan")
         figures["offset_margin_mv"] = -math.inf
-    # R8: VLOG creeps up after the ramp, the creep reaches amp_in through Ccouple, and amp_out settles with
-    # the input time constant until the gain times the tail is within the monostable's tolerance
-    tau = band["rin"] * (band["cin"] + band["ccouple"])
+    # R8: VLOG creeps up after the ramp and the creep reaches amp_in through Ccouple. REQ is high then, so the
+    # closed switch ties amp_in to amp_out and the inverter's own transconductance pulls both back to the trip
+    # point; the switch's resistance is left out, which the extracted startup bench checks
     kick = targets["load"]["vlog_creep_mv"] * band["ccouple"] / (band["ccouple"] + band["cin"])
-    tail = max(1.0, math.log(band["gain"] * kick / targets["monostable"]["settle_mv"]))
+    tail = max(1.0, math.log(kick / targets["monostable"]["settle_mv"]))
+    closed = (band["ccouple"] + band["cin"] + band["cload"]) * band["rout"] / band["gain"]
     figures["tau_in_us"] = tau * 1e6
-    figures["settle_us"] = targets["load"]["vlog_creep_us"] + tau * 1e6 * tail
+    figures["tau_closed_us"] = closed * 1e6
+    figures["settle_us"] = targets["load"]["vlog_creep_us"] + closed * 1e6 * tail
     return figures
 
 
+def _pair_device(total, finger, grid):
+    """A diode-pair device of total width: whole fingers of the inverter's width, or one narrower finger."""
+    if total >= finger - 1e-9:
+        count = total / finger
+        return {"w": finger, "nf": int(round(count))} if abs(count - round(count)) < 1e-9 else None
+    width = round(total / grid) * grid
+    return {"w": round(width, 6), "nf": 1} if abs(width - total) < 1e-9 else None
+
+
 def candidates(targets):
+    """The inverter mp2/mn2 of each finger count and length, and the diode pair mp1/mn1 as its replica scaled down
+    by each divider, so that both share one trip point while the pair draws less and settles slower (R23)."""
     amplifier = targets["amplifier"]
-    for lp, ln, fp, fn, ratio in itertools.product(amplifier["l"]["pmos"], amplifier["l"]["nmos"],
-                                                   amplifier["fingers"]["pmos"], amplifier["fingers"]["nmos"],
-                                                   amplifier["ratio"]):
-        inverter_p, inverter_n = fp * ratio, fn * ratio
-        if abs(inverter_p - round(inverter_p)) > 1e-9 or abs(inverter_n - round(inverter_n)) > 1e-9:
-            continue
+    grid = targets["kit"]["grid_um"]
+    for lp, ln, fp, fn, divider in itertools.product(amplifier["l"]["pmos"], amplifier["l"]["nmos"],
+                                                     amplifier["fingers"]["pmos"], amplifier["fingers"]["nmos"],
+                                                     amplifier["divider"]):
         wp, wn = amplifier["finger_w"]["pmos"], amplifier["finger_w"]["nmos"]
+        pair_p = _pair_device(fp * wp / divider, wp, grid)
+        pair_n = _pair_device(fn * wn / divider, wn, grid)
+        device = targets["kit"]["device"]
+        if (pair_p is None or pair_n is None or pair_p["w"] < device["pmos"]["w_min"]
+                or pair_n["w"] < device["nmos"]["w_min"]):
+            continue
         yield {
-            "mp1": {"w": wp, "l": lp, "nf": fp}, "mn1": {"w": wn, "l": ln, "nf": fn},
-            "mp2": {"w": wp, "l": lp, "nf": int(round(inverter_p))},
-            "mn2": {"w": wn, "l": ln, "nf": int(round(inverter_n))},
+            "mp1": {"w": pair_p["w"], "l": lp, "nf": pair_p["nf"]}, "mn1": {"w": pair_n["w"], "l": ln, "nf": pair_n["nf"]},
+            "mp2": {"w": wp, "l": lp, "nf": fp}, "mn2": {"w": wn, "l": ln, "nf": fn},
         }
 
 
@@ -300,9 +350,10 @@ def bounds(figures, limits, targets, quiescent_na):
         ("band", "high corner (kHz)", figures["f_high_hz"] / 1e3, 1 / (math.pi * idle) / 1e3, "min"),
         ("ccouple", "Ccouple with extraction (fF)", figures["ccouple_ff"], limits["ccouple"]["value"], "max"),
         ("quiescent", "amplifier and bleeder (nA)", quiescent_na, limits["quiescent"]["value"], "max"),
-        ("startup", "settling after VLOG's creep (us)", figures["settle_us"], limits["startup"]["value"], "max"),
-        ("amp_gain_mismatch", f"room of amp_out less {targets['amplifier']['sigmas']:g} sigma (mV)",
-         figures["offset_margin_mv"], 0.0, "min"),
+        ("startup", "settling of the closed loop after VLOG's creep (us)", figures["settle_us"],
+         limits["startup"]["value"], "max"),
+        ("amp_gain_mismatch", f"room of the closed amp_out less {targets['amplifier']['sigmas']:g} sigma of the "
+         f"trip point and the drift (mV)", figures["offset_margin_mv"], 0.0, "min"),
     ]
     result = []
     for row, name, value, limit, sense in rows:
@@ -325,11 +376,19 @@ def round_up_series(value):
     raise AssertionError("unreachable")
 
 
+DELAY_GRID_NS = 10.0
+
+
 def trigger(targets):
-    """Trigger widths that outlast the loop's latch time at each corner by the latch factor."""
+    """Trigger widths that outlast the loop's latch time at each corner by the latch factor, and the trigger delay
+    at each corner, scaled from the typical corner's by the logic's own full carry as a delay line of its gates
+    would scale (R25)."""
     given = targets["trigger"]
     widths = {corner: round_up_series(given["latch_factor"] * latch) for corner, latch in given["latch_ns"].items()}
-    return {"width_ns": widths, "delay_ns": given["delay_ns"], "launch_min_ns": given["launch_min_ns"]}
+    logic = given["logic_ns"]
+    delays = {corner: round(given["delay_ns"] * logic[corner] / logic["tt"] / DELAY_GRID_NS) * DELAY_GRID_NS
+              for corner in widths}
+    return {"width_ns": widths, "delay_ns": delays, "launch_min_ns": given["launch_min_ns"]}
 
 
 # MONOSTABLE
@@ -350,6 +409,32 @@ def monostable(kit, mos, amp_out_v, targets):
     side = max(mim["w_min"], min(mim["w_max"], round(side / step) * step))
     return {"side_um": side, "cmono_ff": capacitance, "mres_na": current * 1e9,
             "idle_ns": factor * math.log(2) * resistance * mim_capacitance_ff(kit, side, side) * 1e-15 * 1e9}
+
+
+def width_spread(kit, mos, figures, mono, targets):
+    """Sigma of the idle width from mres's threshold, the trip point and the drift, and the margin that it and
+    the adder's own spread ask of the handshake under mismatch.
+
+    The width follows exp(V / n UT) of mres's gate; the drift grows over the pulse, so half of it counts.
+    """
+    size = mos["mres"]
+    fit = _fit(kit, "pmos", size["w"], size["l"])
+    mres = physics.pelgrom_sigma(kit["pelgrom"]["pmos"]["a_vt_mv_um"], size["w"], size["l"], size["nf"])
+    gate = math.sqrt(mres ** 2 + figures["trip_sigma_mv"] ** 2 + (figures["drift_sigma_mv"] / 2) ** 2)
+    width_pct = 100 * (math.exp(gate * 1e-3 / (fit["n"] * physics.UT)) - 1)
+    full_carry = targets["load"]["full_carry_ns"]
+    idle = mono["idle_ns"]
+    spread = math.hypot(width_pct / 100 * idle, targets["load"]["carry_sigma_pct"] / 100 * full_carry)
+    needed = targets["amplifier"]["sigmas"] * spread
+    return {
+        "mres_sigma_mv": mres,
+        "gate_sigma_mv": gate,
+        "width_sigma_pct": width_pct,
+        "margin_needed_ns": needed,
+        # the Request that keeps that margin on the full carry from the tool's idle width
+        "slope_aim": (full_carry + needed - idle) / full_carry,
+        "intercept_aim_ns": idle,
+    }
 
 
 def ccouple_side(kit, limits, targets):
@@ -398,17 +483,23 @@ def size(targets, limits):
     bleeder = physics.drain_current(_fit(kit, "nmos", bleed["w"], bleed["l"]), bleed["w"] * bleed["nf"], bleed["l"],
                                     physics.VDD, physics.VDD) * 1e9
     tried = []
+    unfitted = 0
     for amplifier in candidates(targets):
         mos = dict(base)
         mos.update(amplifier)
         design = _design(kit, mos, caps, widths, targets["wiring"])
-        figures = amplifier_figures(design, limits, targets)
+        try:
+            figures = amplifier_figures(design, limits, targets)
+        except KitError:
+            # a pair size that the kit file has not characterised; the report counts these
+            unfitted += 1
+            continue
         figures["ccouple_ff"] = figures["ccouple"] * 1e15
         quiescent = figures["bias_a"] * 1e9 + bleeder
         checked = bounds(figures, limits, targets, quiescent)
         tried.append((amplifier, figures, checked))
     if not tried:
-        raise SizeError("targets: the amplifier candidates are empty after the inverter ratio")
+        raise SizeError(f"targets: no amplifier candidate has a kit fit of every device ({unfitted} have none)")
 
     amplifier, figures, checked = choose(tried)
 
@@ -418,7 +509,8 @@ def size(targets, limits):
     caps["cmono"] = {"w": mono["side_um"], "l": mono["side_um"]}
     design = _design(kit, mos, caps, widths, targets["wiring"])
     return {"design": design, "figures": figures, "bounds": checked, "monostable": mono,
-            "candidates": len(tried), "feasible": len(feasible(tried))}
+            "spread": width_spread(kit, mos, figures, mono, targets),
+            "candidates": len(tried), "unfitted": unfitted, "feasible": len(feasible(tried))}
 
 
 # OUTPUT
@@ -444,9 +536,10 @@ def design_text(result, command, targets):
     lines.append("")
     trigger = design["trigger"]
     widths = ", ".join(f"{corner} = {value:g}" for corner, value in trigger["width_ns"].items())
+    delays = ", ".join(f"{corner} = {value:g}" for corner, value in trigger["delay_ns"].items())
     if "trigger" in comments:
         lines.append(f"# {comments['trigger']}")
-    lines += ["[trigger]", f"width_ns = {{{widths}}}", f"delay_ns = {trigger['delay_ns']:g}",
+    lines += ["[trigger]", f"width_ns = {{{widths}}}", f"delay_ns = {{{delays}}}",
               f"launch_min_ns = {trigger['launch_min_ns']:g}"]
     return "\n".join(lines) + "\n"
 
@@ -455,8 +548,8 @@ def report(result):
     figures, mono = result["figures"], result["monostable"]
     chosen = ", ".join(f"{role} {size['nf']} x {size['w']:g}/{size['l']:g}" for role, size in
                        ((role, result["design"]["mos"][role]) for role in AMPLIFIER))
-    lines = [f"amplifier: {result['feasible']} of {result['candidates']} candidates meet the hard bounds; chosen "
-             f"{chosen}",
+    lines = [f"amplifier: {result['feasible']} of {result['candidates']} candidates meet the hard bounds "
+             f"({result['unfitted']} more have no kit fit); chosen {chosen}",
              "row | bound | value | limit | margin"]
     for bound in result["bounds"]:
         word = "at least" if bound["sense"] == "min" else "at most"
@@ -464,11 +557,28 @@ def report(result):
                      f"{bound['margin']:+.4g}")
     lines.append(f"predicted: {figures['gain_db']:.2f} dB, {figures['f_low_hz'] / 1e3:.1f} to "
                  f"{figures['f_high_hz'] / 1e3:.1f} kHz, amp_out {figures['amp_out_v']:.3f} V, "
-                 f"bias {figures['bias_a'] * 1e9:.2f} nA, tau_in {figures['tau_in_us']:.2f} us")
+                 f"bias {figures['bias_a'] * 1e9:.2f} nA, tau_in {figures['tau_in_us']:.2f} us open and "
+                 f"{figures['tau_closed_us']:.2f} us closed")
     lines.append(f"offset: {figures['offset_sigma_mv']:.2f} mV at the input, {figures['out_sigma_mv']:.1f} mV at "
-                 f"amp_out, window {figures['window_low_v']:.3f} to {figures['window_high_v']:.3f} V")
+                 f"amp_out open, window {figures['window_low_v']:.3f} to {figures['window_high_v']:.3f} V "
+                 f"(middle {figures['window_middle_v']:.3f} V)")
+    lines.append(f"auto-zero: trip point {figures['amp_out_v']:.3f} V with {figures['trip_sigma_mv']:.2f} mV sigma, "
+                 f"drift {figures['drift_sigma_mv']:.1f} mV sigma over the idle width")
+    wiring = result["design"]["wiring"]
+    # buf_n swings the supply as the switch opens; the charge through the wiring stays on the open nodes
+    kick_in = physics.VDD * wiring.get("buf_n_amp_in_ff", 0.0) * 1e-15 / (figures["cin"] + figures["ccouple"])
+    kick_out = physics.VDD * wiring.get("buf_n_amp_out_ff", 0.0) * 1e-15 / figures["cload"]
+    lines.append(f"opening kick from buf_n's wiring: {kick_in * 1e3:.3f} mV at amp_in, "
+                 f"{(kick_in * figures['gain'] + kick_out) * 1e3:.2f} mV at amp_out")
     lines.append(f"monostable: mres {mono['mres_na']:.2f} nA at idle, Cmono {mono['cmono_ff']:.1f} fF, side "
                  f"{mono['side_um']:g} um, idle width {mono['idle_ns']:.0f} ns")
+    spread = result["spread"]
+    lines.append(f"width spread: mres {spread['mres_sigma_mv']:.2f} mV, gate {spread['gate_sigma_mv']:.2f} mV sigma, "
+                 f"width {spread['width_sigma_pct']:.1f} % sigma; with the adder's spread the handshake under "
+                 f"mismatch needs {spread['margin_needed_ns']:.0f} ns on the full carry")
+    lines.append(f"aim: t_req = {spread['intercept_aim_ns']:.0f} ns + {spread['slope_aim']:.3f} t_comp")
+    delays = ", ".join(f"{corner} {value:g}" for corner, value in result["design"]["trigger"]["delay_ns"].items())
+    lines.append(f"trigger delay (ns): {delays}")
     return "\n".join(lines)
 
 

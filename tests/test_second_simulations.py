@@ -119,7 +119,7 @@ def test_handshake_margin_against_a_fixed_time_deck(design, tmp_path):
 
     # SECOND SIMULATION
     # first the rising ripple alone, for its REQ rise; then both, the second launched that delay after it
-    delay, width = trigger["delay_ns"], trigger["width_ns"]["tt"]
+    delay, width = trigger["delay_ns"]["tt"], trigger["width_ns"]["tt"]
     first = [(0.0, sequence[0]), (LEAD_NS, sequence[1])]
     edge = LEAD_NS + RAMP_NS / 2
     time, table = run_own(cdet, rca8, tmp_path / "own1", first, LEAD_NS + 15000.0, trigger=(delay, width))
@@ -148,7 +148,7 @@ def test_startup_time_against_fixed_time_full_carries(design, tmp_path):
     figures, _, attempts = startup.run(setup, draw, tmp_path / "bench")
     assert figures["confirmed"] == 1 and attempts
 
-    delay, width = trigger["delay_ns"], trigger["width_ns"]["tt"]
+    delay, width = trigger["delay_ns"]["tt"], trigger["width_ns"]["tt"]
     for number, (edge, row) in enumerate(attempts):
         start = edge - RAMP_NS / 2
         events = [(0.0, (0x00, 0x00)), (start, startup.FULL_CARRY)]
@@ -159,7 +159,12 @@ def test_startup_time_against_fixed_time_full_carries(design, tmp_path):
         print(f"full carry at {edge / 1000:.2f} us: bench margin {row['margin']:.1f}, own deck "
               f"{'none' if margin is None else f'{margin:.1f}'}")
         assert passed == startup.valid(row)
-        assert row["margin"] == pytest.approx(margin, abs=60.0)
+        if row["settled"]:
+            assert row["margin"] == pytest.approx(margin, abs=60.0)
+        else:
+            # the bench's run ends the launch delay after an early REQ, before the sum settles, and its margin
+            # is the release less that end; the own deck runs on until the sum settles, so it reads lower
+            assert margin is not None and margin < row["margin"] < 0
     assert figures["valid_after_us"] == pytest.approx(attempts[-1][0] / 1000)
 
 

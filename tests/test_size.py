@@ -40,6 +40,50 @@ def test_trigger_outlasts_the_latch_by_the_factor(tmp_path, targets_text):
     assert widths == {"tt": 300, "ss": 1000, "ff": 150}
 
 
+def test_trigger_delay_follows_the_logic_by_hand(tmp_path, targets_text):
+    # 150 ns at tt; ff 150 x 765.1 / 1863.7 = 61.6 ns and ss 150 x 6659.9 / 1863.7 = 536.0 ns, to 10 ns
+    delays = size.trigger(targets_from(tmp_path, targets_text))["delay_ns"]
+    assert delays == {"tt": 150, "ss": 540, "ff": 60}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("logic_ns = {tt = 1863.7, ss = 6659.9, ff = 765.1}", "logic_ns = {tt = 1863.7, ff = 765.1}",
+     "logic_ns must give the logic's full carry at each corner"),
+    ("logic_ns = {tt = 1863.7, ss = 6659.9, ff = 765.1}", "", "logic_ns must give"),
+    ("logic_ns = {tt = 1863.7, ss = 6659.9, ff = 765.1}", "logic_ns = {tt = 1863.7, ss = 6659.9, ff = 0}",
+     "ff must be positive"),
+    ("pair_divider = [1, 2, 4, 8]", "pair_divider = [0, 2]", "pair_divider must list whole numbers"),
+    ("pair_divider = [1, 2, 4, 8]", "", "pair_divider must list"),
+    ("carry_sigma_pct = 7.6", "", "carry_sigma_pct must be a number"),
+])
+def test_bad_trigger_pair_or_load_targets_fail(tmp_path, targets_text, old, new, message):
+    assert old in targets_text
+    with pytest.raises(SizeError, match=message):
+        targets_from(tmp_path, targets_text.replace(old, new))
+
+
+# REPLICA PAIR
+@pytest.mark.parametrize("total, expected", [(16.0, {"w": 4.0, "nf": 4}), (4.0, {"w": 4.0, "nf": 1}),
+                                             (2.0, {"w": 2.0, "nf": 1}), (6.0, None), (1.0025, None)])
+def test_pair_device_whole_fingers_or_one_narrower(total, expected):
+    assert size._pair_device(total, 4.0, 0.005) == expected
+
+
+def test_pair_is_the_inverter_divided(tmp_path, targets_text):
+    targets = targets_from(tmp_path, targets_text)
+    for amplifier in size.candidates(targets):
+        for pair, inverter in (("mp1", "mp2"), ("mn1", "mn2")):
+            ratio = (amplifier[inverter]["w"] * amplifier[inverter]["nf"]) / (amplifier[pair]["w"] * amplifier[pair]["nf"])
+            assert ratio in targets["amplifier"]["divider"]
+            assert amplifier[pair]["l"] == amplifier[inverter]["l"]
+
+
+def test_candidates_without_a_fit_are_counted(tmp_path, targets_text):
+    result = size.size(targets_from(tmp_path, targets_text), size.read_limits(LIMITS))
+    assert result["unfitted"] > 0
+    assert result["candidates"] + result["unfitted"] == len(list(size.candidates(targets_from(tmp_path, targets_text))))
+
+
 # EQUATION (3)
 def test_predicted_gain_against_the_hand_formula_of_equation_3():
     # two real poles: the peak of s Cc Rin A / ((1 + s tau1)(1 + s tau2)) is A Cc Rin / (tau1 + tau2)
@@ -86,6 +130,39 @@ def test_offset_falls_with_area():
     small = {role: {"w": 4.0, "l": 0.5, "nf": 1} for role in size.AMPLIFIER}
     large = {role: {"w": 4.0, "l": 0.5, "nf": 4} for role in size.AMPLIFIER}
     assert size.offset_sigma_mv(kit, large) == pytest.approx(size.offset_sigma_mv(kit, small) / 2, rel=1e-9)
+
+
+def test_trip_point_of_an_equal_pair_is_half_the_offset_variance():
+    # with all four devices alike, the pair and the inverter each give half of the offset's variance
+    kit = load_design(ROOT / "design/cdet_sky130.toml")["kit"]
+    mos = {role: {"w": 4.0, "l": 1.0 if role.startswith("mp") else 0.5, "nf": 2} for role in size.AMPLIFIER}
+    assert size.trip_sigma_mv(kit, mos) == pytest.approx(size.offset_sigma_mv(kit, mos) / math.sqrt(2), rel=1e-9)
+
+
+def test_drift_over_the_idle_width_by_hand(tmp_path, targets_text):
+    targets = targets_from(tmp_path, targets_text)
+    design = load_design(ROOT / "design/cdet_sky130.toml")
+    figures = size.amplifier_figures(design, size.read_limits(LIMITS), targets)
+    idle_us = targets["monostable"]["idle_request_ns"] / 1000
+    hand = figures["out_sigma_mv"] * (1 - math.exp(-idle_us / figures["tau_in_us"]))
+    assert figures["drift_sigma_mv"] == pytest.approx(hand, rel=1e-9)
+    assert figures["sense_sigma_mv"] == pytest.approx(math.hypot(hand, figures["trip_sigma_mv"]), rel=1e-9)
+
+
+def test_width_spread_by_hand(tmp_path, targets_text):
+    targets = targets_from(tmp_path, targets_text)
+    kit = targets["kit"]
+    mos = {"mres": {"w": 3.0, "l": 0.5, "nf": 2}}
+    figures = {"trip_sigma_mv": 2.0, "drift_sigma_mv": 8.0}
+    spread = size.width_spread(kit, mos, figures, {"idle_ns": 3000.0}, targets)
+    mres = kit["pelgrom"]["pmos"]["a_vt_mv_um"] / math.sqrt(6 * 0.5)
+    gate = math.sqrt(mres ** 2 + 4.0 + 16.0)
+    n = physics.device_fit(kit, "pmos", 3.0, 0.5)["n"]
+    width = math.exp(gate / 1000 / (n * physics.UT)) - 1
+    needed = 3 * math.hypot(width * 3000.0, 0.076 * 4906.0)
+    assert spread["width_sigma_pct"] == pytest.approx(100 * width, rel=1e-9)
+    assert spread["margin_needed_ns"] == pytest.approx(needed, rel=1e-9)
+    assert spread["slope_aim"] == pytest.approx((4906.0 + needed - 3000.0) / 4906.0, rel=1e-9)
 
 
 def test_kit_without_pelgrom_fails():
@@ -192,7 +269,7 @@ def test_unknown_kit_fails(tmp_path, targets_text):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("idle_request_ns = 2850", 'idle_request_ns = "2850"', "idle_request_ns must be a number"),
+    ("idle_request_ns = 2650", 'idle_request_ns = "2650"', "idle_request_ns must be a number"),
     ("width_factor = 0.936", "width_factor = -0.936", "width_factor must be positive"),
     ("amp_out_ff = 9.4", "", "amp_out_ff must be a number"),
     ("full_carry_ns = 4906", "full_carry_ns = 0", "full_carry_ns must be positive"),
@@ -256,10 +333,12 @@ def test_cmono_from_the_width_law_by_hand(tmp_path, targets_text):
 
 
 # OFFSET AGAINST MISMATCH SAMPLES
-def test_offset_at_amp_out_against_30_mismatch_samples(tmp_path):
-    # the spread of amp_out over 30 instances of the schematic, each with its own draw of the kit's
-    # mismatch model, against the prediction gain times the input-referred sigma; 30 draws leave about
-    # 13 % on a sigma
+@pytest.mark.parametrize("trig, predicted_by", [("0.4", "open"), ("0", "closed")])
+def test_offset_at_amp_out_against_30_mismatch_samples(tmp_path, trig, predicted_by):
+    # the spread of amp_out over 30 instances of the schematic, each with its own draw of the kit's mismatch
+    # model: with TRIG high the switch is open and the prediction is the gain times the input-referred sigma;
+    # with TRIG low it is closed and the prediction is the trip point's own sigma; 30 draws leave about 13 % on
+    # a sigma
     need_tool("ngspice")
     from solvesense import spice
     from solvesense.netlist import write_netlist
@@ -268,7 +347,7 @@ def test_offset_at_amp_out_against_30_mismatch_samples(tmp_path):
     write_netlist(design, tmp_path / "cdet.spice")
     count = 30
     lines = ["* amp_out of 30 instances under mismatch", ".option seed=1", spice.model_header(kit, "tt_mm").rstrip(),
-             f".include {tmp_path / 'cdet.spice'}", "vdd vdd 0 0.4", "vlog vlog 0 0.4", "vtrig trig 0 0"]
+             f".include {tmp_path / 'cdet.spice'}", "vdd vdd 0 0.4", "vlog vlog 0 0.4", f"vtrig trig 0 {trig}"]
     lines += [f"xdut{index} vdd 0 vlog trig req{index} cdet" for index in range(count)]
     lines += [".control", "op"]
     lines += [f'echo "amp_out{index} = $&v(xdut{index}.amp_out)"' for index in range(count)]
@@ -276,8 +355,11 @@ def test_offset_at_amp_out_against_30_mismatch_samples(tmp_path):
     output = spice.run("\n".join(lines) + "\n", tmp_path)
     levels = [float(re.search(rf"^amp_out{index} = (\S+)", output, re.M).group(1)) for index in range(count)]
     simulated = float(np.std(levels, ddof=1)) * 1e3
-    predicted = physics.amplifier(design)["gain"] * size.offset_sigma_mv(kit, design["mos"])
-    print(f"amp_out sigma: predicted {predicted:.1f} mV, simulated {simulated:.1f} mV")
+    if predicted_by == "open":
+        predicted = physics.amplifier(design)["gain"] * size.offset_sigma_mv(kit, design["mos"])
+    else:
+        predicted = size.trip_sigma_mv(kit, design["mos"])
+    print(f"amp_out sigma, switch {predicted_by}: predicted {predicted:.2f} mV, simulated {simulated:.2f} mV")
     assert 0.5 < predicted / simulated < 2.0, (predicted, simulated)
 
 
@@ -292,7 +374,8 @@ def figures_at(**values):
 @pytest.mark.parametrize("row, bound, inside, outside", [
     ("amp_gain", "gain", {"gain_db": 15.0}, {"gain_db": 14.999}),
     ("band", "low corner", {"f_low_hz": 32440.0}, {"f_low_hz": 32450.0}),
-    ("band", "high corner", {"f_high_hz": 111700.0}, {"f_high_hz": 111600.0}),
+    # half the idle Request of 2650 ns: 1 / (pi 2.65 us) = 120.115 kHz
+    ("band", "high corner", {"f_high_hz": 120120.0}, {"f_high_hz": 120110.0}),
     ("ccouple", "Ccouple", {"ccouple_ff": 270.0}, {"ccouple_ff": 270.001}),
     ("startup", "settling", {"settle_us": 20.0}, {"settle_us": 20.001}),
     ("amp_gain_mismatch", "room", {"offset_margin_mv": 0.0}, {"offset_margin_mv": -0.001}),
