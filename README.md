@@ -3,7 +3,8 @@
 A current-sensing completion detector for self-timed logic in weak inversion at 0.4 V, and the Python tool
 `solvesense` that sizes and builds it. The detector `cdet` senses the supply current of a logic stage through a
 diode-connected PMOS, amplifies the dip on the sensed rail with an AC-coupled inverter, and stretches the pulse of
-a monostable, whose end is the stage's delayed Request. It follows "Design of Completion Detection Circuits for
+a monostable, whose end is the stage's delayed Request. Between a Request and the next trigger a switch closes the
+inverter on itself, so every computation starts from the same idle level. It follows "Design of Completion Detection Circuits for
 Self-timed Systems Operating in Subthreshold Regime" (Sections III and IV). The design is kept on SKY130 now, and on
 IHP SG13G2 later.
 
@@ -38,7 +39,7 @@ runs the same bench (pre-run and the first 40 vectors) at tt and writes each vec
 
 The handshake bench launches the committed sequence of `tests/cases/handshake.txt` (written by
 `python -m solvesense vectors --handshake`) a set delay after each REQ rise, at the design's minimum launch delay
-(12 us, `launch_min_ns` in `design/cdet_sky130.toml`), twice it and VLOG's recovery time. The startup bench ramps
+(3 us, `launch_min_ns` in `design/cdet_sky130.toml`), twice it and VLOG's recovery time. The startup bench ramps
 VDD up and finds the first time from which the pulses are valid, confirmed by a full carry. Their trial commands
 on the schematics are
 

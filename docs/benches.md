@@ -7,25 +7,42 @@ mismatch samples that the rows ask for. A bench prints its figures as `name = va
 
 | bench | deck or command | figures |
 |---|---|---|
-| ac | `benches/ac.sp`, then `python3 -m solvesense.measure.ac` on the sweep and the design file | gain_db, f_low_hz, f_high_hz, bw_hz, f_peak_hz, amp_in_v, amp_out_v, gain_model_db, bw_model_hz, gain_model_ratio, bw_model_ratio |
-| caps | `python3 -m solvesense.measure.caps --kit sky130` | ccouple_ff, cmono_ff |
-| iq | `benches/iq.sp` | iq_na |
-| vectors | `python3 -m solvesense.measure.vectors` on `cdet` and `rca8` | after_settle_pct, correlation, mean_saving_pct, worst_comp_ns, full_carry_ns, longest_draw_ns, mean_delay_ns, missing_pulses, unsettled, vlog_drop_mv, vlog_recovery_ns, the five peer figures, period_ns, step_ns, least_gap_ns, launch_rule_ns, launch_min_ns, draw_repeats, vlog_idle_mv, the pre-run ripples |
-| handshake | `python3 -m solvesense.measure.handshake` on `cdet` and `rca8` | min_margin_ns, pulse_errors, trig_min_ns, unlatched, each launch delay's margin and pulse errors, trig_ns, launch_min_ns, full_carry_ns, vlog_recovery_ns, step_ns |
+| ac | `benches/ac.sp`, then `python3 -m solvesense.measure.ac` on the sweep, the transient and the design file | gain_db, ac_gain_db, tran_gain_db, tran_freq_hz, amp_out_closed_v, amp_out_drift_mv, f_low_hz, f_high_hz, bw_hz, f_peak_hz, amp_in_v, amp_out_v, gain_model_db, bw_model_hz, gain_model_ratio, bw_model_ratio |
+| caps | `python3 -m solvesense.measure.caps --kit sky130` | ccouple_ff, cmono_ff, buf_n_amp_in_ff, buf_n_amp_out_ff |
+| iq | `benches/iq.sp` | iq_na, amp_out_idle_v |
+| vectors | `python3 -m solvesense.measure.vectors` on `cdet` and `rca8` | after_settle_pct, correlation, mean_saving_pct, req_slope, req_intercept_ns, worst_comp_ns, full_carry_ns, longest_draw_ns, mean_delay_ns, missing_pulses, unsettled, vlog_drop_mv, vlog_recovery_ns, the five peer figures, period_ns, step_ns, least_gap_ns, launch_rule_ns, launch_min_ns, draw_repeats, vlog_idle_mv, the pre-run ripples |
+| handshake | `python3 -m solvesense.measure.handshake` on `cdet` and `rca8` | min_margin_ns, pulse_errors, trig_min_ns, unlatched, opening_min_ns, opening_max_ns, kick_end_ns, dip_start_ns, each launch delay's margin and pulse errors, trig_ns, launch_min_ns, full_carry_ns, vlog_recovery_ns, step_ns |
 | startup | `python3 -m solvesense.measure.startup` on `cdet` and `rca8` | valid_after_us, confirmed, resolution_us, first_valid_us, confirmations, startup_pulse_errors, launch_ns, period_ns, step_ns |
 
-- ac. VLOG is held by a source with 1 V of AC from 1 kHz to 1 GHz. Its DC level is VDD, the idle level without a
-  load, because Ccouple keeps it off the amplifier's operating point. gain_db is the peak of |v(amp_out)/v(VLOG)|,
-  and f_low_hz and f_high_hz are the -3 dB points on either side of the peak. A sweep that does not fall by 3 dB
-  on both sides gives no figure. With `--design`, the post also prints the sizing tool's prediction from the
-  design file (gain_model_db, bw_model_hz) and the ratios predicted over simulated, the gain as a linear ratio.
+- ac. TRIG is held high for the .op and the .ac, so the monostable holds `buf_n` high and the auto-zero switch
+  is open: the amplifier is in its sensing phase. VLOG is held by a source with 1 V of AC from 1 kHz to 1 GHz. Its
+  DC level is VDD, the idle level without a load, because Ccouple keeps it off the amplifier's operating point.
+  ac_gain_db is the peak of |v(amp_out)/v(VLOG)|, and f_low_hz and f_high_hz are the -3 dB points on either side
+  of the peak. A sweep that does not fall by 3 dB on both sides gives no figure. With `--design`, the post also
+  prints the sizing tool's prediction from the design file (gain_model_db, bw_model_hz) and the ratios predicted
+  over simulated, the gain as a linear ratio.
+- ac, sensing gain (R27). A transient follows in the same deck. It starts from an .op with TRIG low, so the
+  switch is closed and `amp_out` sits at the inverter's trip point (amp_out_closed_v). TRIG rises at 2 us and
+  opens the switch. A 1 mV sine rides on VLOG at the band's centre, the geometric mean of the .ac's -3 dB points.
+  The post finds the opening at `buf_n`'s 50 % rise and fits a sine of VLOG's own frequency with a quadratic trend
+  to `amp_out` and to VLOG over the first whole period that starts 0.5 us later; tran_gain_db is the ratio of the
+  two amplitudes. amp_out_drift_mv is the mean of `amp_out` over that period less its closed level. The period
+  runs about 11 us, as long as the longest Requests, so the amplifier is read where it senses and has not yet
+  crept to its open point. The first period reads about 0.4 dB under the .ac at the same frequency, since the
+  high pass's start transient is still decaying; this errs low.
+- ac, gain_db. In the nominal run (no seed) gain_db is ac_gain_db, which the amp_gain row and the model ratios
+  read. In a mismatch sample (signoff sets SIGNOFF_SEED) it is tran_gain_db, which amp_gain_mismatch reads. Both
+  figures are printed in every run.
 - caps. The command reads the extracted netlist, takes the MIM device and every plain capacitor between the same
   two nets, and drives each group from an AC source in ngspice with the kit's model. The capacitance comes from the
-  current at 1 MHz.
-- iq. A transient of 20 us with TRIG low. Until `rca8` has a layout, a 1 nA current sink with 1 pF stands in for
-  the idle adder on VLOG (its schematic leaks 0.6 to 1.0 nA at tt), so that the row is judged on extracted views
-  alone. iq_na is the VDD current less the current into VLOG, averaged over the last microsecond, so it holds the
-  amplifier, the sensor's bleeder and the monostable's leakage.
+  current at 1 MHz. It also sums the wiring between `buf_n` and `amp_in` and between `buf_n` and `amp_out`
+  (R24); a pair with no extracted capacitor reads zero, and a netlist without one of those nets fails.
+- iq. A transient of 20 us with TRIG low, where the auto-zero is closed. Until `rca8` has a layout, a 1 nA current
+  sink with 1 pF stands in for the idle adder on VLOG (its schematic leaks 0.6 to 1.0 nA at tt), so that the row
+  is judged on extracted views alone. iq_na is the VDD current less the current into VLOG, averaged over the last
+  microsecond, so it holds the amplifier, the sensor's bleeder and the monostable's leakage. amp_out_idle_v is
+  `amp_out` averaged over the same microsecond, the closed idle level; over the 30 samples of quiescent_mismatch
+  signoff prints its spread (R23).
 
 ### Vectors bench
 
@@ -76,6 +93,7 @@ The figures follow these rules, written once in `solvesense/measure/settle.py`.
 | missing_pulses | vectors with no t_req; each counts as early and is left out of the means and the correlation |
 | after_settle_pct | share of the 200 vectors with t_req at or after t_comp and settled |
 | correlation | Pearson's r of t_req against t_comp over the vectors with a t_req |
+| req_slope, req_intercept_ns | the least-squares line t_req = req_intercept_ns + req_slope t_comp over the same vectors |
 | worst_comp_ns | the greater of full_carry_ns and longest_draw_ns, the longest t_comp of the draw |
 | mean_saving_pct | 100 (1 - mean t_req / worst_comp_ns) |
 | vlog_drop_mv | the greatest dip of VLOG below its level at a vector's edge, over the draw |
@@ -112,8 +130,8 @@ the deck, which are stimulus and not part of the block: a state machine (`d_stat
 `solvesense.bench.state_table`) holds pair k in state k, and advances when REQ (read at 50 % VDD) is high, TRIG is
 low and the current launch's trigger is over, delayed by the launch delay. A trigger that gave no pulse therefore
 launches the next pair the launch delay after its own fall (R15). Each launch toggles a bench node `tog` whose
-crossing is the operand edge, and TRIG follows it by the design's trigger delay, for the trigger width at the
-corner. All digital delays are transport delays. The run stops once the last pair's Request has risen and the
+crossing is the operand edge, and TRIG follows it by the design's trigger delay at the corner, for the trigger
+width at the corner. All digital delays are transport delays. The run stops once the last pair's Request has risen and the
 launch delay has passed, or at a bound counted from the pre-run (three times the longest ripple Request a launch).
 
 The bench first runs the pre-run of the vectors bench at the corner, which gives the full carry (the maximum step is
@@ -133,6 +151,9 @@ The rules, in `solvesense/measure/handshake.py`, reuse the settling rules of the
 | pulse_errors | launches that did not give exactly one REQ pulse (REQ high at the edge, one fall, then one rise), and pairs never launched, summed over the three runs |
 | trig_min_ns | the greatest latch time over every trigger: TRIG's 50 % rise to the 50 % rise of `mono_n3`, after which the NOR2 holds `mono_n1` low without TRIG; the trigger width (trig_ns) must outlast it |
 | launchK_ns, launchK_margin_ns, launchK_pulse_errors | each launch delay with its own figures |
+| opening_min_ns, opening_max_ns | the earliest and latest opening of the auto-zero over every launch: `buf_n`'s 50 % rise after the operand edge (R25) |
+| kick_end_ns | the latest end of the operand edges' kick: VLOG rises 1 mV above its level at the edge before the trigger ends, and the kick ends where VLOG falls back to that level |
+| dip_start_ns | the earliest start of a dip: VLOG first 1 mV below its level at the edge |
 
 `tests/test_second_simulations.py` holds min_margin_ns against a deck of its own with fixed-time sources and its own
 crossings: the falling full ripple launched the least launch delay after the rising one's REQ rise, on the

@@ -12,7 +12,7 @@ names the pending row that stands for it.
 | R5 CI budget | the vectors bench runs at tt and ss only; the measured table in `docs/budget.md`; `.ci/run` prints the CI time | measured: 22 core-minutes for the whole signoff run of SKY130 (commit 36df371) |
 | R6 Verilog-A model | `plan:verilog_a` | not built (step 6) |
 | R7 Table I taken as printed | `plan:table1` | not built (step 4) |
-| R8 Startup row | the startup bench (launches the minimum launch delay after REQ, resolution printed), `tests/test_measure_startup.py`; the second simulation and the inner nets in `docs/sizing_sky130.md` (Startup); the startup bound of `solvesense size`, VLOG's creep plus the input time constant times ln(A dV / 10 mV), and `tests/test_size.py::test_startup_row_just_below_the_settling_fails` | missed: 27.14 us at tt, resolution 13.14 us; the tool's bound gives 17.3 us against the 18 to 22 us of the second simulation; in `signoff/pending` after attempts S1 to S4 |
+| R8 Startup row | the startup bench (launches the minimum launch delay after REQ, resolution printed), `tests/test_measure_startup.py`; the second simulation and the inner nets in `docs/sizing_sky130.md` (Startup); the startup bound of `solvesense size`, now VLOG's creep plus the closed loop's time constant times ln(dV / 10 mV), and `tests/test_size.py::test_startup_row_just_below_the_settling_fails` | met on the schematic load: 5.04 us at tt with the auto-zero (27.14 us before); the row's own item waits for the rca8 layout |
 | R9 Refinement budget | `plan:refine` | not built (step 4) |
 | R10 Ccouple perimeter term | the caps bench (row ccouple, 260.7 fF at tt) and `tests/test_measure_caps.py::test_caps_figure_against_the_drawn_area_and_perimeter` | met |
 | R11 Halved Cmono only in the layout | three `[[fault]]` entries in `signoff/cdet_sky130.toml`: the layout patch against spec:request_after_settle and lvs, the design-file patch against spec:request_after_settle | caught in the signoff run of 2026-12-22: lvs (Xcmono area 35.6 um2 in the layout against 72.25 um2) and request_after_settle/schematic at 81.5 % for both spec entries; under the launch rule both spec entries read 98.5 % (3 of 200 early, signoff run at commit beb3d9f), still caught |
@@ -21,17 +21,17 @@ names the pending row that stands for it.
 | R14 Halved Cmono not caught | the schematic run of both Cmono values over the 200 vectors (table in `docs/sizing_sky130.md`), and the three fault entries | caught: with half Cmono 17 of 200 Requests come early on the schematic (91.5 %); the design-file patch now halves the sized 9.2 um Cmono to 6.46 um |
 | R15 Startup triggers closer than the Request delay | the startup bench launches each short computation the minimum launch delay after REQ rises, or after its own trigger where REQ gave none; `tests/test_measure_startup.py` | built; no startup pulse errors at tt or ss |
 | R16 CI budget for the handshake bench and the fault builds | the measured table in `docs/budget.md`: maximum step of 1 % of the full carry in every bench, the saved nodes that each bench measures, fault builds that remake only what the patch touches | measured: handshake 14.5 and startup 1.1 core-minutes a kit |
-| R17 VLOG drift moves amp_out | the vectors bench keeps its fixed order; the handshake sequence holds long after long and long after short; the minimum launch delay of 12 us outlasts the undershoot of `amp_out` (`docs/sizing_sky130.md`, Launch delay and the handshake rows) | built; the launch delay is long until the sizing tool (step 3) |
+| R17 VLOG drift moves amp_out | the vectors bench keeps its fixed order; the handshake sequence holds long after long and long after short; the auto-zero resets `amp_out` at each REQ rise, and the 3 us launch delay holds at tt and ff (`docs/sizing_sky130.md`, Auto-zero) | built: the launch delay fell from 12 to 3 us |
 | R18 Worst case from the rising full carry alone | the pre-run holds both ripple directions in both operand orders and prints each ripple's t_comp and t_req and ripples_early; `test_pre_run_holds_both_ripples_in_both_orders` | built; at tt every ripple's Request comes after its sum (least margin 438 ns); at ss all four are early (stretch) |
 | R19 Operand edges kick VLOG | TRIG rises 150 ns after the operand edge (attempt B5 of `docs/sizing_sky130.md` shows the early ripples without it); a MIM on VLOG was tried (A1, A4, B6) and not kept | built |
 | R20 Source times lose their digits | every deck writes source times and delays in ns to 1 ps (`solvesense.bench.ns`); `tests/test_source_times.py` holds the written times strictly increasing and in place for the longest run of the vectors, handshake and startup benches at each corner, and a run whose ngspice log warns of non-increasing time points fails (`test_ngspice_warning_of_non_increasing_times_fails_the_run`) | built; no bench log of the signoff run at commit beb3d9f holds the warning (882 in the tt draw before) |
 | R21 The vectors period forgets the amplifier's memory | the fixed period is the greater of twice the full carry and the longest pre-run t_req plus the launch rule (the greater of `launch_min_ns` and VLOG's recovery), in `solvesense/measure/timing.py`; the pre-run doubles its period while it breaks the rule; `tests/test_launch_rule.py` (each term just past the other, both orders) | built: 17800 ns at tt against 9820 ns before, least gap 12427 ns after the repeat; the saving row fell to 3.18 % under the rule and is in `signoff/pending` (`docs/sizing_sky130.md`, Saving under the launch rule) |
-| R22 Timing rows only at the nominal point | handshake_margin_mismatch over 10 samples; the width-spread arithmetic and the idle auto-zero, centred amplifier and matched monostable of step 4 (issue 13) | missed: handshake_margin_mismatch in `signoff/pending`; the design work is the next step |
-| R23 The amplifier idles at one point and senses towards another | the iq bench's idle `amp_out` over 30 samples and the sizing tool's drift figure, with the auto-zero of step 4 (issue 13) | not built: the auto-zero is the next step (`plan:auto_zero`) |
-| R24 The switch's gate edge lands on amp_out | the `buf_n` shield and its coupling in the wiring estimate, with the auto-zero's layout (issue 13) | not built: the auto-zero is the next step (`plan:auto_zero`) |
-| R25 One trigger delay for every corner | a trigger delay per corner in the design file and the opening time printed by the handshake bench (issue 13) | not built: the next step (`plan:trigger_delay_per_corner`) |
+| R22 Timing rows only at the nominal point | handshake_margin_mismatch over 10 samples; the idle auto-zero `mzero`, the replica pair and the width-spread arithmetic of `solvesense size` (mres, trip point, drift, the adder's spread, the margin that 3 sigma asks, and the aimed t_req line), held by `tests/test_size.py::test_width_spread_by_hand` and `test_drift_over_the_idle_width_by_hand`; the vectors bench prints req_slope and req_intercept_ns (`tests/test_measure_vectors.py::test_line_fit_by_hand`); attempts M1 to M3 in `docs/sizing_sky130.md` (Auto-zero) | missed: -128.5 ns at sample 9, 3 of 10 negative (-4167.75 ns and 6 of 10 before), in `signoff/pending`; the ten-sample vectors study is in `docs/sizing_sky130.md` (Auto-zero) |
+| R23 The amplifier idles at one point and senses towards another | the pair is the inverter's replica divided in width, so both share one trip point; the iq bench prints amp_out_idle_v with the switch closed over its 30 samples; `solvesense size` prints the trip point's sigma and the drift over the idle width | built: the closed amp_out spreads by 1.04 mV sigma over 30 samples (iq bench); the trip point sits 38 mV above the window's middle (`plan:centred_trip_point`) |
+| R24 The switch's gate edge lands on amp_out | `buf_n` is labelled, its gate track runs beside the device row with a VSS track between it and the amplifier's tracks, and the output buffer sits beside `mzero`; the caps bench prints buf_n_amp_in_ff and buf_n_amp_out_ff (`tests/test_measure_caps.py`), and both are in the targets' wiring estimate, from which the tool prints the opening kick | built: 0.051 and 0.037 fF extracted (0.169 fF to amp_out in the first placement) |
+| R25 One trigger delay for every corner | `delay_ns` per corner in the design file, scaled by the tool from the typical delay by the logic's own full carry (`tests/test_size.py::test_trigger_delay_follows_the_logic_by_hand`); the handshake bench prints opening_min_ns, opening_max_ns, kick_end_ns and dip_start_ns (`tests/test_measure_handshake.py`) | built: at tt the switch opens at 241 ns after a 212 ns kick; at ff at 100 ns, after the earliest dip (5 ns), with the margin met at 39.8 ns |
 | R26 The vectors period trusts the ripples | the vectors bench prints least_gap_ns; below the launch rule it repeats once at a period longer by twice the shortfall and then fails with "launch rule broken"; `tests/test_launch_rule.py` (gap just short, a Request that grows with the period, the failure) | built: at tt the draw's longest Request (vector 72) ended 460 ns after the ripples' longest, and the repeat at 18710 ns kept the rule (signoff run at commit beb3d9f) |
-| R27 The mismatch gain is read at the open-loop point | amp_gain_mismatch from a transient that opens the auto-zero (issue 13) | not built: the next step (`plan:gain_mismatch_transient`); amp_gain_mismatch stays in `signoff/pending` |
+| R27 The mismatch gain is read at the open-loop point | the ac bench's transient opens the switch and fits a 1 mV sine at the band's centre; gain_db is that figure in a mismatch sample and the .ac's in the nominal run; `tests/test_measure_ac.py` (a known sine with a kick, refused transients, and the deck on the schematic against the .ac within 1 dB) | built; amp_gain_mismatch missed at 7.41 dB, 14 of 30, because the pair's creep within the fitted period reaches the open point (`signoff/pending`) |
 | R28 The sensor costs the logic more than the detector saves | the vectors bench repeats its pre-run with VLOG tied to VDD and prints ideal_supply_carry_ns, sensor_penalty, ideal_saving_pct, saving_ratio and cycle_ratio; hand tables in `tests/test_measure_vectors.py`, the figures of a run recomputed from its `vectors.tsv` (`tests/test_peer_run.py`), and the ideal-supply carry against a deck of the ripples without `cdet` (`tests/test_second_simulations.py`); the sizing against these figures is step 4 (issues 14 and 15) | printed, gating nothing: at tt 1862.9 ns, 2.63, 62.0 %, 0.051 and 8.99 (signoff run at commit beb3d9f) |
 | R29 The bleeder fights the bypass | the bypass `mbypass` and the bleeder's removal of step 4 (issue 14) | not built: the next step (`plan:sensor_cost`) |
 | R30 A faster amplifier and a wider sensor lose ff | sizing at tt and ff together (issues 14 and 15), held by handshake_margin and one_pulse at ff | not built: the next step (`plan:sensor_cost`); the committed narrow-sensor design passes ff |

@@ -545,3 +545,142 @@ this amplifier and monostable under the launch rule. It stays in `signoff/pendin
 design's figure. L1's 5.74 % is the best reached, and it fails the handshake at ff; L2's 3.97 % is the best that
 keeps every other row. The auto-zero and the centred amplifier of the next step (the plan's Hazards) remove the
 memory that the launch delay waits for.
+
+## Auto-zero
+
+A PMOS switch `mzero` (0.42 / 0.35 um, the probe's size of the third review) now closes the inverter on itself
+from `amp_out` to `amp_in` while `buf_n` is low, that is from a REQ rise to the next trigger. Every computation
+therefore starts from the inverter's own trip point, and the switch opens once the trigger has latched the
+monostable. In the layout `mzero` sits beside the inverter, with the output buffer next to it, so `buf_n`'s gate
+track runs next to the device row and a VSS track lies between it and the amplifier's tracks. The first placement
+(the buffer at the far end of the row) left 0.169 fF between `buf_n` and `amp_out`. With the buffer beside the
+switch and every jumper kept 0.4 um from the device pins' lines, the extraction holds 0.051 fF to `amp_in` and
+0.037 fF to `amp_out` (`signoff extract`, caps bench at tt). Both are in the wiring estimate of the targets file,
+and the tool prints the kick that they give at the opening (1.5 mV at `amp_out`). The simulated kick on the
+extracted layout is about 9 mV, mostly `mono_n1`'s fall through its 1.17 fF to `amp_out` while the switch is still
+closed.
+
+### Sizing
+
+`solvesense size` now takes the inverter mp2/mn2 from the short list and makes the diode pair its replica with the
+widths divided by 1, 2, 4 or 8 (`pair_divider`), so both share one trip point and a smaller pair settles slower.
+Candidates whose pair size has no kit fit are counted and left out (22 of 78). The bounds changed in two places.
+
+- amp_gain_mismatch. The closed switch holds `amp_out` at the trip point, whose spread is the inverter's own offset
+  (1.45 mV sigma by Pelgrom). Once open, `amp_in` creeps towards the pair's point with the input time constant,
+  so over the idle width `amp_out` moves by the open-loop offset at `amp_out` times 1 - exp(-T / tau_in). The room
+  of the trip point in the gain window less 3 sigma of both is the bound; the tool ranks by it, then the gain,
+  then the current.
+- startup. REQ is high after the ramp, so the closed loop, not the input time constant, settles VLOG's creep:
+  (Ccouple + Cin + Cload) Rout / A, 1.73 us for the chosen amplifier.
+
+The tool also prints the idle width's spread: mres's own threshold (5.83 mV sigma at 2 x 3 / 0.5 um), the trip
+point and half the drift, through the 1 / (n UT) slope of mres, give 50 % sigma; with the adder's own 7.6 % (its
+full carry ran 4714 to 5867 ns over ten samples at review) the handshake under mismatch asks 3 sigma, 4165 ns, of
+margin on the full carry. The aimed line is t_req = 2658 ns + 1.307 t_comp. The trigger delay of each corner is
+the typical 150 ns scaled by the logic's own full carry from an ideal supply: 150, 540 and 60 ns at tt, ss and ff.
+
+The chosen amplifier is mp2 8 x 4 / 1 and mn2 4 x 4 / 0.5 um with the pair divided by 4 (mp1 2 x 4 / 1, mn1
+1 x 4 / 0.5 um): 19.37 dB predicted, 14.5 to 126.3 kHz, tau_in 6.3 us, trip point 0.238 V against a window of
+0.056 to 0.343 V, 12 mV short of 3 sigma. The trip point is 38 mV above the window's middle. The candidates that sit
+nearer the middle have a stronger NMOS and more pair current, so a shorter tau_in and more drift, and less room
+after it. Cmono is 8.2 um from an idle Request target of 2650 ns (the value that kept the ff handshake and the
+saving together in trial A10 below).
+
+### Trials on the schematic
+
+Each trial ran `python -m solvesense handshake` at ff and `trial --count 40` at tt on the schematics, one run a
+core, with the launch delay at 3 us; the handshake at tt and startup where given. Trigger delays: 150 ns at tt,
+60 ns at ff unless named.
+
+| trial | change from the design before this step | ff handshake (ns) | 40 vectors at tt | other |
+|---|---|---|---|---|
+| A1 | `mzero` only, ff delay 150 ns | -503.6 | 100 %, 0.932, 19.1 % | tt handshake 571.2 ns, startup 4.78 us |
+| A2 | A1 with the ff delay at 0, 25 and 50 ns | -180.2, -134.1, -104.8 | - | the kick is sensed at 0 ns |
+| A3 | A1, Cmono 9.8 um | -39.9 | 100 %, 0.905, 16.6 % | |
+| A4 | mn1 2, mn2 4 fingers, Cmono 8.9 um | 33.3 | 100 %, 0.899, 15.0 % | tt 1018.6 ns, startup 4.78 us |
+| A5 | A4 with Cmono 8.7 um | 3.3 | 100 %, 0.904, 15.9 % | |
+| A6 | mn1 1, mn2 2 fingers, Cmono 8.3 and 7.9 um | 184.9, 115.0 | 7.1 %, 9.8 % | |
+| A7 | A4 with the pair divided by 8 (mp1 1 x 4 / 1, mn1 1 x 2 / 0.5), Cmono 8.9 um | 276.9 | 100 %, 0.863, 2.9 % | tt 1901.8 ns |
+| A8 | A7 with Cmono 7.5, 7.0 and 6.5 um | 62.7, -64.0, -186.8 | 11.0 %, 14.2 %, 17.6 % (0.921 to 0.945) | |
+| A9 | the tool's choice (pair divided by 4), Cmono 8.2 um | 100.4 | 100 %, 0.897, 11.0 %, t_req = 3415 ns + 0.522 t_comp | |
+
+A2 shows why the ff delay cannot go to zero: the switch then opens during the operand edges' kick, and the
+amplifier takes VLOG's fall from the kick's top for a shorter computation. The ff margin and the saving trade as
+before: about 0.05 points of saving for each ns at ff across A4, A5 and A8.
+
+### The committed design on the extracted layout
+
+From `signoff run` on the committed tree, extracted `cdet`, schematic `rca8`:
+
+| row | figure | before |
+|---|---|---|
+| startup | 5.04 us, resolution 4.03 us | 27.14 us |
+| amp_gain (.ac, TRIG high) | 17.57 dB, 14.9 to 129.6 kHz | 14.03 dB |
+| model ratios | gain 1.23, bandwidth 0.975 | 1.19, 0.98 |
+| handshake_margin at a 3 us launch delay | 1643.3 ns at tt, 39.8 ns at ff, no pulse errors | 500.8 and 20.9 ns at 12 us |
+| vectors at tt | 100 %, 0.931, -7.22 % | 100 %, 0.947, 3.18 % |
+| t_req line | 4153 ns + 0.598 t_comp | 3.77 us + 0.53 t_comp |
+| quiescent | 21.2 nA, 17.5 to 24.9 nA over 30 samples | 19.3 nA |
+| ccouple | 260.8 fF | 260.8 fF |
+| idle amp_out, switch closed (iq bench) | 0.2396 V, 1.04 mV sigma over 30 samples | - |
+| amp_gain_mismatch | 7.41 dB worst (sample 24), 14 of 30 under 12 dB | 9.73 dB, 4 of 30 (.ac) |
+| handshake_margin_mismatch | -128.5 ns worst (sample 9), 3 of 10 negative | -4167.75 ns, 6 of 10 |
+
+The peer figures at tt: sensor_penalty 2.64, ideal_saving_pct 62.0, saving_ratio -0.117 (0.051 before) and
+cycle_ratio 4.44 (8.99 before). The shorter launch delay brings the cycle ratio down; the longer Requests of the
+higher-gain amplifier take the saving ratio below zero.
+
+The handshake bench prints the switch's opening against VLOG's events (R25). At tt the switch opens 241 ns after
+the operand edge and the latest kick ends at 212 ns, so the kick is held out. At ff it opens at 100 ns; the latest
+kick ends at 70 ns, but the earliest dip, on a vector without a kick, starts 5 ns after its edge, before the trigger
+has even latched (42 ns). The ff margin is met all the same, and A2 shows that an earlier opening loses more.
+
+The least launch delay was measured again on the extracted `cdet` (`signoff sim ... handshake --corner tt,ff` in a
+copy with `launch_min_ns` changed): at 1.5 us the margins are 1175.3 ns at tt and 39.8 ns at ff, so 1.5 us also
+holds at the nominal point. Over the ten mismatch samples the worst margin falls from -128.5 ns at 3 us to -1067.5
+ns at 1.5 us, so the design file keeps 3 us.
+
+### Gain under mismatch
+
+amp_gain_mismatch is now read from the ac bench's transient, which opens the switch and drives VLOG with a 1 mV sine
+at the band's centre (`docs/benches.md`). At tt without mismatch it reads 17.28 dB against 17.57 dB from the .ac at
+its peak on the extracted layout, and `tests/test_measure_ac.py::test_sensing_gain_against_the_ac_sweep` holds it
+within 1 dB of the .ac at the same frequency on the schematic (19.64 against 19.95 dB when written). The fitted
+period starts a quarter period after the opening, because the opening kick (about 9 mV on the extracted layout)
+decays over a few microseconds and a fit from 0.5 us read 11.99 dB.
+
+Over the 30 samples the figure runs from 7.41 to 17.51 dB, and the closed `amp_out` spreads by only 1.6 mV sigma,
+but within the fitted period (about 23 us at 44 kHz) `amp_in` creeps most of the way to the pair's own point, whose
+spread at `amp_out` is 57.5 mV sigma, so the samples are read near their open points, as the .ac reads them (9.40 dB
+at its worst). The fix is a pair slow against the sensing time. A7 and A8 divide the pair by 8 (tau_in 12.9 us
+predicted), and the tool's high-corner bound refused them (102 kHz against at least 111.7 kHz); a longer pair
+needs fits that the kit file does not hold yet. The row stays in `signoff/pending`.
+
+### Handshake under mismatch
+
+Three designs ran the handshake bench over the ten mismatch samples at tt (`signoff sim ... handshake --samples 10`,
+the first two on the schematic of `cdet` in a copy of the project):
+
+| attempt | design | worst margin (ns) | negative samples | sigma (ns) | tool's width spread | saving kept |
+|---|---|---|---|---|---|---|
+| M1 | A4 (pair divided by 2, tau_in 3.3 us) | -2836.0 (sample 3) | 4 of 10 | 2240 | drift 48 mV, width about 60 % | 15.0 % (40 vectors, schematic) |
+| M2 | A8 at Cmono 7.5 um (pair divided by 8, tau_in 12.9 us) | -1548.6 (sample 3) | 2 of 10 | 1330 | drift 29 mV, width about 40 % | 11.0 % (40 vectors, schematic) |
+| M3 | committed (pair divided by 4, tau_in 6.3 us), extracted `cdet` | -128.5 (sample 9) | 3 of 10 | - | drift 37 mV, width 50 % | -7.22 % (200 vectors, extracted) |
+
+The adder's own spread over the same samples was 4688 to 5717 ns (M1) and 4896 to 6075 ns (M2). The spread of the
+margin follows the tool's drift figure, and the nominal margin (1643 ns in M3) is well short of the 4165 ns that 3
+sigma asks. The row stays in `signoff/pending`; the lever is a slower pair, as for the gain.
+
+### Vectors under mismatch and the halved Cmono
+
+The vectors bench ran once over ten mismatch samples at tt as a study (`signoff sim signoff/cdet_sky130.toml vectors
+--corner tt --samples 10`, extracted `cdet`, schematic `rca8`). Every sample kept 100 % after settling, and the
+correlation ran from 0.741 to 0.952, but the saving ran from -66.6 % to 9.73 %, so none of the ten met all three
+rows (ten of ten met the first two). The samples' full carries ran from 4640 to 6246 ns and their t_req intercepts
+from 3545 to 6687 ns. The study gates nothing.
+
+The three halved-Cmono faults ran in `signoff run --only faults`. The LVS entry is caught. Both spec entries give
+99.0 % after settling (2 of 200 early), t_req = 2792 ns + 0.550 t_comp and a saving of 21.98 %, at the row's limit,
+so request_after_settle/schematic passes with the fault and the entries are not caught. They stand in
+`signoff/pending` as misses. Before the auto-zero they read 98.5 %.
