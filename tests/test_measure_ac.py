@@ -158,3 +158,15 @@ def test_sensing_gain_against_the_ac_sweep(tmp_path):
     print(f"gain at {sensing['tran_freq_hz']:.0f} Hz: .ac {swept:.2f} dB, transient {sensing['tran_gain_db']:.2f} dB")
     # a factor of 2 is 6 dB; the quarter period after the opening leaves a fraction of a dB
     assert sensing["tran_gain_db"] == pytest.approx(swept, abs=1.0)
+
+
+def test_transient_without_the_supply_fails(tmp_path, capsys, monkeypatch):
+    (tmp_path / "ac.txt").write_text("\n".join(f"{f:g} {m:g}" for f, m in zip(FREQ, response(FREQ, 10.0, 1e4, 1e7))))
+    np.savetxt(tmp_path / "tran.txt", np.array(transient()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert main(["ac.txt", "--tran", "tran.txt"]) == 1
+    assert "SIGNOFF_VDD" in capsys.readouterr().err
+    monkeypatch.setenv("SIGNOFF_VDD", "0.4")
+    assert main(["ac.txt", "--tran", "tran.txt"]) == 0
+    assert "tran_gain_db = " in capsys.readouterr().out

@@ -99,8 +99,9 @@ def main(argv=None):
         figures = band([row[0] for row in rows], [row[1] for row in rows])
         figures["ac_gain_db"] = figures["gain_db"]
         if args.tran:
-            figures.update(sensing_gain(read_columns(folder / args.tran, 4), float(os.environ.get("SIGNOFF_VDD",
-                                                                                                  "0.4"))))
+            if "SIGNOFF_VDD" not in os.environ:
+                raise MeasureError("SIGNOFF_VDD is not set, so the opening of the switch cannot be found")
+            figures.update(sensing_gain(read_columns(folder / args.tran, 4), float(os.environ["SIGNOFF_VDD"])))
             # a mismatch sample senses from the auto-zero's closed point, which the .ac never sees (R27)
             if os.environ.get("SIGNOFF_SEED"):
                 figures["gain_db"] = figures["tran_gain_db"]

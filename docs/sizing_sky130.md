@@ -632,7 +632,7 @@ cycle_ratio 4.44 (8.99 before). The shorter launch delay brings the cycle ratio 
 higher-gain amplifier take the saving ratio below zero.
 
 The handshake bench prints the switch's opening against VLOG's events (R25). At tt the switch opens 241 ns after
-the operand edge and the latest kick ends at 212 ns, so the kick is held out. At ff it opens at 100 ns; the latest
+the operand edge and the latest kick ends at 212 ns, so the switch stays closed through the kick. At ff it opens at 100 ns; the latest
 kick ends at 70 ns, but the earliest dip, on a vector without a kick, starts 5 ns after its edge, before the trigger
 has even latched (42 ns). The ff margin is met all the same, and A2 shows that an earlier opening loses more.
 
