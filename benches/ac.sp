@@ -27,7 +27,7 @@ let fsig = sqrt(f_rise * f_fall)
 let vsig = 0.001
 alter @vlog[sin] = [ $supply $&vsig $&fsig 0 0 0 ]
 let tstep = 0.005 / fsig
-let tstop = 2.1e-6 + 1.4 / fsig
+let tstop = 2.1e-6 + 1.6 / fsig
 tran $&tstep $&tstop 0 $&tstep
 set wr_singlescale
 wrdata tran.txt v(xdut.amp_out) v(vlog) v(xdut.buf_n)

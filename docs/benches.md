@@ -25,11 +25,10 @@ mismatch samples that the rows ask for. A bench prints its figures as `name = va
   switch is closed and `amp_out` sits at the inverter's trip point (amp_out_closed_v). TRIG rises at 2 us and
   opens the switch. A 1 mV sine rides on VLOG at the band's centre, the geometric mean of the .ac's -3 dB points.
   The post finds the opening at `buf_n`'s 50 % rise and fits a sine of VLOG's own frequency with a quadratic trend
-  to `amp_out` and to VLOG over the first whole period that starts 0.5 us later; tran_gain_db is the ratio of the
-  two amplitudes. amp_out_drift_mv is the mean of `amp_out` over that period less its closed level. The period
-  runs about 11 us, as long as the longest Requests, so the amplifier is read where it senses and has not yet
-  crept to its open point. The first period reads about 0.4 dB under the .ac at the same frequency, since the
-  high pass's start transient is still decaying; this errs low.
+  to `amp_out` and to VLOG over the first whole period that starts a quarter period later, once the opening's kick
+  has decayed; tran_gain_db is the ratio of the two amplitudes. amp_out_drift_mv is the mean of `amp_out` over that
+  period less its closed level. The run lasts 1.6 periods after the opening. At tt without mismatch the figure
+  reads about 0.3 dB under the .ac at the same frequency.
 - ac, gain_db. In the nominal run (no seed) gain_db is ac_gain_db, which the amp_gain row and the model ratios
   read. In a mismatch sample (signoff sets SIGNOFF_SEED) it is tran_gain_db, which amp_gain_mismatch reads. Both
   figures are printed in every run.

@@ -6,7 +6,7 @@ names the pending row that stands for it.
 | finding | covered by | status |
 |---|---|---|
 | R1 Settling measured against VDD | the vectors bench: t_comp is the last 50 % VDD crossing at load inverters on VDD (the rule of case 2, which replaced R1's half of v(VLOG)), and VLOG's dip, recovery and idle drop are printed apart; `tests/test_measure_vectors.py` (glitch that returns, output that never crosses, output that ends wrong, VLOG recovery after settling) | built |
-| R2 Pulse width under mismatch | the handshake bench over 10 mismatch samples (row handshake_margin_mismatch) and `amp_gain_mismatch` over 30; the offset arithmetic of `solvesense size` (input-referred sigma from the Pelgrom fits, the gain window of amp_out, 3 sigma), held to 30 mismatch draws by `tests/test_size.py::test_offset_at_amp_out_against_30_mismatch_samples` | missed: amp_gain_mismatch 9.73 dB (4 of 30 under 12 dB) and handshake_margin_mismatch -4167.75 ns, both in `signoff/pending`; attempts O1 to O9 in `docs/sizing_sky130.md` (Offset budget) |
+| R2 Pulse width under mismatch | the handshake bench over 10 mismatch samples (row handshake_margin_mismatch) and `amp_gain_mismatch` over 30; the offset arithmetic of `solvesense size` (input-referred sigma from the Pelgrom fits, the gain window of amp_out, 3 sigma), held to 30 mismatch draws by `tests/test_size.py::test_offset_at_amp_out_against_30_mismatch_samples` | amp_gain_mismatch met with the auto-zero: 16.04 dB worst over 30 samples; handshake_margin_mismatch missed at -128.5 ns (3 of 10), in `signoff/pending`; attempts O1 to O9 and M1 to M3 in `docs/sizing_sky130.md` (Offset budget, Auto-zero) |
 | R3 Back-to-back triggers | the handshake bench: the committed sequence (long after long, long after short, no change after long) launched a set delay after each REQ rise; `tests/test_measure_handshake.py` | met with the schematic of rca8: 500.8 ns at tt and 20.9 ns at ff, 0 pulse errors (signoff run at commit beb3d9f); the rows' own items wait for the rca8 layout |
 | R4 one_pulse at SS, trigger width | one_pulse binds at tt and ff, ss_one_pulse is stretch; the handshake bench prints trig_min_ns, and `tests/test_latch.py` compares it with the shortest trigger that latches in a second simulation | built: trig_min_ns 94.3 at tt, 42.2 at ff, 268.1 at ss against triggers of 300, 150 and 1000 ns; 0 pulse errors at all three |
 | R5 CI budget | the vectors bench runs at tt and ss only; the measured table in `docs/budget.md`; `.ci/run` prints the CI time | measured: 22 core-minutes for the whole signoff run of SKY130 (commit 36df371) |
@@ -31,7 +31,7 @@ names the pending row that stands for it.
 | R24 The switch's gate edge lands on amp_out | `buf_n` is labelled, its gate track runs beside the device row with a VSS track between it and the amplifier's tracks, and the output buffer sits beside `mzero`; the caps bench prints buf_n_amp_in_ff and buf_n_amp_out_ff (`tests/test_measure_caps.py`), and both are in the targets' wiring estimate, from which the tool prints the opening kick | built: 0.051 and 0.037 fF extracted (0.169 fF to amp_out in the first placement) |
 | R25 One trigger delay for every corner | `delay_ns` per corner in the design file, scaled by the tool from the typical delay by the logic's own full carry (`tests/test_size.py::test_trigger_delay_follows_the_logic_by_hand`); the handshake bench prints opening_min_ns, opening_max_ns, kick_end_ns and dip_start_ns (`tests/test_measure_handshake.py`) | built: at tt the switch opens at 241 ns after a 212 ns kick; at ff at 100 ns, after the earliest dip (5 ns), with the margin met at 39.8 ns |
 | R26 The vectors period trusts the ripples | the vectors bench prints least_gap_ns; below the launch rule it repeats once at a period longer by twice the shortfall and then fails with "launch rule broken"; `tests/test_launch_rule.py` (gap just short, a Request that grows with the period, the failure) | built: at tt the draw's longest Request (vector 72) ended 460 ns after the ripples' longest, and the repeat at 18710 ns kept the rule (signoff run at commit beb3d9f) |
-| R27 The mismatch gain is read at the open-loop point | the ac bench's transient opens the switch and fits a 1 mV sine at the band's centre; gain_db is that figure in a mismatch sample and the .ac's in the nominal run; `tests/test_measure_ac.py` (a known sine with a kick, refused transients, and the deck on the schematic against the .ac within 1 dB) | built; amp_gain_mismatch missed at 7.41 dB, 14 of 30, because the pair's creep within the fitted period reaches the open point (`signoff/pending`) |
+| R27 The mismatch gain is read at the open-loop point | the ac bench's transient opens the switch and fits a 1 mV sine at the band's centre; gain_db is that figure in a mismatch sample and the .ac's in the nominal run; `tests/test_measure_ac.py` (a known sine with a kick, refused transients, and the deck on the schematic against the .ac within 1 dB) | built: amp_gain_mismatch met at 16.04 dB worst over 30 samples (9.40 dB from the .ac at the open point); 17.28 dB against 17.57 dB from the .ac at tt |
 | R28 The sensor costs the logic more than the detector saves | the vectors bench repeats its pre-run with VLOG tied to VDD and prints ideal_supply_carry_ns, sensor_penalty, ideal_saving_pct, saving_ratio and cycle_ratio; hand tables in `tests/test_measure_vectors.py`, the figures of a run recomputed from its `vectors.tsv` (`tests/test_peer_run.py`), and the ideal-supply carry against a deck of the ripples without `cdet` (`tests/test_second_simulations.py`); the sizing against these figures is step 4 (issues 14 and 15) | printed, gating nothing: at tt 1862.9 ns, 2.63, 62.0 %, 0.051 and 8.99 (signoff run at commit beb3d9f) |
 | R29 The bleeder fights the bypass | the bypass `mbypass` and the bleeder's removal of step 4 (issue 14) | not built: the next step (`plan:sensor_cost`) |
 | R30 A faster amplifier and a wider sensor lose ff | sizing at tt and ff together (issues 14 and 15), held by handshake_margin and one_pulse at ff | not built: the next step (`plan:sensor_cost`); the committed narrow-sensor design passes ff |
