@@ -79,3 +79,13 @@ The whole `signoff run` at commit beb3d9f took 10 min 28 s of wall time and 32.8
 bdf823e the ideal-supply pre-run repeats until its carry settles to 1 %. In the clean-clone CI at commit a2759a4 that
 took three runs at both corners, 19 s at tt and 50 s at ss in all, and the whole `.ci/run` took 854 s with 265 unit
 tests in 246 s.
+
+## With the auto-zero
+
+The auto-zero brought the least launch delay from 12 to 3 us, so the vectors period at tt fell from 18,710 to
+10,480 ns and the draw no longer repeats (least gap 3656 ns against the 3000 ns rule). The whole `signoff run`
+without its faults took 8 min 45 s of wall time on the 8-core machine, beside schematic trials on the other cores
+(the first full run of the committed design). The faults alone took 26 min of wall time in
+`signoff run --only faults` beside a ten-sample vectors study, because each spec fault runs the draw at tt after a
+clean run of the same row. The CI time of the committed tree is in the closing note of this step; its core time was
+taken from that run's `time`, which counts the children's user time.
