@@ -12,6 +12,10 @@ VDD = 0.4
 FIT_KEYS = ("n", "is_na", "vt0", "sigma", "gds_gm", "cgg_ff_um2", "cgd_ff_um", "cdb_ff_um")
 
 
+class MissingFitError(KitError):
+    """The kit file holds no fit at a device size, as against a fit that is there and garbled."""
+
+
 def drain_current(fit, w, l, vgs, vds):
     """Equation (1) with the specific current of (2) per square, and DIBL about VDS = VDD / 2."""
     exponent = (vgs - fit["vt0"] + fit["sigma"] * (vds - VDD / 2)) / (fit["n"] * UT)
@@ -38,7 +42,7 @@ def device_fit(kit, kind, w, l):
         sizes.append(key)
         if abs(width - w) < 1e-6 and abs(length - l) < 1e-6:
             return _checked_fit(kit, kind, key, table)
-    raise KitError(f"kit {kit['name']} holds no weak-inversion fit of {kind} at W/L = {w:g}/{l:g} um "
+    raise MissingFitError(f"kit {kit['name']} holds no weak-inversion fit of {kind} at W/L = {w:g}/{l:g} um "
                    f"(fitted: {', '.join(sizes)}); run {command} after changing a design's sizes")
 
 

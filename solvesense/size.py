@@ -490,7 +490,7 @@ def size(targets, limits):
         design = _design(kit, mos, caps, widths, targets["wiring"])
         try:
             figures = amplifier_figures(design, limits, targets)
-        except KitError:
+        except physics.MissingFitError:
             # a pair size that the kit file has not characterised; the report counts these
             unfitted += 1
             continue

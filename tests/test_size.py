@@ -295,6 +295,21 @@ def test_garbled_kit_fit_fails(tmp_path, targets_text, monkeypatch):
         size.size(targets, size.read_limits(LIMITS))
 
 
+def test_one_garbled_fit_stops_the_tool_and_is_not_skipped(tmp_path, targets_text, monkeypatch):
+    # the pair's 4 / 1 PMOS is fitted and garbled here: that must stop the tool, while a size with no fit at all
+    # only leaves its candidates out
+    from solvesense.kits import KitError
+    targets = targets_from(tmp_path, targets_text)
+    kit = dict(targets["kit"])
+    kit["fit"] = {kind: dict(tables) for kind, tables in kit["fit"].items()}
+    kit["fit"]["pmos"]["4/1"] = dict(kit["fit"]["pmos"]["4/1"], n="x")
+    targets["kit"] = kit
+    # the sized designs read their kit by name
+    monkeypatch.setattr("solvesense.design.load_kit", lambda name: kit)
+    with pytest.raises((SizeError, KitError), match="n is missing or not a number"):
+        size.size(targets, size.read_limits(LIMITS))
+
+
 # COMMAND
 def test_committed_design_is_the_tool_output(tmp_path):
     output = tmp_path / "cdet.toml"
