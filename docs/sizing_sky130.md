@@ -385,7 +385,10 @@ another row on the schematic at tt before mismatch.
 
 ## Sizing tool
 
-`solvesense size` tries every amplifier of the short list in `design/targets_sky130.toml` (diode pair mp1/mn1 of
+This section gives the tool as it sized the design before the auto-zero; the section Auto-zero below gives its
+present candidates, bounds and choice.
+
+`solvesense size` tried every amplifier of the short list in `design/targets_sky130.toml` (diode pair mp1/mn1 of
 2, 4 or 6 PMOS and 1, 2 or 3 NMOS fingers of 4 um, PMOS at L = 0.5 or 1 um, NMOS at 0.5 um, and the inverter
 mp2/mn2 at 1, 1.5 or 2 times the pair's fingers), 42 candidates in all. For each it computes the small-signal
 elements from the fits, adds the wiring estimate of the last extraction (20.1 fF on amp_in, 9.4 fF on amp_out,
