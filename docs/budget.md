@@ -87,5 +87,7 @@ The auto-zero brought the least launch delay from 12 to 3 us, so the vectors per
 without its faults took 8 min 45 s of wall time on the 8-core machine, beside schematic trials on the other cores
 (the first full run of the committed design). The faults alone took 26 min of wall time in
 `signoff run --only faults` beside a ten-sample vectors study, because each spec fault runs the draw at tt after a
-clean run of the same row. The CI time of the committed tree is in the closing note of this step; its core time was
-taken from that run's `time`, which counts the children's user time.
+clean run of the same row. The whole `.ci/run` on a clean clone with an empty HOME took 1292 s of wall time, 60.7 core-minutes of user time
+and 0.7 of system time (`time` around it, which counts the children), with 308 unit tests in 414 s. That is over
+the 60 core-minutes that both kits share, with SKY130 alone, so the budget stands in `signoff/pending`. The three
+faults are the largest item: each spec fault runs the draw at tt after a clean run of its row.
