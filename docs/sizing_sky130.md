@@ -610,7 +610,7 @@ core, with the launch delay at 3 us; the handshake at tt and startup where given
 
 A2 shows why the ff delay cannot go to zero: the switch then opens during the operand edges' kick, and the
 amplifier takes VLOG's fall from the kick's top for a shorter computation. The ff margin and the saving trade as
-before: about 0.05 points of saving for each ns at ff across A4, A5 and A8.
+before, at about 0.03 points of saving for each ns at ff across A4 and A5 and across the Cmono values of A8.
 
 ### The committed design on the extracted layout
 
