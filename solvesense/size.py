@@ -154,40 +154,33 @@ def _design(kit, mos, caps, trigger, wiring):
         raise SizeError(str(error)) from None
 
 
-def offset_sigma_mv(kit, mos):
-    """Input-referred offset between the diode pair's operating point and the inverter's trip point.
+def _trip_variance(kit, mos, pmos, nmos):
+    """Variance of a balanced pair's trip point, in mV squared.
 
-    A threshold step moves a balanced pair's trip point by its device's share 1/n over the pair's sum of 1/n.
+    A threshold step moves the trip point by its device's share 1/n over the pair's sum of 1/n.
     """
     pelgrom = kit.get("pelgrom")
     if not isinstance(pelgrom, dict):
         raise SizeError(f"kit {kit['name']} has no [pelgrom] coefficients")
+    slopes = {role: 1 / _fit(kit, kind, mos[role]["w"], mos[role]["l"])["n"]
+              for role, kind in ((pmos, "pmos"), (nmos, "nmos"))}
+    total = sum(slopes.values())
     variance = 0.0
-    for pmos, nmos in (("mp1", "mn1"), ("mp2", "mn2")):
-        slopes = {}
-        for role, kind in ((pmos, "pmos"), (nmos, "nmos")):
-            size = mos[role]
-            slopes[role] = 1 / _fit(kit, kind, size["w"], size["l"])["n"]
-        total = sum(slopes.values())
-        for role, kind in ((pmos, "pmos"), (nmos, "nmos")):
-            size = mos[role]
-            sigma = physics.pelgrom_sigma(pelgrom[kind]["a_vt_mv_um"], size["w"], size["l"], size["nf"])
-            variance += (slopes[role] / total * sigma) ** 2
-    return math.sqrt(variance)
+    for role, kind in ((pmos, "pmos"), (nmos, "nmos")):
+        size = mos[role]
+        sigma = physics.pelgrom_sigma(pelgrom[kind]["a_vt_mv_um"], size["w"], size["l"], size["nf"])
+        variance += (slopes[role] / total * sigma) ** 2
+    return variance
+
+
+def offset_sigma_mv(kit, mos):
+    """Input-referred offset between the diode pair's operating point and the inverter's trip point."""
+    return math.sqrt(_trip_variance(kit, mos, "mp1", "mn1") + _trip_variance(kit, mos, "mp2", "mn2"))
 
 
 def trip_sigma_mv(kit, mos):
     """Sigma of the inverter's own trip point, where the closed auto-zero holds amp_in and amp_out."""
-    pelgrom = kit["pelgrom"]
-    slopes = {role: 1 / _fit(kit, kind, mos[role]["w"], mos[role]["l"])["n"]
-              for role, kind in (("mp2", "pmos"), ("mn2", "nmos"))}
-    total = sum(slopes.values())
-    variance = 0.0
-    for role, kind in (("mp2", "pmos"), ("mn2", "nmos")):
-        size = mos[role]
-        sigma = physics.pelgrom_sigma(pelgrom[kind]["a_vt_mv_um"], size["w"], size["l"], size["nf"])
-        variance += (slopes[role] / total * sigma) ** 2
-    return math.sqrt(variance)
+    return math.sqrt(_trip_variance(kit, mos, "mp2", "mn2"))
 
 
 def _inverter_point(design, shift):
