@@ -21,12 +21,11 @@ def wave(start, *changes):
     return values
 
 
-def waves(tog=(), req=(), trig=(), ls0=(), latch=(), fin=None, vlog=(), buf_n=None):
+def waves(tog=(), req=(), trig=(), ls0=(), latch=(), fin=None, vlog=(), buf_n=()):
     """Saved waveforms of a launched run; each argument lists (time, level) changes of one node."""
     saved = {load_node(name): wave(VDD) for name in LOADS}
     saved["vlog"] = wave(0.35, *vlog)
-    if buf_n is not None:
-        saved["buf_n"] = wave(0.0, *buf_n)
+    saved["buf_n"] = wave(0.0, *buf_n)
     saved[load_node("S0")] = wave(VDD, *ls0)
     saved["req"] = wave(VDD, *req)
     saved["trig"] = wave(0.0, *trig)
@@ -275,6 +274,13 @@ def test_opening_figures_take_the_latest_kick_and_the_earliest_dip(order):
     assert figures["dip_start_ns"] == 90.0
     assert figures["opening_max_ns"] == 160.0
     assert figures["opening_min_ns"] == 150.0
+
+
+def test_a_run_without_buf_n_fails():
+    saved = one_launch(900)
+    del saved["buf_n"]
+    with pytest.raises(MeasureError, match="saved no buf_n"):
+        handshake.launches(TIME, saved, ONE, VDD)
 
 
 def test_opening_from_buf_n():

@@ -81,10 +81,10 @@ def launch_row(time, waves, levels, edge, end, vdd):
     if trig_rise is not None:
         after = [at for at, rising in settle.crossings(time, waves[LATCH_PROBE], vdd / 2, trig_rise, end) if rising]
         latch = after[0] - trig_rise if after else None
-    opening = None
-    if SWITCH_PROBE in waves:
-        rises_n = [at for at, rising in settle.crossings(time, waves[SWITCH_PROBE], vdd / 2, edge, end) if rising]
-        opening = rises_n[0] - edge if rises_n else None
+    if SWITCH_PROBE not in waves:
+        raise MeasureError(f"the run saved no {SWITCH_PROBE}, so the opening of the auto-zero cannot be measured")
+    rises_n = [at for at, rising in settle.crossings(time, waves[SWITCH_PROBE], vdd / 2, edge, end) if rising]
+    opening = rises_n[0] - edge if rises_n else None
     kick_end, dip_start = vlog_events(time, waves["vlog"], edge, end, trig_fall)
     return {"edge": edge, "t_comp": t_comp, "settled": settled, "release": release, "t_req": None if release is None
             else release - edge, "margin": margin, "one_pulse": one_pulse, "pulses": len(falls), "latch": latch,
