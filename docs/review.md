@@ -35,6 +35,7 @@ names the pending row that stands for it.
 | R28 The sensor costs the logic more than the detector saves | the vectors bench repeats its pre-run with VLOG tied to VDD and prints ideal_supply_carry_ns, sensor_penalty, ideal_saving_pct, saving_ratio and cycle_ratio; hand tables in `tests/test_measure_vectors.py`, the figures of a run recomputed from its `vectors.tsv` (`tests/test_peer_run.py`), and the ideal-supply carry against a deck of the ripples without `cdet` (`tests/test_second_simulations.py`); the sizing against these figures is step 4 (issues 14 and 15) | printed, gating nothing: at tt 1862.9 ns, 2.63, 62.0 %, 0.051 and 8.99 (signoff run at commit beb3d9f) |
 | R29 The bleeder fights the bypass | the bypass `mbypass` and the bleeder's removal of step 4 (issue 14) | not built: the next step (`plan:sensor_cost`) |
 | R30 A faster amplifier and a wider sensor lose ff | sizing at tt and ff together (issues 14 and 15), held by handshake_margin and one_pulse at ff | not built: the next step (`plan:sensor_cost`); the committed narrow-sensor design passes ff |
+| R31 VLOG's tail delays every Request on SG13G2 | the SG13G2 step: the sensor, VLOG's decoupling and recovery and the amplifier's low corner sized together against the chain, with the auto-zero and the bypass as candidates (`plan:sg13g2`) | not built: no SG13G2 design yet (step 5) |
 
 ## Second review
 
