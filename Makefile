@@ -9,7 +9,8 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 SOURCES := $(wildcard solvesense/*.py solvesense/kits/*.toml)
 LAYOUT_SOURCES := $(SOURCES) $(wildcard solvesense/layout/*.py)
 
-all: $(foreach kit,$(KITS),build/$(kit)/cdet.spice build/$(kit)/cdet.gds build/$(kit)/rca8.spice)
+all: $(foreach kit,$(KITS),build/$(kit)/cdet.spice build/$(kit)/cdet.gds build/$(kit)/rca8.spice \
+     build/$(kit)/sensor_cost.md)
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -21,6 +22,10 @@ build/%/cdet.spice: design/cdet_%.toml $(SOURCES) $(VENV)/installed
 
 build/%/rca8.spice: design/rca8_%.toml $(SOURCES) $(VENV)/installed
 	$(PYTHON) -m solvesense netlist $< -o $@
+
+# the sensor study's report: the sizing model beside the committed sweep (docs/sensor_cost_<kit>.md is a copy)
+build/%/sensor_cost.md: design/targets_%.toml tests/cases/sensor_sweep_%.tsv $(SOURCES) $(VENV)/installed
+	$(PYTHON) -m solvesense study $< --simulated tests/cases/sensor_sweep_$*.tsv -o $@
 
 build/%/cdet.gds: design/cdet_%.toml $(LAYOUT_SOURCES) $(VENV)/installed
 	$(PYTHON) -m solvesense layout $< -f build/$*

@@ -56,6 +56,36 @@ def _startup(args):
     print_figures(trial(args.design, args.load, args.vectors, args.corner, Path(args.folder)))
 
 
+def _ripple(args):
+    from .ripple import run
+    result = run(args.load, args.corner, Path(args.folder))
+    for supply, row in result["rows"]:
+        print(f"supply {supply:g} V: " + " ".join(f"{key} = {value:.4g}" for key, value in row.items()))
+    print(f"carry_efold_mv = {result['carry_efold_mv']:.4g}")
+
+
+def _sweep(args):
+    from .study import sweep, write_rows
+    rows = sweep(args.designs, args.fingers, args.load, args.vectors, args.count, Path(args.folder), args.jobs)
+    command = (f"python -m solvesense sweep {' '.join(args.designs)} --fingers {' '.join(map(str, args.fingers))} "
+               f"--count {args.count} -o {args.output}")
+    write_rows(args.output, rows, command)
+
+
+def _study(args):
+    from .size import read_targets
+    from .study import read_rows, report
+    targets = read_targets(args.targets)
+    rows = read_rows(args.simulated)
+    header = Path(args.simulated).read_text().splitlines()[0]
+    sweep_command = header.split("`")[1] if header.count("`") >= 2 else "solvesense sweep"
+    text = report(targets, rows, f"python -m solvesense study {args.targets} --simulated {args.simulated}",
+                  sweep_command)
+    output = Path(args.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text + "\n")
+
+
 def _size(args):
     from .size import read_limits, read_targets, report, size, write
     targets = read_targets(args.targets)
@@ -122,6 +152,28 @@ def main(argv=None):
     start.add_argument("--corner", default="tt")
     start.add_argument("-f", "--folder", required=True, help="run folder; startup.tsv is written there")
     start.set_defaults(run=_startup)
+    ripple = commands.add_parser("ripple", help="the adder's current over its full ripple and at rest, and the "
+                                                "drop of its supply that e-folds its carry, for the sensor study")
+    ripple.add_argument("load", help="the rca8 design file")
+    ripple.add_argument("--corner", default="tt")
+    ripple.add_argument("-f", "--folder", default="build/ripple")
+    ripple.set_defaults(run=_ripple)
+    sweep = commands.add_parser("sweep", help="the sensor study's trials: each design at each sensor finger count, "
+                                              "the vectors trial at tt and the handshake at ff")
+    sweep.add_argument("designs", nargs="+")
+    sweep.add_argument("--fingers", type=int, nargs="+", required=True)
+    sweep.add_argument("--load", default="design/rca8_sky130.toml")
+    sweep.add_argument("--vectors", default="tests/cases/vectors.txt")
+    sweep.add_argument("--count", type=int, default=40)
+    sweep.add_argument("--jobs", type=int, default=2)
+    sweep.add_argument("-f", "--folder", default="build/sweep")
+    sweep.add_argument("-o", "--output", required=True, help="the table of simulated figures to write")
+    sweep.set_defaults(run=_sweep)
+    study = commands.add_parser("study", help="the sensor study's report: the model's prediction beside the sweep")
+    study.add_argument("targets")
+    study.add_argument("--simulated", required=True, help="the table that `solvesense sweep` wrote")
+    study.add_argument("-o", "--output", required=True)
+    study.set_defaults(run=_study)
     table = commands.add_parser("margins", help="print t_req - t_comp a vector of two trial runs as a table")
     table.add_argument("first", help="vectors.tsv of the first run")
     table.add_argument("second", help="vectors.tsv of the second run")

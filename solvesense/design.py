@@ -5,7 +5,7 @@ import tomllib
 from pathlib import Path
 
 from .kits import load_kit
-from .topology import CAPS, MOS, RCA8_GROUPS
+from .topology import CAPS, MOS, OPTIONAL, RCA8_GROUPS
 
 
 class DesignError(ValueError):
@@ -70,6 +70,8 @@ def parse_design(data):
 
     design = {"kit": kit, "cell": cell, "mos": {}, "cap": {}}
     for role, kind in mos_roles.items():
+        if role not in sizes and cell == "cdet" and role in OPTIONAL:
+            continue
         if role not in sizes:
             raise DesignError(f"{role}: no sizes given (table [mos.{role}])")
         table = sizes[role]

@@ -1,6 +1,6 @@
 """SPICE subcircuits written from a design file."""
 
-from .topology import CAPS, FULL_ADDER, FULL_ADDER_PORTS, MOS, PORTS, RCA8_BITS, RCA8_PORTS
+from .topology import CAPS, FULL_ADDER, FULL_ADDER_PORTS, PORTS, RCA8_BITS, RCA8_PORTS, placed
 
 GROUPS = {
     "sensor": "SENSOR",
@@ -32,7 +32,7 @@ def diffusion(w, nf, finger, length):
 def cdet_subckt(design):
     kit = design["kit"]
     lines = [f".subckt cdet {' '.join(PORTS)}"]
-    for mos in MOS:
+    for mos in placed(design["mos"]):
         if mos.role in GROUPS:
             lines.append(f"* {GROUPS[mos.role]}")
         size = design["mos"][mos.role]

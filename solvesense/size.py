@@ -10,7 +10,7 @@ import numpy as np
 from . import physics
 from .design import WIRING, DesignError, mim_capacitance_ff, parse_design
 from .kits import KitError, load_kit
-from .topology import CAPS, MOS
+from .topology import CAPS, MOS, OPTIONAL, placed
 
 AMPLIFIER = ("mp1", "mn1", "mp2", "mn2")
 ROWS = ("amp_gain", "ccouple", "quiescent", "startup", "amp_gain_mismatch")
@@ -96,7 +96,15 @@ def read_targets(path):
 
     load = _section(data, "load")
     targets["load"] = {key: _number(load, "load", key)
-                       for key in ("full_carry_ns", "vlog_creep_mv", "vlog_creep_us", "carry_sigma_pct")}
+                       for key in ("full_carry_ns", "vlog_creep_mv", "vlog_creep_us", "carry_sigma_pct",
+                                   "ripple_current_na", "idle_current_na", "carry_efold_mv")}
+    sensor = _section(data, "sensor")
+    fingers = sensor.get("fingers")
+    if (not isinstance(fingers, list) or not fingers
+            or any(isinstance(value, bool) or not isinstance(value, int) or value < 1 for value in fingers)):
+        raise SizeError("targets: [sensor] fingers must list whole numbers of at least 1")
+    targets["sensor"] = {"fingers": fingers, "hold_mv": _number(sensor, "sensor", "hold_mv"),
+                         "w": _number(sensor, "sensor", "finger_w"), "l": _number(sensor, "sensor", "l")}
 
     ccouple = _section(data, "ccouple")
     targets["ccouple"] = {"step_um": _number(ccouple, "ccouple", "step_um")}
@@ -110,9 +118,9 @@ def read_targets(path):
                              "settle_mv": _number(monostable, "monostable", "settle_mv")}
 
     given = data.get("mos", {})
-    sized = set(AMPLIFIER)
+    sized = set(AMPLIFIER) | {"sensor"}
     for mos in MOS:
-        if mos.role not in sized and mos.role not in given:
+        if mos.role not in sized and mos.role not in given and mos.role not in OPTIONAL:
             raise SizeError(f"targets: {mos.role} is neither sized by the tool nor given in [mos.{mos.role}]")
     for role in given:
         if role in sized:
@@ -444,6 +452,78 @@ def ccouple_side(kit, limits, targets):
     return round(side, 6)
 
 
+# SENSOR
+def bleeder_na(kit, mos):
+    """The bleeder's constant sink on VLOG, or 0 where the design has none."""
+    if "mbleed" not in mos:
+        return 0.0
+    bleed = mos["mbleed"]
+    return physics.drain_current(_fit(kit, "nmos", bleed["w"], bleed["l"]), bleed["w"] * bleed["nf"], bleed["l"],
+                                 physics.VDD, physics.VDD) * 1e9
+
+
+def sensor_drop_mv(kit, sensor, fingers, current_na):
+    """The drop of the diode-connected sensor that carries current_na: its VSG and VSD are both the drop."""
+    fit = _fit(kit, "pmos", sensor["w"], sensor["l"])
+
+    def excess(drop):
+        return physics.drain_current(fit, sensor["w"] * fingers, sensor["l"], drop, drop) * 1e9 - current_na
+
+    if current_na < 0:
+        raise SizeError(f"sensor: a current of {current_na:g} nA is negative")
+    if excess(physics.VDD) < 0:
+        raise SizeError(f"sensor: {fingers} fingers cannot carry {current_na:g} nA within the supply")
+    return physics._bisect(excess, 0.0, physics.VDD) * 1e3
+
+
+def sensor_cost(kit, mos, targets, fingers):
+    """Idle drop, dip and predicted sensor_penalty of a sensor of `fingers` fingers, with the gain that the dip asks.
+
+    During a ripple the adder draws its ideal-supply mean current, less as its supply sinks: its charge falls with
+    the supply and its carry grows e-fold each carry_efold_mv of drop, both from simulations of rca8. The drop
+    settles where the sensor carries that current and the bleeder's; the sensor's own time constant on VLOG is
+    tens of ns against a carry of microseconds, so the drop is taken as settled through the ripple. With the
+    bypass VLOG rests on VDD, so the whole drop is the dip; without it the idle drop comes off.
+    """
+    load, sensor = targets["load"], mos["sensor"]
+    efold = load["carry_efold_mv"]
+    bleed = bleeder_na(kit, mos)
+    idle = 0.0 if "mbypass" in mos else sensor_drop_mv(kit, sensor, fingers, load["idle_current_na"] + bleed)
+    fit = _fit(kit, "pmos", sensor["w"], sensor["l"])
+
+    def excess(drop):
+        carried = physics.drain_current(fit, sensor["w"] * fingers, sensor["l"], drop, drop) * 1e9
+        drawn = load["ripple_current_na"] * (1 - drop / physics.VDD) * math.exp(-drop * 1e3 / efold)
+        return carried - drawn - bleed
+
+    active = physics._bisect(excess, 0.0, physics.VDD) * 1e3
+    dip = active - idle
+    return {
+        "fingers": fingers,
+        "idle_mv": idle,
+        "active_mv": active,
+        "dip_mv": dip,
+        "penalty": math.exp(active / efold),
+        "gain_asked_db": 20 * math.log10(targets["sensor"]["hold_mv"] / dip) if dip > 0 else math.inf,
+    }
+
+
+def sensor_study(kit, mos, targets):
+    """sensor_cost over the targets' finger counts, narrowest first."""
+    return [sensor_cost(kit, mos, targets, count) for count in sorted(set(targets["sensor"]["fingers"]))]
+
+
+def choose_sensor(rows, held_db):
+    """The sensor of least predicted penalty whose dip the amplifier's gain, after its margin, still lifts to
+    hold_mv; a SizeError where none does."""
+    usable = [row for row in rows if row["gain_asked_db"] <= held_db]
+    if not usable:
+        least = min(rows, key=lambda row: row["gain_asked_db"])
+        raise SizeError(f"infeasible: no sensor width's dip is lifted to hold_mv; the best, {least['fingers']} "
+                        f"fingers, asks {least['gain_asked_db']:.2f} dB against {held_db:.2f} dB held")
+    return min(usable, key=lambda row: (row["penalty"], row["fingers"]))
+
+
 # SIZING
 def _hard(checked):
     return [bound for bound in checked if bound["row"] != "amp_gain_mismatch"]
@@ -471,10 +551,11 @@ def size(targets, limits):
     side = ccouple_side(kit, limits, targets)
     caps = {"ccouple": {"w": side, "l": side}, "cmono": {"w": 10.0, "l": 10.0}}
     base = {role: dict(table) for role, table in targets["mos"].items()}
+    # the amplifier's figures do not depend on the sensor, which is chosen after it
+    sensor = targets["sensor"]
+    base["sensor"] = {"w": sensor["w"], "l": sensor["l"], "nf": min(sensor["fingers"])}
     widths = trigger(targets)
-    bleed = base["mbleed"]
-    bleeder = physics.drain_current(_fit(kit, "nmos", bleed["w"], bleed["l"]), bleed["w"] * bleed["nf"], bleed["l"],
-                                    physics.VDD, physics.VDD) * 1e9
+    bleeder = bleeder_na(kit, base)
     tried = []
     unfitted = 0
     for amplifier in candidates(targets):
@@ -498,12 +579,16 @@ def size(targets, limits):
 
     mos = dict(base)
     mos.update(amplifier)
+    study = sensor_study(kit, mos, targets)
+    chosen = choose_sensor(study, figures["gain_db"] - targets["amplifier"]["gain_margin_db"])
+    mos["sensor"] = dict(base["sensor"], nf=chosen["fingers"])
     mono = monostable(kit, mos, figures["amp_out_v"], targets)
     caps["cmono"] = {"w": mono["side_um"], "l": mono["side_um"]}
     design = _design(kit, mos, caps, widths, targets["wiring"])
     return {"design": design, "figures": figures, "bounds": checked, "monostable": mono,
-            "spread": width_spread(kit, mos, figures, mono, targets),
-            "candidates": len(tried), "unfitted": unfitted, "feasible": len(feasible(tried))}
+            "spread": width_spread(kit, mos, figures, mono, targets), "sensor": study,
+            "candidates": len(tried), "unfitted": unfitted, "feasible": len(feasible(tried)),
+            "gain_margin_db": targets["amplifier"]["gain_margin_db"]}
 
 
 # OUTPUT
@@ -513,7 +598,7 @@ def design_text(result, command, targets):
     lines = [f"# Written by `{command}`; edit the targets, not this file.",
              "# Widths are finger widths in um; each finger is its own device in the netlist.",
              f'kit = "{design["kit"]["name"]}"', ""]
-    for mos in MOS:
+    for mos in placed(design["mos"]):
         size = design["mos"][mos.role]
         if mos.role in comments:
             lines.append(f"# {comments[mos.role]}")
@@ -572,6 +657,16 @@ def report(result):
     lines.append(f"aim: t_req = {spread['intercept_aim_ns']:.0f} ns + {spread['slope_aim']:.3f} t_comp")
     delays = ", ".join(f"{corner} {value:g}" for corner, value in result["design"]["trigger"]["delay_ns"].items())
     lines.append(f"trigger delay (ns): {delays}")
+    held = figures["gain_db"] - result["gain_margin_db"]
+    own = result["design"]["mos"]["sensor"]["nf"]
+    lines.append(f"sensor at tt ({'bypass' if 'mbypass' in result['design']['mos'] else 'no bypass'}, "
+                 f"{'bleeder' if 'mbleed' in result['design']['mos'] else 'no bleeder'}; the amplifier holds "
+                 f"{held:.2f} dB after the margin):")
+    lines.append("fingers | idle drop (mV) | dip (mV) | sensor_penalty | gain asked (dB) | room (dB)")
+    for row in result["sensor"]:
+        mark = " (design)" if row["fingers"] == own else ""
+        lines.append(f"{row['fingers']}{mark} | {row['idle_mv']:.1f} | {row['dip_mv']:.1f} | {row['penalty']:.3f} | "
+                     f"{row['gain_asked_db']:.2f} | {held - row['gain_asked_db']:+.2f}")
     return "\n".join(lines)
 
 

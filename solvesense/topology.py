@@ -14,6 +14,8 @@ MOS = [
     # SENSOR
     Mos("sensor", "pmos", "VLOG", "VLOG", "VDD", "VDD"),
     Mos("mbleed", "nmos", "VLOG", "VDD", "VSS", "VSS"),
+    # rests VLOG on VDD while REQ is high, so each computation starts from the full supply
+    Mos("mbypass", "pmos", "VLOG", "buf_n", "VDD", "VDD"),
     # AMPLIFIER
     Mos("mp1", "pmos", "amp_in", "amp_in", "VDD", "VDD"),
     Mos("mn1", "nmos", "amp_in", "amp_in", "VSS", "VSS"),
@@ -35,6 +37,15 @@ MOS = [
     Mos("mbuf2_p", "pmos", "REQ", "buf_n", "VDD", "VDD"),
     Mos("mbuf2_n", "nmos", "REQ", "buf_n", "VSS", "VSS"),
 ]
+
+# a design may leave these out: the bleeder where the bypass recovers VLOG, the bypass where the bleeder does
+OPTIONAL = ("mbleed", "mbypass")
+
+
+def placed(sizes):
+    """The devices of MOS that a design's [mos] tables size, in topology order."""
+    return [mos for mos in MOS if mos.role in sizes]
+
 
 CAPS = [
     Cap("ccouple", "amp_in", "VLOG"),

@@ -26,7 +26,7 @@ def parse(text):
 def test_committed_design_reads(design_text):
     design = parse(design_text)
     assert design["kit"]["name"] == "sky130"
-    assert design["mos"]["sensor"]["nf"] == 6
+    assert design["mos"]["sensor"]["nf"] == 12
 
 
 def test_unknown_kit(design_text):
@@ -179,3 +179,23 @@ def test_bad_wiring_fails(design_text, table, message):
 def test_wiring_at_zero_is_accepted(design_text):
     text = re.sub(r"amp_in_ff = \S+", "amp_in_ff = 0", design_text)
     assert parse(text)["wiring"]["amp_in_ff"] == 0
+
+
+# OPTIONAL DEVICES
+def test_bleeder_and_bypass_may_each_be_left_out(design_text):
+    without = re.sub(r"\[mos\.mbleed\]\n(\w+ = \S+\n)+", "", design_text)
+    assert "mbleed" not in parse(without)["mos"]
+    with_bypass = without + "\n[mos.mbypass]\nw = 1\nl = 0.35\nnf = 2\n"
+    design = parse(with_bypass)
+    assert design["mos"]["mbypass"] == {"w": 1.0, "l": 0.35, "nf": 2}
+
+
+def test_a_bypass_below_the_bin_fails(design_text):
+    with pytest.raises(DesignError, match="mbypass: l = 0.3 um is below the legal bin"):
+        parse(design_text + "\n[mos.mbypass]\nw = 1\nl = 0.3\nnf = 2\n")
+
+
+def test_sensor_may_not_be_left_out(design_text):
+    text = re.sub(r"\[mos\.sensor\]\n(\w+ = \S+\n)+", "", design_text)
+    with pytest.raises(DesignError, match="sensor: no sizes given"):
+        parse(text)

@@ -34,8 +34,19 @@ def test_one_instance_a_finger_and_no_multiplier(subckt):
     design = load_design(ROOT / "design" / "cdet_sky130.toml")
     for mos in MOS:
         lines = [line for line in body(subckt) if line.startswith(f"X{mos.role}_")]
-        assert len(lines) == design["mos"][mos.role]["nf"]
+        assert len(lines) == design["mos"].get(mos.role, {"nf": 0})["nf"]
     assert not re.search(r"\bm\s*=", subckt)
+
+
+def test_a_left_out_bleeder_writes_no_line_and_a_bypass_its_fingers(tmp_path):
+    text = (ROOT / "design" / "cdet_sky130.toml").read_text()
+    text = re.sub(r"\[mos\.mbleed\]\n(\w+ = \S+\n)+", "", text) + "\n[mos.mbypass]\nw = 1\nl = 0.35\nnf = 2\n"
+    path = tmp_path / "cdet.toml"
+    path.write_text(text)
+    lines = body(cdet_subckt(load_design(path)))
+    assert not [line for line in lines if line.startswith("Xmbleed")]
+    bypass = [line.split()[1:5] for line in lines if line.startswith("Xmbypass_")]
+    assert bypass == [["VLOG", "buf_n", "VDD", "VDD"]] * 2
 
 
 def test_only_kit_devices(subckt):

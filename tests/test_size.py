@@ -418,3 +418,110 @@ def test_quiescent_either_side_of_its_limit(tmp_path, targets_text):
 def test_missing_targets_file_fails(tmp_path):
     with pytest.raises(SizeError, match="targets file .* not found"):
         size.read_targets(tmp_path / "absent.toml")
+
+
+# SENSOR STUDY
+def bypass_design(tmp_path, fingers):
+    text = (ROOT / "design/cdet_sky130.toml").read_text()
+    text = re.sub(r"\[mos\.mbleed\]\n(\w+ = \S+\n)+", "", text) + "\n[mos.mbypass]\nw = 1\nl = 0.35\nnf = 2\n"
+    text = re.sub(r"(\[mos\.sensor\]\nw = 5\nl = 0.35\nnf = )\d+", rf"\g<1>{fingers}", text)
+    path = tmp_path / "bypass.toml"
+    path.write_text(text)
+    return load_design(path)
+
+
+def test_sensor_drop_balances_the_adder_by_hand(tmp_path, targets_text):
+    # 48 fingers of 5 / 0.35 um at a drop of 11.443 mV, from the kit's fit (n 1.728, Is 184.9 nA, Vt0 0.3361 V,
+    # sigma 0.1184): 184.9 nA x 240 / 0.35 x exp((11.443 - 336.1 + 0.1184 (11.443 - 200)) mV / (1.728 x 25.85 mV))
+    # x (1 - exp(-11.443 / 25.85)) = 19.2 nA; the adder draws 22.6 nA x (1 - 11.443 / 400) x exp(-11.443 / 85)
+    # = 19.19 nA there
+    targets = targets_from(tmp_path, targets_text)
+    design = bypass_design(tmp_path, 48)
+    row = size.sensor_cost(targets["kit"], design["mos"], targets, 48)
+    assert row["active_mv"] == pytest.approx(11.443, abs=0.01)
+    assert row["idle_mv"] == 0.0 and row["dip_mv"] == row["active_mv"]
+    assert row["penalty"] == pytest.approx(math.exp(11.443 / 85), rel=1e-3)
+    assert row["gain_asked_db"] == pytest.approx(20 * math.log10(80 / 11.443), abs=0.01)
+
+
+def test_without_the_bypass_the_idle_drop_comes_off_the_dip(tmp_path, targets_text):
+    targets = targets_from(tmp_path, targets_text)
+    design = load_design(ROOT / "design/cdet_sky130.toml")
+    row = size.sensor_cost(targets["kit"], design["mos"], targets, 6)
+    bleed = size.bleeder_na(targets["kit"], design["mos"])
+    assert bleed > 0
+    idle = size.sensor_drop_mv(targets["kit"], design["mos"]["sensor"], 6, 0.79 + bleed)
+    assert row["idle_mv"] == pytest.approx(idle)
+    assert row["dip_mv"] == pytest.approx(row["active_mv"] - idle)
+
+
+def test_wider_sensor_drops_less_and_costs_less(tmp_path, targets_text):
+    targets = targets_from(tmp_path, targets_text)
+    design = bypass_design(tmp_path, 24)
+    narrow, wide = (size.sensor_cost(targets["kit"], design["mos"], targets, count) for count in (12, 48))
+    assert narrow["dip_mv"] > wide["dip_mv"] and narrow["penalty"] > wide["penalty"]
+    assert narrow["gain_asked_db"] < wide["gain_asked_db"]
+
+
+@pytest.mark.parametrize("listed", ["[48, 6, 24]", "[6, 24, 48]"])
+def test_study_is_narrowest_first_whatever_the_order(tmp_path, targets_text, listed):
+    text = targets_text.replace("fingers = [6, 12, 24, 48, 96]", f"fingers = {listed}")
+    targets = targets_from(tmp_path, text)
+    design = bypass_design(tmp_path, 12)
+    rows = size.sensor_study(targets["kit"], design["mos"], targets)
+    assert [row["fingers"] for row in rows] == [6, 24, 48]
+    assert [row["penalty"] for row in rows] == sorted((row["penalty"] for row in rows), reverse=True)
+
+
+def test_a_sensor_that_cannot_carry_the_current_fails(tmp_path, targets_text):
+    targets = targets_from(tmp_path, targets_text)
+    sensor = {"w": 5.0, "l": 0.35, "nf": 1}
+    with pytest.raises(SizeError, match="cannot carry"):
+        size.sensor_drop_mv(targets["kit"], sensor, 1, 1e6)
+    with pytest.raises(SizeError, match="negative"):
+        size.sensor_drop_mv(targets["kit"], sensor, 1, -1.0)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("fingers = [6, 12, 24, 48, 96]", "fingers = []", "fingers must list whole numbers"),
+    ("fingers = [6, 12, 24, 48, 96]", "fingers = [0, 6]", "fingers must list whole numbers"),
+    ("fingers = [6, 12, 24, 48, 96]", 'fingers = ["6"]', "fingers must list whole numbers"),
+    ("hold_mv = 80", "", "hold_mv must be a number"),
+    ("hold_mv = 80", "hold_mv = 0", "hold_mv must be positive"),
+    ("ripple_current_na = 22.6", "", "ripple_current_na must be a number"),
+    ("carry_efold_mv = 85", "carry_efold_mv = -85", "carry_efold_mv must be positive"),
+    ("[sensor]", "[sensors]", r"no \[sensor\] table"),
+])
+def test_bad_sensor_targets_fail(tmp_path, targets_text, old, new, message):
+    assert old in targets_text
+    with pytest.raises(SizeError, match=message):
+        targets_from(tmp_path, targets_text.replace(old, new))
+
+
+def sensor_row(fingers, penalty, asked):
+    return {"fingers": fingers, "penalty": penalty, "gain_asked_db": asked}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sensor_of_least_penalty_among_those_lifted(order):
+    rows = [sensor_row(6, 2.2, 16.0), sensor_row(12, 1.8, 15.9), sensor_row(24, 1.5, 16.9)][::order]
+    assert size.choose_sensor(rows, 16.37)["fingers"] == 12
+    # 24 fingers just past the gain held, and at it
+    assert size.choose_sensor(rows, 16.89)["fingers"] == 12
+    assert size.choose_sensor(rows, 16.9)["fingers"] == 24
+
+
+def test_no_sensor_lifted_fails():
+    rows = [sensor_row(6, 2.2, 16.63), sensor_row(12, 1.8, 15.90)]
+    with pytest.raises(SizeError, match="the best, 12 fingers, asks 15.90 dB against 15.89 dB held"):
+        size.choose_sensor(rows, 15.89)
+
+
+def test_the_committed_sensor_is_the_tools_choice(tmp_path, targets_text):
+    result = size.size(targets_from(tmp_path, targets_text), size.read_limits(LIMITS))
+    held = result["figures"]["gain_db"] - 3.0
+    chosen = result["design"]["mos"]["sensor"]
+    assert chosen == load_design(ROOT / "design/cdet_sky130.toml")["mos"]["sensor"]
+    rows = {row["fingers"]: row for row in result["sensor"]}
+    assert rows[chosen["nf"]]["gain_asked_db"] <= held
+    assert all(row["gain_asked_db"] > held for row in rows.values() if row["penalty"] < rows[chosen["nf"]]["penalty"])

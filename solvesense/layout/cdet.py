@@ -13,7 +13,7 @@ from . import sky130
 from .devices import LIBNAME, LayoutError, device_cells, magic_script, mim_cell, mos_cell, read_pins, run_magic
 
 ROW_ORDER = [
-    "sensor", "mbleed", "mp1", "mp2", "mn1", "mn2", "mzero", "mbuf2_p", "mbuf2_n", "mbuf1_p", "mbuf1_n",
+    "sensor", "mbleed", "mp1", "mp2", "mn1", "mn2", "mzero", "mbypass", "mbuf2_p", "mbuf2_n", "mbuf1_p", "mbuf1_n",
     "mres", "minv_p", "minv_n", "mnor_pa", "mnor_pb", "mnor_na", "mnor_nb",
 ]
 CAP_ORDER = ["ccouple", "cmono"]
@@ -86,7 +86,7 @@ def generate(design, folder):
     row_top = row_bottom
     cursor = MARGIN
     bottom_pins, top_pins = [], []
-    for role in ROW_ORDER:
+    for role in (role for role in ROW_ORDER if role in design["mos"]):
         mos = mos_by_role[role]
         cell = mos_cell(mos.type, design["mos"][role])
         left, bottom, right, top = info[cell]["bbox"]

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from ..kits import kit_file
-from ..topology import MOS
+from ..topology import placed
 
 LIBNAME = "dev"
 
@@ -74,7 +74,7 @@ def device_cells(design):
     """Unique gencell primitives of a design: cell name -> (generator, parameters)."""
     kit = design["kit"]
     cells = {}
-    for mos in MOS:
+    for mos in placed(design["mos"]):
         size = design["mos"][mos.role]
         model = kit["device"][mos.type]["model"]
         # gate contacts on top only, and metal on the left side of the guard ring for the bulk

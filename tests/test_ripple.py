@@ -1,0 +1,65 @@
+import math
+
+import pytest
+
+from solvesense import ripple
+from solvesense.design import load_design
+from solvesense.measure import MeasureError
+
+from conftest import ROOT
+
+
+OUTPUT = "carry_ns = 1751\nripple_current_na = 22.6\nidle_current_na = 0.7926\n"
+
+
+def test_figures_read():
+    assert ripple.read_figures(OUTPUT, "t") == {"carry_ns": 1751.0, "ripple_current_na": 22.6,
+                                                 "idle_current_na": 0.7926}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("ripple_current_na = 22.6\n", "", "printed no ripple_current_na"),
+    ("carry_ns = 1751", "carry_ns = x1", "carry_ns is not a number"),
+    ("idle_current_na = 0.7926", "idle_current_na = 0", "must be a positive number"),
+    ("carry_ns = 1751", "carry_ns = -1751", "must be a positive number"),
+])
+def test_missing_or_garbled_figures_fail(old, new, message):
+    with pytest.raises(MeasureError, match=message):
+        ripple.read_figures(OUTPUT.replace(old, new), "t")
+
+
+def test_efold_by_hand():
+    # a carry that doubles for each 40 mV of drop e-folds every 40 / ln 2 = 57.7 mV
+    points = [(0.40, 1000.0), (0.36, 2000.0), (0.32, 4000.0)]
+    assert ripple.efold_mv(points) == pytest.approx(40 / math.log(2))
+
+
+def test_efold_does_not_hang_on_the_order_of_the_supplies():
+    points = [(0.40, 1751.0), (0.38, 2156.0), (0.36, 2799.0)]
+    assert ripple.efold_mv(points) == pytest.approx(ripple.efold_mv(points[::-1]))
+    assert ripple.efold_mv(points) == pytest.approx(85.28, abs=0.05)
+
+
+@pytest.mark.parametrize("points, message", [
+    ([(0.40, 1000.0)], "at least two supplies"),
+    ([(0.40, 1000.0), (0.40, 1200.0)], "at least two supplies"),
+    ([(0.40, 1000.0), (0.36, 900.0)], "does not grow"),
+    ([(0.40, 1000.0), (0.36, 0.0)], "must be positive"),
+])
+def test_efold_refuses_bad_points(points, message):
+    with pytest.raises(MeasureError, match=message):
+        ripple.efold_mv(points)
+
+
+def test_deck_puts_the_adder_alone_on_the_swept_supply(tmp_path):
+    design = load_design(ROOT / "design" / "rca8_sky130.toml")
+    deck = ripple.ripple_deck(tmp_path / "rca8.spice", design, "ff", 0.38)
+    assert "vlog vlog 0 0.38" in deck and "vdd vdd 0 0.4" in deck
+    assert " cout vlog 0 rca8" in deck
+    assert "sky130.lib.spice ff" in deck
+    assert "xdb0 b0n b0 vdd 0 bench_inv" in deck
+
+
+def test_a_cdet_file_is_refused(tmp_path):
+    with pytest.raises(MeasureError, match="not an rca8 design file"):
+        ripple.run(ROOT / "design" / "cdet_sky130.toml", "tt", tmp_path)
