@@ -1,9 +1,4 @@
-"""The adder's supply current over its full ripple and at rest, and its carry's slope with the supply.
-
-These are the load figures of the sensor study in `solvesense size` ([load] of the targets): rca8 alone on an
-ideal supply, its operands driven from VDD through the bench's inverters, B0 rising under A = FF (FF + 00 to
-FF + 01), so that the carry ripples through all eight bits.
-"""
+"""The adder's supply current over its full ripple and at rest, from an ideal supply."""
 
 import math
 import re
@@ -20,7 +15,7 @@ from .topology import RCA8_BITS
 
 SUPPLIES = (0.40, 0.38, 0.36)
 REST_NS = 10000.0       # from the start to B0's edge; the rest current is read over the last microsecond of it
-STOP_NS = 30000.0       # the slowest ripple of the sweep (0.36 V at ss) stays within it
+STOP_NS = 30000.0       # a ripple still running then fails its measurement
 STEP_NS = 1.0
 
 

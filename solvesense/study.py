@@ -1,10 +1,4 @@
-"""The sensor's cost (the paper's Section III trade-off): its width against the amplifier's gain, predicted by the
-sizing model and simulated on the schematics.
-
-`sweep` runs the trials: each design file of the study with its sensor at each finger count, the vectors trial at
-tt and the handshake at ff. `report` sets the model's prediction beside those runs. The report gates nothing, but a
-missing or garbled table fails it.
-"""
+"""The sensor's width against the amplifier's gain: schematic trials and the model beside them."""
 
 import math
 import re

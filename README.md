@@ -39,7 +39,7 @@ runs the same bench (pre-run and the first 40 vectors) at tt and writes each vec
 
 The handshake bench launches the committed sequence of `tests/cases/handshake.txt` (written by
 `python -m solvesense vectors --handshake`) a set delay after each REQ rise, at the design's minimum launch delay
-(3 us, `launch_min_ns` in `design/cdet_sky130.toml`), twice it and VLOG's recovery time. The startup bench ramps
+(1.5 us, `launch_min_ns` in `design/cdet_sky130.toml`), twice it and VLOG's recovery time. The startup bench ramps
 VDD up and finds the first time from which the pulses are valid, confirmed by a full carry. Their trial commands
 on the schematics are
 
@@ -47,6 +47,17 @@ on the schematics are
     .venv/bin/python -m solvesense startup design/cdet_sky130.toml -f build/trial/NAME
 
 and `docs/benches.md` gives every bench's rules.
+
+The sensor's cost against the amplifier's gain (Section III of the paper) is a study that gates nothing.
+`solvesense size` predicts the sensor's drop and penalty at each finger count from the adder's current, which
+
+    .venv/bin/python -m solvesense ripple design/rca8_sky130.toml [--corner ff]
+
+measures. The study's schematic runs and its report (`make` writes `build/sky130/sensor_cost.md`, and
+`docs/sensor_cost_sky130.md` is a copy) come from
+
+    .venv/bin/python -m solvesense sweep DESIGN... --fingers 6 12 24 48 96 --jobs 3 -o tests/cases/sensor_sweep_sky130.tsv
+    .venv/bin/python -m solvesense study design/targets_sky130.toml --simulated tests/cases/sensor_sweep_sky130.tsv -o FILE
 
 ## Sign-off
 

@@ -18,7 +18,7 @@ names the pending row that stands for it.
 | R11 Halved Cmono only in the layout | three `[[fault]]` entries in `signoff/cdet_sky130.toml`: the layout patch against spec:request_after_settle and lvs, the design-file patch against spec:request_after_settle | caught in the signoff run of 2026-12-22: lvs (Xcmono area 35.6 um2 in the layout against 72.25 um2) and request_after_settle/schematic at 81.5 % for both spec entries; under the launch rule both spec entries read 98.5 % (3 of 200 early, signoff run at commit beb3d9f), still caught |
 | R12 Trigger paired with the wrong REQ edge | `solvesense/measure/settle.py` request(); `tests/test_measure_vectors.py` (no fall of its own, REQ already low, a pulse of the previous trigger ending after the edge); the period is the greater of twice the full carry and the ripples' t_req plus VLOG's recovery | built |
 | R13 Saving against the longest of the draw | worst_comp_ns is the greater of the pre-run's full carry and the draw's longest t_comp, both printed; `test_draw_without_the_full_carry_uses_the_pre_run` and the test with the draw longer in both orders | built |
-| R14 Halved Cmono not caught | the schematic run of both Cmono values over the 200 vectors (table in `docs/sizing_sky130.md`), and the three fault entries | caught: with half Cmono 17 of 200 Requests come early on the schematic (91.5 %); the design-file patch now halves the sized 9.2 um Cmono to 6.46 um |
+| R14 Halved Cmono not caught | the schematic run of both Cmono values over the 200 vectors (table in `docs/sizing_sky130.md`), and the three fault entries | missed since the auto-zero: the patch halves the sized 8.2 um Cmono to 5.755 um; with the 12-finger design the halved Cmono gives 100 % after settling at tt on the extracted cdet (signoff sim vectors in a copy with the patch), and signoff runs no spec fault while the row's own item waits for the rca8 layout; listed in `signoff/pending` (before the auto-zero, 17 of 200 Requests came early on the schematic) |
 | R15 Startup triggers closer than the Request delay | the startup bench launches each short computation the minimum launch delay after REQ rises, or after its own trigger where REQ gave none; `tests/test_measure_startup.py` | built; no startup pulse errors at tt or ss |
 | R16 CI budget for the handshake bench and the fault builds | the measured table in `docs/budget.md`: maximum step of 1 % of the full carry in every bench, the saved nodes that each bench measures, fault builds that remake only what the patch touches | measured: handshake 14.5 and startup 1.1 core-minutes a kit |
 | R17 VLOG drift moves amp_out | the vectors bench keeps its fixed order; the handshake sequence holds long after long and long after short; the auto-zero resets `amp_out` at each REQ rise, and the 3 us launch delay holds at tt and ff (`docs/sizing_sky130.md`, Auto-zero) | built: the launch delay fell from 12 to 3 us |
@@ -32,9 +32,9 @@ names the pending row that stands for it.
 | R25 One trigger delay for every corner | `delay_ns` per corner in the design file, scaled by the tool from the typical delay by the logic's own full carry (`tests/test_size.py::test_trigger_delay_follows_the_logic_by_hand`); the handshake bench prints opening_min_ns, opening_max_ns, kick_end_ns and dip_start_ns (`tests/test_measure_handshake.py`) | built: at tt the switch opens at 241 ns after a 212 ns kick; at ff at 100 ns, after the earliest dip (5 ns), with the margin met at 39.8 ns |
 | R26 The vectors period trusts the ripples | the vectors bench prints least_gap_ns; below the launch rule it repeats once at a period longer by twice the shortfall and then fails with "launch rule broken"; `tests/test_launch_rule.py` (gap just short, a Request that grows with the period, the failure) | built: at tt the draw's longest Request (vector 72) ended 460 ns after the ripples' longest, and the repeat at 18710 ns kept the rule (signoff run at commit beb3d9f) |
 | R27 The mismatch gain is read at the open-loop point | the ac bench's transient opens the switch and fits a 1 mV sine at the band's centre; gain_db is that figure in a mismatch sample and the .ac's in the nominal run; `tests/test_measure_ac.py` (a known sine with a kick, refused transients, and the deck on the schematic against the .ac within 1 dB) | built: amp_gain_mismatch met at 16.04 dB worst over 30 samples (9.40 dB from the .ac at the open point); 17.28 dB against 17.57 dB from the .ac at tt |
-| R28 The sensor costs the logic more than the detector saves | the vectors bench repeats its pre-run with VLOG tied to VDD and prints ideal_supply_carry_ns, sensor_penalty, ideal_saving_pct, saving_ratio and cycle_ratio; hand tables in `tests/test_measure_vectors.py`, the figures of a run recomputed from its `vectors.tsv` (`tests/test_peer_run.py`), and the ideal-supply carry against a deck of the ripples without `cdet` (`tests/test_second_simulations.py`); the sizing against these figures is step 4 (issues 14 and 15) | printed, gating nothing: at tt 1862.9 ns, 2.63, 62.0 %, 0.051 and 8.99 (signoff run at commit beb3d9f) |
-| R29 The bleeder fights the bypass | the bypass `mbypass` and the bleeder's removal of step 4 (issue 14) | not built: the next step (`plan:sensor_cost`) |
-| R30 A faster amplifier and a wider sensor lose ff | sizing at tt and ff together (issues 14 and 15), held by handshake_margin and one_pulse at ff | not built: the next step (`plan:sensor_cost`); the committed narrow-sensor design passes ff |
+| R28 The sensor costs the logic more than the detector saves | the vectors bench prints ideal_supply_carry_ns, sensor_penalty, ideal_saving_pct, saving_ratio and cycle_ratio (hand tables in `tests/test_measure_vectors.py`, `tests/test_peer_run.py`, `tests/test_second_simulations.py`); `solvesense size` predicts the sensor's idle drop, dip, penalty and asked gain from the kit's fit and the adder's current, and chooses the sensor's width (`tests/test_size.py`: the drop by hand, both orders, a sensor that cannot carry, bad targets); `solvesense ripple` measures the adder's current and carry slope (`tests/test_ripple.py`); the sweep report `docs/sensor_cost_sky130.md`, written in CI (`tests/test_study.py`) | built: the tool chose 12 fingers; sensor_penalty 1.98 (2.64 before) and cycle_ratio 3.49 (4.44) at tt on the extracted cdet at a 1.5 us launch delay, saving_ratio -0.585 (-0.117); penalty and cycle ratio of at most 1.5 missed after three attempts (P1 to P3, docs/sizing_sky130.md, Sensor cost) |
+| R29 The bleeder fights the bypass | `mbypass` (gate on `buf_n`) and a design without `mbleed` in the topology, netlist and layout (`tests/test_design.py`, `tests/test_netlist.py`; DRC and LVS clean with 48 fingers, `signoff run --only drawn` in a copy); trials P1 to P3 and the sweep report set the bypass designs beside the bleeder's | built, not signed off: without the bleeder VLOG's tail after each computation pulls the correlation to 0.13 to 0.64 or ff fails, so the committed design keeps the bleeder and no bypass |
+| R30 A faster amplifier and a wider sensor lose ff | the trials and the sweep run the handshake at ff beside tt (docs/sizing_sky130.md, Sensor cost, What holds ff); handshake_margin and one_pulse at ff hold the committed design | built: the committed 12-finger design keeps ff at 79.1 ns (39.8 ns before); every wide-sensor fast design failed ff by 80 to 503 ns on the schematic, and the waveforms give the cause |
 | R31 VLOG's tail delays every Request on SG13G2 | the SG13G2 step: the sensor, VLOG's decoupling and recovery and the amplifier's low corner sized together against the chain, with the auto-zero and the bypass as candidates (`plan:sg13g2`) | not built: no SG13G2 design yet (step 5) |
 
 ## Second review

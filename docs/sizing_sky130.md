@@ -687,3 +687,163 @@ The three halved-Cmono faults ran in `signoff run --only faults`. The LVS entry 
 99.0 % after settling (2 of 200 early), t_req = 2792 ns + 0.550 t_comp and a saving of 21.98 %, at the row's limit,
 so request_after_settle/schematic passes with the fault and the entries are not caught. They stand in
 `signoff/pending` as misses. Before the auto-zero they read 98.5 %.
+
+## Sensor cost
+
+The sensor's drop slows the adder that it senses (R28). This step measures the paper's trade-off between the
+amplifier's gain and the sensor's delay (Section III of the paper) and moves the design along it.
+
+### The model in the tool
+
+`solvesense size` now sizes the sensor too. During a full ripple the adder draws its ideal-supply mean current,
+less as VLOG sinks: its charge falls with the supply and its carry grows e-fold with each `carry_efold_mv` of drop.
+The drop settles where the sensor's fit carries that current and the bleeder's. The sensor's time constant on VLOG
+is tens of ns against a carry of microseconds, so the tool treats the drop as settled. With the bypass the whole
+drop is the dip; without it the idle drop (the adder's rest current and the bleeder through the sensor) comes off.
+The predicted sensor_penalty is exp(drop / carry_efold_mv). The gain that a dip asks is the one that lifts
+`amp_out` by `hold_mv` (80 mV, which holds mres at about a seventh of its idle current). The tool takes the
+least-penalty sensor of the list whose asked gain the chosen amplifier reaches after its 3 dB margin.
+
+The load figures come from `python -m solvesense ripple design/rca8_sky130.toml` (rca8 alone on an ideal supply,
+FF + 00 to FF + 01, tt):
+
+| supply (V) | full carry (ns) | mean current over the ripple (nA) | rest current (nA) |
+|---|---|---|---|
+| 0.40 | 1751 | 22.60 | 0.793 |
+| 0.38 | 2156 | 17.26 | 0.686 |
+| 0.36 | 2799 | 12.52 | 0.617 |
+
+The least-squares fit of ln(carry) over the three supplies gives an e-fold every 85.3 mV of drop. The same deck at ff
+gave 732 ns, 72.7 nA and 19.5 nA (a scratch run of the same deck, not repeated by the tool).
+
+With the committed amplifier (19.37 dB predicted, 16.37 dB after the margin) and the bleeder, the tool predicts:
+
+| fingers | idle drop (mV) | dip (mV) | sensor_penalty | gain asked (dB) | room (dB) |
+|---|---|---|---|---|---|
+| 6 (before) | 57.0 | 11.8 | 2.245 | 16.63 | -0.26 |
+| 12 (chosen) | 36.0 | 12.8 | 1.776 | 15.90 | +0.47 |
+| 24 | 20.7 | 11.5 | 1.460 | 16.88 | -0.51 |
+| 48 | 11.1 | 8.4 | 1.259 | 19.54 | -3.17 |
+| 96 | 5.8 | 5.3 | 1.140 | 23.54 | -7.17 |
+
+With the bleeder the dip peaks near 12 fingers: a narrower sensor idles so low that the ripple adds little. A wider
+one drops less at both the idle and the ripple current. The sweep of `docs/sensor_cost_sky130.md` sets these beside
+the simulated figures for three amplifier and VLOG choices. The model reads the penalty about 10 % low against
+the simulations with the bypass (1.144 against 1.249 at 48 fingers, 1.254 against 1.385 at 24), and 15 % low with the
+bleeder (2.245 against 2.64 at 6 fingers). The fit is extrapolated below its lowest gate bias (50 mV) there, and the
+adder's current comes in peaks. The kit's fit is at tt only, so ff has no prediction.
+
+### Trials on the schematic
+
+Each trial ran `python -m solvesense handshake` at tt and ff and, where given, `trial --count 40` at tt on the
+schematics, one run a core, at the launch delay named. "Idle" is the Request of the 00 + 00 vector of the handshake
+sequence at tt and at ff. "Fast amplifier": mp1 2 x 4 / 0.5, mn1 1 x 4 / 0.5, mp2 6 x 4 / 0.5, mn2 3 x 4 / 0.5 um,
+the review's probe (17.7 dB predicted, 52 to 405 kHz); "committed amplifier": mp2 8 x 4 / 1, mn2 4 x 4 / 0.5 with
+the pair divided by 4 (19.4 dB, 14.5 to 126 kHz). "Bypass": mbypass 1 / 0.35 um x 2, gate on `buf_n`, and no
+bleeder.
+
+| trial | design | launch (ns) | tt / ff margin (ns) | idle tt / ff (ns) | 40 vectors at tt: settle, corr., saving, penalty, cycle |
+|---|---|---|---|---|---|
+| T1 | fast, 48 fingers, bypass, Cmono 3.5 um | 300 | 145.4 / -395.3 | 1262 / 358 | 100 %, 0.953, 12.1 %, 1.249, 1.259 |
+| T2 | T1 with 24 fingers | 300 | 400.3 / -365.9 | 1262 / 366 | 100 %, 0.927, 15.0 %, 1.385, 1.338 |
+| V2, V4 | T1 with 12 fingers; T2 with Cmono 4.5 um | 300 | 383.8 / -338.1; 839.5 / -210.7 | 1260 / 370; 1869 / 494 | - |
+| V1, V3, W1 to W6 | the inverter's trip point moved from 0.273 to 0.197 V at tt (wider mn2 or mp2 at L = 1), Cmono retuned | 300 | -623 to 664 / -360 to -503 | 830 to 1295 / 297 to 370 | - |
+| F1 to F4, G1 to G4 | a slower pair (divided by 6 to 16) under a fast inverter | 300 | 378 to 1346 / -80 to -387 | 1210 to 2074 / 355 to 562 | - |
+| M3, M4, K52 to K110 | T1 with mres at L = 0.35 um, Cmono 3.5 to 11 um | 300 | -624 to 601 / -442 to -521 | 640 to 985 / 278 to 358 | K60: 100 %, 0.929, 29.9 %, 1.198, 1.001 |
+| T1C, M1, M2 | T1 with Cmono 5 um, mres 3 / 1 um x 4, mres 3 / 2 um x 8 | 300 | 970 / -165; 1481 / 145; 2049 / 214 | 2187 / 552; 3199 / 880; 3842 / 985 | M1: 100 %, 0.234, -47.1 %, 1.248, 1.997 |
+| M1b | M1 with Cmono 3.3 um | 300 | 1356.5 / 58.1 | 2831 / 790 | 100 %, 0.643, -38.5 %, 1.248, 1.890 |
+| D3 | M1b with 24 fingers | 300 | 1318.4 / 89.4 | 2888 / 814 | 100 %, 0.328, -28.5 %, 1.384, 1.940 |
+| V6 to V8 | committed amplifier, bypass, 24, 6 and 12 fingers, Cmono 8.2 um | 1000 | 2345 / 253; 1924 / 339; 2190 / 315 | 2621 / 476; 2782 / 746; 2708 / 525 | - |
+| S1 to S4 | V6 with Cmono 6 and 5 um; 48 fingers with 6 and 5 um | 300 | -319 to 1020 / -182 to -411 | 1231 to 1587 / 356 to 399 | - |
+| V6b | V6 with Cmono 7.4 um | 300 | 1491.1 / 101.0 | 2209 / 454 | 100 %, 0.616, -63.0 %, 1.393, 2.433 |
+| D1, D2 | V7 and V8 with Cmono 7.4 um | 300 | 878 / 298; 1222 / 243 | 2280 / 542; 2242 / 480 | 0.132 and 0.327 correlation, -51.7 and -57.1 %, 1.831 and 1.585, 2.94 and 2.65 |
+| E0 | the design before this step (6 fingers, bleeder, Cmono 8.2 um) | 3000 | 1357.1 / 100.4 | 2437 / 427 | 100 %, 0.897, 11.0 %, 2.638, 3.956 |
+| E1 | E0 with 12 fingers (the tool's choice) | 3000 | 1821.3 / 140.0 | 2425 / 428 | 100 %, 0.856, -11.6 %, 1.982, 3.823 |
+| E1a, E1b | E1 with Cmono 7.6 and 7.0 um | 3000 | 1626.2 / 21.9; 1403.9 / -100.1 | 2189 / 419; 1924 / 404 | 0.893 and 0.917, -7.0 and -1.9 %, 1.982, 3.73 and 3.63 |
+| E2 | E0 with 24 fingers | 3000 | 2060.6 / 64.4 | 2440 / 427 | 100 %, 0.849, -32.0 %, 1.607, 3.731 |
+| E2a, E2b | E2 with Cmono 7.6 and 7.0 um | 3000 | 1886.2 / -42.8; 1622.7 / -154.4 | 2184 / 418; 1935 / 408 | 0.888 and 0.911, -25.6 and -19.1 %, 1.607, 3.63 and 3.52 |
+
+K52 to K60 read well on the 40 vectors (saving 30 to 37 %, cycle ratio 0.90 to 1.00), but only because their
+Requests come early. The bypass then closes during the ripple and the adder finishes on the full supply. Their
+handshakes fail at both corners.
+
+### What holds ff
+
+The waveforms of T1 at ff (the handshake's FF + 01 after 00 + FF, the failing pair) give the cause. Three effects
+add up.
+
+- The bypass opens when the trigger has latched, 79 ns after the operand edge at ff. VLOG then steps down by about
+  19 mV and then sits only 1 to 8 mV low for the rest of the 707 ns ripple. At tt it sits 17 to 22 mV low.
+- The sensor works in deep weak inversion, so its small-signal resistance falls at ff by exp(dVt / n UT). The
+  adder's current rises only from 22.6 to 72.7 nA.
+- The inverter's trip point rises from 0.273 V at tt to 0.302 V at ff. amp_out then has about 45 mV of room before
+  mp2 runs out of drain voltage, against 80 mV at tt, and the coupling's high pass is faster at ff.
+
+amp_out peaks 45 mV up and decays within about 250 ns. mres is cut only about three times, so the Request ends 439 ns
+after the edge against a 707 ns ripple. Every faster amplifier extends the idle Request by 0 to 350 ns at ff. Only
+the committed amplifier, whose pair holds amp_out for microseconds, extends it by 600 to 700 ns. Its slow output
+pole also makes the tt Request end 1.7 to 2.5 us after the ripple, and that costs the saving and the cycle ratio.
+Where the amplifier cannot hold ff, the idle Request must cover the ff carry alone. The monostable's idle width
+spans 3.5 to 5.7 times from tt to ff, against 2.4 to 3.0 for the adder (ideal supply and through the sensor), so
+the tt idle then outlasts the tt carry. M1b shows the result: 1.25 and 1.89, but a correlation of 0.64 with
+-38.5 % of saving. Its neighbours M1 (Cmono 3.5 um) and D3 (24 fingers) fall to 0.23 and 0.33, so that design
+sits on a cliff of the correlation row. With the bypass and no bleeder, VLOG also recovers after a computation only
+through the sensor at the adder's rest current (vlog_recovery 1.66 to 1.82 us at tt in T1 and T2). The amplifier
+holds amp_out for that tail, which pulls the correlation of the slow-amplifier designs down to 0.13 to 0.62 (R31's
+tail, on SKY130).
+
+### Attempts toward penalty and cycle ratio of at most 1.5
+
+| attempt | trials | sensor_penalty | cycle_ratio | what fails |
+|---|---|---|---|---|
+| P1 | wide sensor, bypass, fast amplifier (T1, T2, V1 to V5, W1 to W6, F1 to F4, G1 to G4, and the sweep's fast_bypass at 6 to 96 fingers) | 1.15 to 1.80 | 1.18 to 1.55 | handshake at ff, -80 to -503 ns |
+| P2 | P1 with the idle stretched to cover ff (mres longer or Cmono larger: M1, M1b, M2, D3, T1C) | 1.25 to 1.38 | 1.89 to 2.00 | the correlation sits at 0.23 to 0.64 and the saving at -28 to -47 %; the cycle ratio misses |
+| P3 | the committed amplifier with the bypass and a wider sensor (V6 to V8, S1 to S4, V6b, D1, D2, and the sweep's slow_bypass) | 1.15 to 1.83 | 2.04 to 2.94 | where ff holds, the correlation falls to 0.13 to 0.62 (VLOG's tail); the saving is -52 to -66 %; 48 fingers and more, or a smaller Cmono, lose ff |
+
+None keeps every row met before at tt and ff with both figures at 1.5 or less, so neither target is met. The design
+moves along the trade-off without the bypass: the tool's choice of 12 fingers with the bleeder (E1) keeps every met
+row on the schematic with more ff margin (140.0 against 100.4 ns). It takes the penalty from 2.64 to 1.98 and the
+cycle ratio from 3.96 to 3.82, most of which is the 3 us launch delay. The saving over the 40 vectors falls from
+11.0 % to -11.6 %, because the tt Request grows by 460 ns. E1a and E1b show that a smaller Cmono buys it back only
+with the ff margin. The bypass is built in the topology, the netlist and the layout (DRC and LVS clean with 48
+fingers, 3752.6 um2, `signoff run --only drawn` in a copy), but no signed-off design uses it yet. The lever left is
+the ff hold itself: an amplifier whose output pole is fast and whose coupling holds for the ff carry, or a
+monostable whose idle width tracks the adder across corners (refinement, issue 15).
+
+### The committed design on the extracted layout
+
+`signoff run` of the 12-finger design (E1, the tool's output) at its 1.5 us launch delay, extracted `cdet`,
+schematic `rca8`:
+
+| row or figure | 12 fingers, 1.5 us | 6 fingers, 3 us (Auto-zero above) |
+|---|---|---|
+| vectors at tt | 100 %, 0.911, -35.44 % | 100 %, 0.931, -7.22 % |
+| full carry through the sensor, mean Request | 3690 ns, 4997 ns | about 4916 ns, 5267 ns |
+| t_req line | 4031 ns + 0.664 t_comp | 4153 ns + 0.598 t_comp |
+| sensor_penalty, cycle_ratio, saving_ratio | 1.98, 3.49, -0.585 | 2.64, 4.44, -0.117 |
+| handshake_margin | 2306.5 ns at tt, 79.1 ns at ff | 1643.3 and 39.8 ns |
+| handshake_margin_mismatch | -346.2 ns (sample 3), 1 of 10 negative | -128.5 ns, 3 of 10 |
+| startup | 3.53 us, resolution 2.52 us | 5.04 us |
+| amp_gain, amp_gain_mismatch | 17.58 dB, 16.10 dB worst of 30 | 17.57, 16.04 dB |
+| quiescent | 21.2 nA, 26.5 nA at worst over the samples | 21.2 nA |
+| area | 3254.8 um2 | - |
+
+The logic runs 25 % faster through the sensor, and the pipeline cycles 21 % faster, most of it from the shorter
+launch delay. The saving falls further below its row, because the worst case shrinks while the idle width, which
+the ff handshake sets, does not. In a copy at 3 us with Cmono at 7.9 um (`signoff sim ... vectors` and
+`handshake --corner ff`, extracted) the saving read -32.04 % and the ff margin 5.2 ns, so the tool's 8.2 um stays.
+The halved Cmono of the fault patch gave 100 % after settling with this design at 3 us (`signoff sim ... vectors`
+in a copy with the patch, extracted), so the spec faults stay missed.
+
+The least launch delay was measured again on the extracted `cdet` (`signoff sim ... handshake --corner tt`, `ff`,
+and `--samples 10`, in a copy with `launch_min_ns` changed):
+
+| launch delay | tt margin (ns) | ff margin (ns) | worst of ten mismatch samples (ns) | cycle_ratio |
+|---|---|---|---|---|
+| 3 us | 2459.3 | 77.9 | -169.2 (sample 3, 1 of 10 negative) | 4.31 |
+| 1.5 us | 2306.5 | 79.1 | -346.2 (sample 3, 1 of 10 negative) | 3.49 |
+| 1 us | 2142.8 | 78.9 | -986.5 | - |
+
+The design file now gives 1.5 us. At that delay the cycle ratio is 19 % lower, and the missed mismatch row
+keeps one negative sample of ten, 177 ns deeper. At 1 us the nominal rows still hold, but the mismatch worst
+falls to -986.5 ns.
