@@ -91,3 +91,13 @@ clean run of the same row. The whole `.ci/run` on a clean clone with an empty HO
 and 0.7 of system time (`time` around it, which counts the children), with 308 unit tests in 414 s. That is over
 the 60 core-minutes that both kits share, with SKY130 alone, so the budget stands in `signoff/pending`. The three
 faults are the largest item: each spec fault runs the draw at tt after a clean run of its row.
+
+## With the 12-finger sensor
+
+The clean-clone `.ci/run` of commit bb0c414 (empty HOME, 8-core machine) took 618 s of wall time, 25.7 core-minutes
+of user time and 0.6 of system time (`time` around it), with 358 unit tests in 255 s. The whole `signoff run` took
+5 min 45 s and 22.4 core-minutes in the run before it. Two things brought it down from 60.7 core-minutes. The
+1.5 us launch delay shortens the vectors period, and in these runs `signoff` ran no draw for the two spec faults.
+It reports that request_after_settle fails without the fault too, since the row's own item waits for the rca8
+layout, so the entries can catch nothing. The faults took 117 s of wall time. Once the rca8 layout exists and the
+spec faults run again, each adds a draw at tt.
