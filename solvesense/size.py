@@ -462,12 +462,16 @@ def bleeder_na(kit, mos):
                                  physics.VDD, physics.VDD) * 1e9
 
 
-def sensor_drop_mv(kit, sensor, fingers, current_na):
-    """The drop of the diode-connected sensor that carries current_na: its VSG and VSD are both the drop."""
+def _sensor_na(kit, sensor, fingers, drop):
+    """The diode-connected sensor's current at a drop, which is both its VSG and its VSD."""
     fit = _fit(kit, "pmos", sensor["w"], sensor["l"])
+    return physics.drain_current(fit, sensor["w"] * fingers, sensor["l"], drop, drop) * 1e9
 
+
+def sensor_drop_mv(kit, sensor, fingers, current_na):
+    """The drop of the sensor that carries current_na."""
     def excess(drop):
-        return physics.drain_current(fit, sensor["w"] * fingers, sensor["l"], drop, drop) * 1e9 - current_na
+        return _sensor_na(kit, sensor, fingers, drop) - current_na
 
     if current_na < 0:
         raise SizeError(f"sensor: a current of {current_na:g} nA is negative")
@@ -489,10 +493,8 @@ def sensor_cost(kit, mos, targets, fingers):
     efold = load["carry_efold_mv"]
     bleed = bleeder_na(kit, mos)
     idle = 0.0 if "mbypass" in mos else sensor_drop_mv(kit, sensor, fingers, load["idle_current_na"] + bleed)
-    fit = _fit(kit, "pmos", sensor["w"], sensor["l"])
-
     def excess(drop):
-        carried = physics.drain_current(fit, sensor["w"] * fingers, sensor["l"], drop, drop) * 1e9
+        carried = _sensor_na(kit, sensor, fingers, drop)
         drawn = load["ripple_current_na"] * (1 - drop / physics.VDD) * math.exp(-drop * 1e3 / efold)
         return carried - drawn - bleed
 

@@ -9,7 +9,7 @@ from . import physics, size
 from .design import load_design
 from .measure import MeasureError
 
-COLUMNS = ["design", "fingers", "sensor_penalty", "after_settle_pct", "correlation", "mean_saving_pct",
+COLUMNS = ["design", "fingers", "launch_ns", "sensor_penalty", "after_settle_pct", "correlation", "mean_saving_pct",
            "cycle_ratio", "vlog_drop_mv", "ff_margin_ns", "ff_full_carry_ns"]
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -47,8 +47,8 @@ def sweep(designs, fingers, load, vectors, count, folder, jobs):
         rows = []
         for (design, count_f, _), at_tt, at_ff in zip(cases, tt, ff):
             figures, shake = at_tt.result(), at_ff.result()
-            rows.append({"design": design, "fingers": count_f,
-                         **{key: figures[key] for key in COLUMNS[2:8]},
+            rows.append({"design": design, "fingers": count_f, "launch_ns": figures["launch_min_ns"],
+                         **{key: figures[key] for key in COLUMNS[3:9]},
                          "ff_margin_ns": shake["min_margin_ns"], "ff_full_carry_ns": shake["full_carry_ns"]})
     return rows
 
@@ -121,16 +121,16 @@ def report(targets, rows, command, sweep_command):
             "",
             f"Amplifier {amp}, {gain:.2f} dB predicted ({gain - margin:.2f} dB after the {margin:g} dB margin); "
             f"{'bypass' if 'mbypass' in mos else 'no bypass'}, {'bleeder' if 'mbleed' in mos else 'no bleeder'}; "
-            f"Cmono {design['cap']['cmono']['w']:g} um; launch delay {design['trigger']['launch_min_ns']:g} ns.",
+            f"Cmono {design['cap']['cmono']['w']:g} um.",
             "",
-            "| fingers | dip predicted (mV) | gain asked (dB) | penalty predicted | penalty at tt | after settle (%) | "
+            "| fingers | launch delay (ns) | dip predicted (mV) | gain asked (dB) | penalty predicted | penalty at tt | after settle (%) | "
             "correlation | saving (%) | cycle_ratio | VLOG drop at tt (mV) | ff margin (ns) | ff penalty |",
-            "|---|---|---|---|---|---|---|---|---|---|---|---|",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
         ]
         for row in sorted(group, key=lambda item: item["fingers"]):
             model = size.sensor_cost(kit, mos, targets, row["fingers"])
             lines.append(
-                f"| {row['fingers']} | {model['dip_mv']:.1f} | {model['gain_asked_db']:.2f} | {model['penalty']:.3f} | "
+                f"| {row['fingers']} | {row['launch_ns']:g} | {model['dip_mv']:.1f} | {model['gain_asked_db']:.2f} | {model['penalty']:.3f} | "
                 f"{row['sensor_penalty']:.3f} | {row['after_settle_pct']:.1f} | {row['correlation']:.3f} | "
                 f"{row['mean_saving_pct']:.2f} | {row['cycle_ratio']:.3f} | {row['vlog_drop_mv']:.1f} | "
                 f"{row['ff_margin_ns']:.1f} | {row['ff_full_carry_ns'] / logic_ff:.3f} |")

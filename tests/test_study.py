@@ -7,7 +7,7 @@ from solvesense.measure import MeasureError
 from conftest import ROOT
 
 HEADER = "\t".join(study.COLUMNS)
-ROW = "design/cdet_sky130.toml\t12\t1.5\t100\t0.93\t12.5\t1.3\t40\t55.5\t900"
+ROW = "design/cdet_sky130.toml\t12\t1500\t1.5\t100\t0.93\t12.5\t1.3\t40\t55.5\t900"
 
 
 def table(tmp_path, *lines):
@@ -30,7 +30,7 @@ def test_with_fingers_needs_a_sensor():
 
 def test_rows_read(tmp_path):
     rows = study.read_rows(table(tmp_path, HEADER, ROW))
-    assert rows == [{"design": "design/cdet_sky130.toml", "fingers": 12, "sensor_penalty": 1.5,
+    assert rows == [{"design": "design/cdet_sky130.toml", "fingers": 12, "launch_ns": 1500.0, "sensor_penalty": 1.5,
                      "after_settle_pct": 100.0, "correlation": 0.93, "mean_saving_pct": 12.5, "cycle_ratio": 1.3,
                      "vlog_drop_mv": 40.0, "ff_margin_ns": 55.5, "ff_full_carry_ns": 900.0}]
 
@@ -39,7 +39,7 @@ def test_rows_read(tmp_path):
     ((), "the header is not"),
     ((HEADER.replace("cycle_ratio", "cycle"), ROW), "the header is not"),
     ((HEADER,), "holds no rows"),
-    ((HEADER, ROW.replace("\t1.3", "")), "has 9 columns"),
+    ((HEADER, ROW.replace("\t1.3", "")), "has 10 columns"),
     ((HEADER, ROW.replace("1.5", "x")), "not a number"),
     ((HEADER, ROW.replace("\t12\t", "\t0\t")), "finger count below 1"),
     ((HEADER, ROW.replace("55.5", "nan")), "not finite"),
@@ -62,10 +62,11 @@ def test_report_sets_the_model_beside_the_run(tmp_path):
     model = size.sensor_cost(targets["kit"], design["mos"], targets, 12)
     line = next(line for line in text.splitlines() if line.startswith("| 12 |"))
     cells = [cell.strip() for cell in line.strip("|").split("|")]
-    assert cells[1] == f"{model['dip_mv']:.1f}" and cells[3] == f"{model['penalty']:.3f}"
+    assert cells[1] == "1500"
+    assert cells[2] == f"{model['dip_mv']:.1f}" and cells[4] == f"{model['penalty']:.3f}"
     # the simulated penalty at tt, and the ff penalty as 900 ns over logic_ns at ff
-    assert cells[4] == "1.500"
-    assert cells[11] == f"{900 / targets['trigger']['logic_ns']['ff']:.3f}"
+    assert cells[5] == "1.500"
+    assert cells[12] == f"{900 / targets['trigger']['logic_ns']['ff']:.3f}"
 
 
 def test_cli_fails_on_a_missing_sweep(tmp_path):

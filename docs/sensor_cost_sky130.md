@@ -4,37 +4,37 @@ Written by `python -m solvesense study design/targets_sky130.toml --simulated te
 
 ## design/cdet_sky130.toml
 
-Amplifier mp1 2 x 4/1, mn1 1 x 4/0.5, mp2 8 x 4/1, mn2 4 x 4/0.5, 19.37 dB predicted (16.37 dB after the 3 dB margin); no bypass, bleeder; Cmono 8.2 um; launch delay 3000 ns.
+Amplifier mp1 2 x 4/1, mn1 1 x 4/0.5, mp2 8 x 4/1, mn2 4 x 4/0.5, 19.37 dB predicted (16.37 dB after the 3 dB margin); no bypass, bleeder; Cmono 8.2 um.
 
-| fingers | dip predicted (mV) | gain asked (dB) | penalty predicted | penalty at tt | after settle (%) | correlation | saving (%) | cycle_ratio | VLOG drop at tt (mV) | ff margin (ns) | ff penalty |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| 6 | 11.8 | 16.63 | 2.245 | 2.638 | 100.0 | 0.897 | 11.04 | 3.956 | 48.6 | 100.4 | 1.466 |
-| 12 | 12.8 | 15.90 | 1.776 | 1.982 | 100.0 | 0.856 | -11.56 | 3.823 | 47.4 | 140.0 | 1.277 |
-| 24 | 11.5 | 16.88 | 1.460 | 1.607 | 100.0 | 0.849 | -32.02 | 3.731 | 42.5 | 64.4 | 1.161 |
-| 48 | 8.4 | 19.54 | 1.259 | 1.372 | 100.0 | 0.892 | -49.42 | 3.661 | 34.0 | -107.8 | 1.091 |
-| 96 | 5.3 | 23.54 | 1.140 | 1.219 | 100.0 | 0.932 | -60.05 | 3.563 | 24.4 | -280.8 | 1.050 |
+| fingers | launch delay (ns) | dip predicted (mV) | gain asked (dB) | penalty predicted | penalty at tt | after settle (%) | correlation | saving (%) | cycle_ratio | VLOG drop at tt (mV) | ff margin (ns) | ff penalty |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 6 | 1500 | 11.8 | 16.63 | 2.245 | 2.638 | 100.0 | 0.897 | 11.04 | 3.151 | 48.6 | 105.2 | 1.466 |
+| 12 | 1500 | 12.8 | 15.90 | 1.776 | 1.982 | 100.0 | 0.857 | -11.44 | 3.014 | 47.4 | 138.3 | 1.277 |
+| 24 | 1500 | 11.5 | 16.88 | 1.460 | 1.607 | 100.0 | 0.852 | -31.56 | 2.919 | 42.5 | 64.4 | 1.161 |
+| 48 | 1500 | 8.4 | 19.54 | 1.259 | 1.372 | 100.0 | 0.892 | -48.89 | 2.848 | 34.0 | -105.1 | 1.091 |
+| 96 | 1500 | 5.3 | 23.54 | 1.140 | 1.219 | 100.0 | 0.932 | -59.48 | 2.750 | 24.4 | -280.6 | 1.050 |
 
 ## design/study_sky130/fast_bypass.toml
 
-Amplifier mp1 2 x 4/0.5, mn1 1 x 4/0.5, mp2 6 x 4/0.5, mn2 3 x 4/0.5, 17.69 dB predicted (14.69 dB after the 3 dB margin); bypass, no bleeder; Cmono 3.5 um; launch delay 300 ns.
+Amplifier mp1 2 x 4/0.5, mn1 1 x 4/0.5, mp2 6 x 4/0.5, mn2 3 x 4/0.5, 17.69 dB predicted (14.69 dB after the 3 dB margin); bypass, no bleeder; Cmono 3.5 um.
 
-| fingers | dip predicted (mV) | gain asked (dB) | penalty predicted | penalty at tt | after settle (%) | correlation | saving (%) | cycle_ratio | VLOG drop at tt (mV) | ff margin (ns) | ff penalty |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| 6 | 43.3 | 5.33 | 1.665 | 1.796 | 100.0 | 0.891 | 22.97 | 1.545 | 62.7 | -330.5 | 1.184 |
-| 12 | 30.0 | 8.51 | 1.424 | 1.568 | 100.0 | 0.904 | 18.82 | 1.434 | 52.6 | -338.1 | 1.122 |
-| 24 | 19.3 | 12.36 | 1.254 | 1.385 | 100.0 | 0.927 | 15.01 | 1.338 | 42.5 | -365.9 | 1.075 |
-| 48 | 11.4 | 16.89 | 1.144 | 1.249 | 100.0 | 0.953 | 12.12 | 1.259 | 32.8 | -395.3 | 1.046 |
-| 96 | 6.4 | 21.98 | 1.078 | 1.152 | 100.0 | 0.962 | 11.32 | 1.183 | 23.5 | -414.1 | 1.029 |
+| fingers | launch delay (ns) | dip predicted (mV) | gain asked (dB) | penalty predicted | penalty at tt | after settle (%) | correlation | saving (%) | cycle_ratio | VLOG drop at tt (mV) | ff margin (ns) | ff penalty |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 6 | 300 | 43.3 | 5.33 | 1.665 | 1.796 | 100.0 | 0.891 | 22.97 | 1.545 | 62.7 | -330.5 | 1.184 |
+| 12 | 300 | 30.0 | 8.51 | 1.424 | 1.568 | 100.0 | 0.904 | 18.82 | 1.434 | 52.6 | -338.1 | 1.122 |
+| 24 | 300 | 19.3 | 12.36 | 1.254 | 1.385 | 100.0 | 0.927 | 15.01 | 1.338 | 42.5 | -365.9 | 1.075 |
+| 48 | 300 | 11.4 | 16.89 | 1.144 | 1.249 | 100.0 | 0.953 | 12.12 | 1.259 | 32.8 | -395.3 | 1.046 |
+| 96 | 300 | 6.4 | 21.98 | 1.078 | 1.152 | 100.0 | 0.962 | 11.32 | 1.183 | 23.5 | -414.1 | 1.029 |
 
 ## design/study_sky130/slow_bypass.toml
 
-Amplifier mp1 2 x 4/1, mn1 1 x 4/0.5, mp2 8 x 4/1, mn2 4 x 4/0.5, 19.37 dB predicted (16.37 dB after the 3 dB margin); bypass, no bleeder; Cmono 7.4 um; launch delay 300 ns.
+Amplifier mp1 2 x 4/1, mn1 1 x 4/0.5, mp2 8 x 4/1, mn2 4 x 4/0.5, 19.37 dB predicted (16.37 dB after the 3 dB margin); bypass, no bleeder; Cmono 7.4 um.
 
-| fingers | dip predicted (mV) | gain asked (dB) | penalty predicted | penalty at tt | after settle (%) | correlation | saving (%) | cycle_ratio | VLOG drop at tt (mV) | ff margin (ns) | ff penalty |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| 6 | 43.3 | 5.33 | 1.665 | 1.831 | 100.0 | 0.132 | -51.68 | 2.938 | 64.9 | 298.4 | 1.321 |
-| 12 | 30.0 | 8.51 | 1.424 | 1.585 | 100.0 | 0.327 | -57.14 | 2.651 | 54.1 | 242.9 | 1.203 |
-| 24 | 19.3 | 12.36 | 1.254 | 1.393 | 100.0 | 0.616 | -63.04 | 2.433 | 43.4 | 101.0 | 1.123 |
-| 48 | 11.4 | 16.89 | 1.144 | 1.252 | 100.0 | 0.829 | -66.28 | 2.243 | 33.1 | -96.0 | 1.069 |
-| 96 | 6.4 | 21.98 | 1.078 | 1.154 | 100.0 | 0.915 | -62.58 | 2.036 | 23.5 | -284.4 | 1.036 |
+| fingers | launch delay (ns) | dip predicted (mV) | gain asked (dB) | penalty predicted | penalty at tt | after settle (%) | correlation | saving (%) | cycle_ratio | VLOG drop at tt (mV) | ff margin (ns) | ff penalty |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 6 | 300 | 43.3 | 5.33 | 1.665 | 1.831 | 100.0 | 0.132 | -51.68 | 2.938 | 64.9 | 298.4 | 1.321 |
+| 12 | 300 | 30.0 | 8.51 | 1.424 | 1.585 | 100.0 | 0.327 | -57.14 | 2.651 | 54.1 | 242.9 | 1.203 |
+| 24 | 300 | 19.3 | 12.36 | 1.254 | 1.393 | 100.0 | 0.616 | -63.04 | 2.433 | 43.4 | 101.0 | 1.123 |
+| 48 | 300 | 11.4 | 16.89 | 1.144 | 1.252 | 100.0 | 0.829 | -66.28 | 2.243 | 33.1 | -96.0 | 1.069 |
+| 96 | 300 | 6.4 | 21.98 | 1.078 | 1.154 | 100.0 | 0.915 | -62.58 | 2.036 | 23.5 | -284.4 | 1.036 |
 
