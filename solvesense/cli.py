@@ -76,9 +76,7 @@ def _study(args):
     from .size import read_targets
     from .study import read_rows, report
     targets = read_targets(args.targets)
-    rows = read_rows(args.simulated)
-    header = Path(args.simulated).read_text().splitlines()[0]
-    sweep_command = header.split("`")[1] if header.count("`") >= 2 else "solvesense sweep"
+    sweep_command, rows = read_rows(args.simulated)
     text = report(targets, rows, f"python -m solvesense study {args.targets} --simulated {args.simulated}",
                   sweep_command)
     output = Path(args.output)

@@ -5,6 +5,8 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from . import spice
 from .bench import inverter_subckt
 from .design import load_design
@@ -78,11 +80,7 @@ def efold_mv(points):
         raise MeasureError("the carry's slope needs at least two supplies")
     if any(not carry > 0 for _, carry in points):
         raise MeasureError("a carry time must be positive")
-    xs = [supply for supply, _ in points]
-    ys = [math.log(carry) for _, carry in points]
-    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
-    slope = (sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys))
-             / sum((x - mean_x) ** 2 for x in xs))
+    slope = np.polyfit([supply for supply, _ in points], [math.log(carry) for _, carry in points], 1)[0]
     if not slope < 0:
         raise MeasureError("the carry does not grow as the supply sinks")
     return -1e3 / slope

@@ -62,10 +62,15 @@ def write_rows(path, rows, command):
 
 
 def read_rows(path):
+    """The command that wrote a sweep table, and its rows."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"sensor sweep {path} not found")
-    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    text = path.read_text()
+    written = re.match(r"# Written by `([^`]+)`\n", text)
+    if not written:
+        raise MeasureError(f"{path}: the first line does not name the command that wrote it")
+    lines = [line for line in text.splitlines() if line and not line.startswith("#")]
     if not lines or lines[0].split("\t") != COLUMNS:
         raise MeasureError(f"{path}: the header is not {' '.join(COLUMNS)}")
     rows = []
@@ -85,7 +90,7 @@ def read_rows(path):
         rows.append(row)
     if not rows:
         raise MeasureError(f"{path} holds no rows")
-    return rows
+    return written.group(1), rows
 
 
 def report(targets, rows, command, sweep_command):
@@ -123,15 +128,16 @@ def report(targets, rows, command, sweep_command):
             f"{'bypass' if 'mbypass' in mos else 'no bypass'}, {'bleeder' if 'mbleed' in mos else 'no bleeder'}; "
             f"Cmono {design['cap']['cmono']['w']:g} um.",
             "",
-            "| fingers | launch delay (ns) | dip predicted (mV) | gain asked (dB) | penalty predicted | penalty at tt | after settle (%) | "
-            "correlation | saving (%) | cycle_ratio | VLOG drop at tt (mV) | ff margin (ns) | ff penalty |",
+            "| fingers | launch delay (ns) | dip predicted (mV) | gain asked (dB) | penalty predicted | penalty at tt | "
+            "after settle (%) | correlation | saving (%) | cycle_ratio | VLOG drop at tt (mV) | ff margin (ns) | "
+            "ff penalty |",
             "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
         ]
         for row in sorted(group, key=lambda item: item["fingers"]):
             model = size.sensor_cost(kit, mos, targets, row["fingers"])
             lines.append(
-                f"| {row['fingers']} | {row['launch_ns']:g} | {model['dip_mv']:.1f} | {model['gain_asked_db']:.2f} | {model['penalty']:.3f} | "
-                f"{row['sensor_penalty']:.3f} | {row['after_settle_pct']:.1f} | {row['correlation']:.3f} | "
+                f"| {row['fingers']} | {row['launch_ns']:g} | {model['dip_mv']:.1f} | {model['gain_asked_db']:.2f} | "
+                f"{model['penalty']:.3f} | {row['sensor_penalty']:.3f} | {row['after_settle_pct']:.1f} | {row['correlation']:.3f} | "
                 f"{row['mean_saving_pct']:.2f} | {row['cycle_ratio']:.3f} | {row['vlog_drop_mv']:.1f} | "
                 f"{row['ff_margin_ns']:.1f} | {row['ff_full_carry_ns'] / logic_ff:.3f} |")
         lines.append("")

@@ -29,7 +29,8 @@ def test_with_fingers_needs_a_sensor():
 
 
 def test_rows_read(tmp_path):
-    rows = study.read_rows(table(tmp_path, HEADER, ROW))
+    command, rows = study.read_rows(table(tmp_path, HEADER, ROW))
+    assert command == "python -m solvesense sweep x"
     assert rows == [{"design": "design/cdet_sky130.toml", "fingers": 12, "launch_ns": 1500.0, "sensor_penalty": 1.5,
                      "after_settle_pct": 100.0, "correlation": 0.93, "mean_saving_pct": 12.5, "cycle_ratio": 1.3,
                      "vlog_drop_mv": 40.0, "ff_margin_ns": 55.5, "ff_full_carry_ns": 900.0}]
@@ -49,6 +50,13 @@ def test_garbled_sweep_fails(tmp_path, lines, message):
         study.read_rows(table(tmp_path, *lines))
 
 
+def test_sweep_without_its_command_fails(tmp_path):
+    path = tmp_path / "sweep.tsv"
+    path.write_text(HEADER + "\n" + ROW + "\n")
+    with pytest.raises(MeasureError, match="does not name the command"):
+        study.read_rows(path)
+
+
 def test_missing_sweep_fails(tmp_path):
     with pytest.raises(MeasureError, match="not found"):
         study.read_rows(tmp_path / "none.tsv")
@@ -56,7 +64,7 @@ def test_missing_sweep_fails(tmp_path):
 
 def test_report_sets_the_model_beside_the_run(tmp_path):
     targets = size.read_targets(ROOT / "design/targets_sky130.toml")
-    rows = study.read_rows(table(tmp_path, HEADER, ROW))
+    _, rows = study.read_rows(table(tmp_path, HEADER, ROW))
     text = study.report(targets, rows, "study", "sweep")
     design = load_design(ROOT / "design/cdet_sky130.toml")
     model = size.sensor_cost(targets["kit"], design["mos"], targets, 12)
