@@ -10,7 +10,7 @@ SOURCES := $(wildcard solvesense/*.py solvesense/kits/*.toml)
 LAYOUT_SOURCES := $(SOURCES) $(wildcard solvesense/layout/*.py)
 
 all: $(foreach kit,$(KITS),build/$(kit)/cdet.spice build/$(kit)/cdet.gds build/$(kit)/rca8.spice \
-     build/$(kit)/sensor_cost.md)
+     build/$(kit)/sensor_cost.md build/$(kit)/table1.md)
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -26,6 +26,10 @@ build/%/rca8.spice: design/rca8_%.toml $(SOURCES) $(VENV)/installed
 # the sensor study's report: the sizing model beside the committed sweep (docs/sensor_cost_<kit>.md is a copy)
 build/%/sensor_cost.md: design/targets_%.toml tests/cases/sensor_sweep_%.tsv $(SOURCES) $(VENV)/installed
 	$(PYTHON) -m solvesense study $< --simulated tests/cases/sensor_sweep_$*.tsv -o $@
+
+# Table I of the paper beside the model and the schematic over Ccouple and Cload (docs/table1_<kit>.md is a copy)
+build/%/table1.md: design/cdet_%.toml tests/fixtures/table1_paper.tsv $(SOURCES) $(VENV)/installed
+	$(PYTHON) -m solvesense table1 design/cdet_$*.toml --paper tests/fixtures/table1_paper.tsv -f build/$*/table1 -o $@
 
 build/%/cdet.gds: design/cdet_%.toml $(LAYOUT_SOURCES) $(VENV)/installed
 	$(PYTHON) -m solvesense layout $< -f build/$*

@@ -7,6 +7,7 @@ from .design import DesignError, load_design
 from .kits import KitError
 from .layout.devices import LayoutError
 from .measure import MeasureError, print_figures
+from .refine import RefineError
 from .size import SizeError
 from .spice import SpiceError
 from .vectors import VectorError
@@ -84,6 +85,17 @@ def _study(args):
     output.write_text(text + "\n")
 
 
+def _table1(args):
+    from .table1 import report, run
+    study = run(args.design, args.paper, Path(args.folder), args.jobs)
+    command = f"python -m solvesense table1 {args.design} --paper {args.paper} -f {args.folder} -o {args.output}"
+    if args.jobs != 2:
+        command += f" --jobs {args.jobs}"
+    output = Path(args.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(report(study, command) + "\n")
+
+
 def _size(args):
     from .size import read_limits, read_targets, report, size, write
     targets = read_targets(args.targets)
@@ -93,6 +105,29 @@ def _size(args):
     command = f"python -m solvesense size {args.targets}"
     if args.output:
         write(result, args.output, command, targets)
+
+
+def _refine(args):
+    from .refine import SIMULATIONS_PER_TRIAL, best, milestones, refine, write_design
+    command = (f"python -m solvesense refine {args.targets} --optimiser {args.optimiser} --budget {args.budget} "
+               f"--seed {args.seed} --workers {args.workers} --count {args.count} -o {args.output}")
+    trials = refine(args.targets, args.optimiser, args.budget, args.seed, args.workers, Path(args.folder), args.load,
+                    args.vectors, args.count, args.journal)
+    print("trial | least margin | limiting row | sensor_penalty | cycle_ratio | saving (%) | point")
+    for entry in trials.record:
+        if entry.get("status") == "ran":
+            peers = entry["peers"]
+            print(f"{entry['trial']} | {entry['least']:+.4f} | {entry['limiting']} | {peers['sensor_penalty']:.3f} | "
+                  f"{peers['cycle_ratio']:.3f} | {peers['mean_saving_pct']:.2f} | {entry['point']}")
+        else:
+            print(f"{entry['trial']} | failed | {entry.get('error', '')} | | | | {entry['point']}")
+    for mark, count, value in milestones(trials.record, args.budget):
+        shown = "none ran" if value is None else f"{value:+.4f}"
+        print(f"best least margin after {mark} simulations ({count} trials of {SIMULATIONS_PER_TRIAL}): {shown}")
+    print(f"core-minutes of ngspice: {trials.core_minutes:.1f}")
+    winner = best(trials.record)
+    write_design(trials, winner, args.output, command)
+    print(f"wrote trial {winner['trial']} (least margin {winner['least']:+.4f}) to {args.output}")
 
 
 def _margins(args):
@@ -176,10 +211,32 @@ def main(argv=None):
     table.add_argument("first", help="vectors.tsv of the first run")
     table.add_argument("second", help="vectors.tsv of the second run")
     table.set_defaults(run=_margins)
+    tune = commands.add_parser("refine", help="refine the analytic sizing by schematic trials under optuna's TPE or "
+                                              "scipy's differential evolution, against every row")
+    tune.add_argument("targets")
+    tune.add_argument("--optimiser", required=True, choices=("tpe", "de"))
+    tune.add_argument("--budget", type=int, default=200, help="ngspice bench runs; each trial runs six")
+    tune.add_argument("--seed", type=int, default=1)
+    tune.add_argument("--workers", type=int, default=2, help="bench runs at once, one ngspice thread each")
+    tune.add_argument("--load", default="design/rca8_sky130.toml")
+    tune.add_argument("--vectors", default="tests/cases/vectors.txt")
+    tune.add_argument("--count", type=int, default=40, help="vectors of the draw in each trial's vectors run")
+    tune.add_argument("--journal", help="optuna's journal file; default journal.log in the run folder")
+    tune.add_argument("-f", "--folder", default="build/refine")
+    tune.add_argument("-o", "--output", required=True, help="the design file of the best trial")
+    tune.set_defaults(run=_refine)
+    paper = commands.add_parser("table1", help="Table I of the paper beside the model and the schematic, "
+                                               "over Ccouple and Cload")
+    paper.add_argument("design")
+    paper.add_argument("--paper", required=True, help="the paper's table, tests/fixtures/table1_paper.tsv")
+    paper.add_argument("--jobs", type=int, default=2)
+    paper.add_argument("-f", "--folder", required=True, help="build folder; one run folder a point")
+    paper.add_argument("-o", "--output", required=True, help="the report to write")
+    paper.set_defaults(run=_table1)
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (BandError, DesignError, KitError, LayoutError, SizeError, SpiceError, MeasureError,
+    except (BandError, DesignError, KitError, LayoutError, SizeError, SpiceError, MeasureError, RefineError,
             VectorError) as error:
         print(f"solvesense: {error}", file=sys.stderr)
         return 2

@@ -535,17 +535,25 @@ def feasible(tried):
     return [entry for entry in tried if all(bound["margin"] >= 0 for bound in _hard(entry[2]))]
 
 
-def choose(tried):
-    """The candidate with the most offset room, then the most gain, then the least current, among those that
-    meet every other bound; a SizeError names the bound that the least failing candidate misses."""
+def _rank(entry):
+    return round(entry[1]["offset_margin_mv"], 3), round(entry[1]["gain_db"], 3), -entry[1]["bias_a"]
+
+
+def ranked(tried):
+    """The candidates that meet every other bound, best first: the most offset room, then the most gain, then the
+    least current; a SizeError names the bound that the least failing candidate misses."""
     candidates = feasible(tried)
     if not candidates:
         amplifier, figures, checked = max(tried, key=lambda entry: min(b["margin"] for b in _hard(entry[2])))
         worst = min(_hard(checked), key=lambda bound: bound["margin"])
         raise SizeError(f"infeasible: row {worst['row']}, {worst['bound']} = {worst['value']:.4g} against "
                         f"{worst['sense']} {worst['limit']:.4g}, in the best of {len(tried)} amplifier candidates")
-    return max(candidates, key=lambda entry: (round(entry[1]["offset_margin_mv"], 3), round(entry[1]["gain_db"], 3),
-                                            -entry[1]["bias_a"]))
+    # sorted is stable, so equal candidates keep the order in which they were tried
+    return sorted(candidates, key=_rank, reverse=True)
+
+
+def choose(tried):
+    return ranked(tried)[0]
 
 
 def size(targets, limits):
@@ -577,7 +585,8 @@ def size(targets, limits):
     if not tried:
         raise SizeError(f"targets: no amplifier candidate has a kit fit of every device ({unfitted} have none)")
 
-    amplifier, figures, checked = choose(tried)
+    order = ranked(tried)
+    amplifier, figures, checked = order[0]
 
     mos = dict(base)
     mos.update(amplifier)
@@ -589,7 +598,8 @@ def size(targets, limits):
     design = _design(kit, mos, caps, widths, targets["wiring"])
     return {"design": design, "figures": figures, "bounds": checked, "monostable": mono,
             "spread": width_spread(kit, mos, figures, mono, targets), "sensor": study,
-            "candidates": len(tried), "unfitted": unfitted, "feasible": len(feasible(tried)),
+            "candidates": len(tried), "unfitted": unfitted, "feasible": len(order),
+            "ranked": [entry[0] for entry in order],
             "gain_margin_db": targets["amplifier"]["gain_margin_db"]}
 
 

@@ -1,0 +1,259 @@
+import json
+import math
+import shutil
+
+import pytest
+
+from conftest import ROOT
+from solvesense import refine, size
+from solvesense.cli import main
+from solvesense.design import load_design
+
+TARGETS = ROOT / "design/targets_sky130.toml"
+
+
+@pytest.fixture(autouse=True)
+def in_root(monkeypatch):
+    # the targets name their limits file from the project's root
+    monkeypatch.chdir(ROOT)
+
+
+def fake_runner(fail_on=None):
+    """Bench runs whose figures follow a few sizes of the trial's design, so a search has a slope to climb."""
+
+    def runner(design_path, load, vectors, count, folder):
+        design = load_design(design_path)
+        cmono = design["cap"]["cmono"]["w"]
+        fingers = design["mos"]["sensor"]["nf"]
+        launch = design["trigger"]["launch_min_ns"]
+        saving = 20 - 3 * (cmono - 6.5) ** 2 - abs(fingers - 24) / 6
+        shake = {"min_margin_ns": 900 - 100 * abs(cmono - 7), "full_carry_ns": 3700, "pulse_errors": 0}
+        runs = {
+            "ac": lambda: {"gain_db": 17.0, "gain_model_ratio": 1.1, "bw_model_ratio": 0.9},
+            "iq": lambda: {"iq_na": 21.0},
+            "handshake_tt": lambda: dict(shake),
+            "handshake_ff": lambda: dict(shake, min_margin_ns=launch / 10, full_carry_ns=977),
+            "vectors": lambda: {"after_settle_pct": 100.0, "correlation": 0.9, "mean_saving_pct": saving,
+                                "sensor_penalty": 2.0, "cycle_ratio": 3.0, "saving_ratio": saving / 60,
+                                "req_slope": 0.6, "req_intercept_ns": 4000.0},
+            "startup": lambda: {"valid_after_us": 3.5},
+        }
+        if fail_on and fail_on(design):
+            def broken():
+                raise RuntimeError("ngspice failed")
+            runs["vectors"] = broken
+        return runs
+
+    return runner
+
+
+def run(folder, optimiser, trials, seed=3, runner=None, journal=None):
+    return refine.refine(TARGETS, optimiser, trials * refine.SIMULATIONS_PER_TRIAL, seed, 2, folder,
+                         "design/rca8_sky130.toml", "tests/cases/vectors.txt", journal=journal,
+                         runner=runner or fake_runner())
+
+
+# THE ANALYTIC DESIGN IS THE FIRST TRIAL
+def test_first_trial_is_the_analytic_design(tmp_path):
+    trials = run(tmp_path, "de", 1)
+    written = (tmp_path / "trial0000/cdet.toml").read_text().split("\n", 1)[1]
+    assert written == (ROOT / "design/cdet_sky130.toml").read_text().split("\n", 1)[1]
+    assert trials.record[0]["point"]["amplifier"] == 0
+
+
+# SEEDS
+@pytest.mark.parametrize("optimiser", ["tpe", "de"])
+def test_same_seed_same_trials(tmp_path, optimiser):
+    first = run(tmp_path / "first", optimiser, 12)
+    second = run(tmp_path / "second", optimiser, 12)
+    assert [entry["point"] for entry in first.record] == [entry["point"] for entry in second.record]
+    assert len(first.record) == 12
+    other = run(tmp_path / "other", optimiser, 12, seed=4)
+    assert [entry["point"] for entry in other.record] != [entry["point"] for entry in first.record]
+
+
+def test_tpe_resumes_from_its_journal(tmp_path):
+    journal = tmp_path / "journal.log"
+    stopped = run(tmp_path / "run", "tpe", 4, journal=journal)
+    resumed = run(tmp_path / "run", "tpe", 8, journal=journal)
+    assert len(resumed.record) == 8
+    assert [entry["point"] for entry in resumed.record[:4]] == [entry["point"] for entry in stopped.record]
+    assert [entry["trial"] for entry in resumed.record] == list(range(8))
+
+
+def test_a_failed_run_scores_the_trial_as_failed(tmp_path):
+    trials = run(tmp_path, "de", 10, runner=fake_runner(lambda design: design["mos"]["sensor"]["nf"] != 12))
+    failed = [entry for entry in trials.record if entry["status"] == "failed"]
+    assert failed and all("ngspice failed" in entry["error"] and "least" not in entry for entry in failed)
+    assert refine.best(trials.record)["point"]["sensor_nf"] == 12
+
+
+# PICKING THE BEST
+def entry(number, least=None):
+    if least is None:
+        return {"trial": number, "status": "failed", "error": "x"}
+    return {"trial": number, "status": "ran", "least": least}
+
+
+def test_best_takes_the_greatest_least_margin_in_either_order():
+    assert refine.best([entry(0, -0.5), entry(1, 0.2)])["trial"] == 1
+    assert refine.best([entry(0, 0.2), entry(1, -0.5)])["trial"] == 0
+    assert refine.best([entry(0, 0.2), entry(1, 0.2)])["trial"] == 0
+    assert refine.best([entry(0), entry(1, -3.0)])["trial"] == 1
+    with pytest.raises(refine.RefineError, match="no trial ran"):
+        refine.best([entry(0), entry(1)])
+
+
+def test_least_row_in_either_order():
+    assert refine.least({"a": 0.1, "b": -0.2}) == ("b", -0.2)
+    assert refine.least({"b": -0.2, "a": 0.1}) == ("b", -0.2)
+
+
+def test_milestones_count_six_simulations_a_trial():
+    record = [entry(number, least) for number, least in enumerate([-1.0, None, 0.5] + [0.1] * 40)]
+    rows = refine.milestones(record, 200)
+    # 50 simulations hold 8 trials, 100 hold 16 and 200 hold 33
+    assert [(mark, count) for mark, count, _ in rows] == [(50, 8), (100, 16), (200, 33)]
+    assert rows[0][2] == 0.5
+    assert refine.milestones(record[:2], 12) == [(12, 2, -1.0)]
+
+
+# MARGINS
+LIMITS = {"request_after_settle": 99, "width_correlation": 0.6, "mean_delay_saving": 10, "amp_gain": 12,
+          "quiescent": 200, "startup": 20, "model_gain": (0.6667, 1.5), "model_bandwidth": (0.6667, 1.5)}
+
+
+def figures(**changes):
+    table = {
+        "ac": {"gain_db": 18.0, "gain_model_ratio": 1.0, "bw_model_ratio": 1.0},
+        "iq": {"iq_na": 20.0},
+        "handshake_tt": {"min_margin_ns": 2000.0, "full_carry_ns": 4000.0, "pulse_errors": 0},
+        "handshake_ff": {"min_margin_ns": 100.0, "full_carry_ns": 1000.0, "pulse_errors": 0},
+        "vectors": {"after_settle_pct": 100.0, "correlation": 0.9, "mean_saving_pct": 20.0},
+        "startup": {"valid_after_us": 5.0},
+    }
+    for key, value in changes.items():
+        bench, name = key.split("__")
+        table[bench][name] = value
+    return table
+
+
+AMPLIFIER = {"window_low_v": 0.1, "window_high_v": 0.3, "offset_margin_mv": 50.0}
+SPREAD = {"margin_needed_ns": 1000.0}
+
+
+def test_margins_by_hand():
+    rows = refine.margins(figures(), SPREAD, AMPLIFIER, LIMITS)
+    assert rows["mean_delay_saving"] == pytest.approx(1.0)
+    assert rows["quiescent"] == pytest.approx(0.9)
+    assert rows["handshake_margin_ff"] == pytest.approx(0.1)
+    assert rows["amp_gain_mismatch"] == pytest.approx(0.5)
+    assert rows["handshake_margin_mismatch"] == pytest.approx(0.25)
+    assert rows["model_gain"] == pytest.approx(min(1 / 0.6667 - 1, 1 - 1 / 1.5))
+    assert "one_pulse_tt" not in rows and "one_pulse_ff" not in rows
+    # 100 % after settling leaves only one point over its 99 %
+    assert refine.least(rows) == ("request_after_settle", pytest.approx(1 / 99))
+
+
+@pytest.mark.parametrize("change, row", [
+    ({"vectors__after_settle_pct": 98.9}, "request_after_settle"),
+    ({"vectors__correlation": 0.599}, "width_correlation"),
+    ({"vectors__mean_saving_pct": 9.99}, "mean_delay_saving"),
+    ({"ac__gain_db": 11.99}, "amp_gain"),
+    ({"iq__iq_na": 200.1}, "quiescent"),
+    ({"startup__valid_after_us": 20.01}, "startup"),
+    ({"ac__gain_model_ratio": 1.501}, "model_gain"),
+    ({"ac__bw_model_ratio": 0.6666}, "model_bandwidth"),
+    ({"handshake_tt__min_margin_ns": -1.0}, "handshake_margin_tt"),
+    ({"handshake_ff__min_margin_ns": -0.1}, "handshake_margin_ff"),
+    ({"handshake_ff__pulse_errors": 1}, "one_pulse_ff"),
+])
+def test_just_past_each_limit_is_negative(change, row):
+    assert min(refine.margins(figures(), SPREAD, AMPLIFIER, LIMITS).values()) > 0
+    rows = refine.margins(figures(**change), SPREAD, AMPLIFIER, LIMITS)
+    assert rows[row] < 0 and refine.least(rows)[1] < 0
+
+
+def test_a_missing_figure_or_a_nan_fails():
+    table = figures()
+    del table["iq"]["iq_na"]
+    with pytest.raises(KeyError):
+        refine.margins(table, SPREAD, AMPLIFIER, LIMITS)
+    with pytest.raises(refine.MeasureError, match="correlation"):
+        refine.margins(figures(vectors__correlation=math.nan), SPREAD, AMPLIFIER, LIMITS)
+
+
+# BAD INPUT
+def targets_with(tmp_path, old, new):
+    text = TARGETS.read_text()
+    assert old in text
+    path = tmp_path / "targets.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def refused(capsys, tmp_path, args, message):
+    output = tmp_path / "out.toml"
+    assert main(["refine", *args, "-o", str(output), "-f", str(tmp_path / "run")]) == 2
+    assert message in capsys.readouterr().err
+    assert not output.exists() and not (tmp_path / "run/trial0000").exists()
+
+
+def test_missing_targets(tmp_path, capsys):
+    refused(capsys, tmp_path, [str(tmp_path / "none.toml"), "--optimiser", "tpe"], "not found")
+
+
+def test_garbled_targets(tmp_path, capsys):
+    path = targets_with(tmp_path, "[refine]\n", "[refine\n")
+    refused(capsys, tmp_path, [str(path), "--optimiser", "tpe"], str(path))
+
+
+def test_unknown_optimiser(tmp_path, capsys):
+    output = tmp_path / "out.toml"
+    with pytest.raises(SystemExit) as stop:
+        main(["refine", str(TARGETS), "--optimiser", "cmaes", "-o", str(output)])
+    assert stop.value.code == 2 and "invalid choice" in capsys.readouterr().err
+    assert not output.exists()
+    with pytest.raises(refine.RefineError, match="unknown optimiser"):
+        refine.refine(TARGETS, "cmaes", 60, 1, 1, tmp_path, "", "")
+
+
+@pytest.mark.parametrize("budget", ["0", "-6", "5"])
+def test_budget_without_a_trial(tmp_path, capsys, budget):
+    refused(capsys, tmp_path, [str(TARGETS), "--optimiser", "de", "--budget", budget], "holds no trial")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("mzero_l = {choices = [0.35, 0.5, 1.0]}", "mzero_l = {choices = [0.1, 0.5]}", "kit's PMOS lengths"),
+    ("mzero_l = {choices = [0.35, 0.5, 1.0]}", "mzero_l = {choices = [0.35, 0.502]}", "grid"),
+    ("amplifier = {low = 0, high = 13, step = 1}", "amplifier = {low = 0, high = 14, step = 1}", "candidates"),
+    ("mres_nf = {low = 1, high = 6, step = 1}", "mres_nf = {low = 0, high = 6, step = 1}", "outside"),
+    ("recovery = {choices = [\"bleeder\", \"bypass\"]}", "recovery = {choices = [\"bleeder\", \"shunt\"]}",
+     "recovery choices"),
+    ("launch_min_ns = {low = 1000, high = 3000, step = 250}", "launch_min_ns = {low = 1000, high = 3000, step = 300}",
+     "whole steps"),
+    ("sensor_nf = {choices = [6, 12, 24, 48]}", "sensor_nf = {choices = [6, 24, 48]}", "analytic design's sensor_nf"),
+    ("population = 10", "population = 4", "population"),
+])
+def test_lever_outside_its_bin(tmp_path, capsys, old, new, message):
+    path = targets_with(tmp_path, old, new)
+    refused(capsys, tmp_path, [str(path), "--optimiser", "de"], message)
+
+
+def test_cli_writes_the_best_trial(tmp_path, monkeypatch, capsys):
+    original = refine.refine
+
+    def with_fake(*args, **kwargs):
+        return original(*args, runner=fake_runner(), **kwargs)
+
+    monkeypatch.setattr(refine, "refine", with_fake)
+    output = tmp_path / "out.toml"
+    assert main(["refine", str(TARGETS), "--optimiser", "de", "--budget", "30", "-f", str(tmp_path / "run"),
+                 "-o", str(output)]) == 0
+    printed = capsys.readouterr().out
+    assert "best least margin after 30 simulations (5 trials of 6)" in printed
+    record = [json.loads(line) for line in (tmp_path / "run/trials.jsonl").read_text().splitlines()]
+    winner = refine.best(record)
+    assert f"wrote trial {winner['trial']}" in printed
+    assert output.read_text().startswith("# Written by `python -m solvesense refine")
+    assert load_design(output)["mos"]["sensor"]["nf"] == winner["point"]["sensor_nf"]

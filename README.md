@@ -59,6 +59,23 @@ measures. The study's schematic runs and its report (`make` writes `build/sky130
     .venv/bin/python -m solvesense sweep DESIGN... --fingers 6 12 24 48 96 --jobs 3 -o tests/cases/sensor_sweep_sky130.tsv
     .venv/bin/python -m solvesense study design/targets_sky130.toml --simulated tests/cases/sensor_sweep_sky130.tsv -o FILE
 
+The analytic design is refined by schematic trials under optuna's TPE or scipy's differential evolution:
+
+    .venv/bin/python -m solvesense refine design/targets_sky130.toml --optimiser tpe|de --budget 200 --seed 1 --workers 4 -f build/refine -o FILE
+
+Its levers and their ranges are the `[refine]` table of the targets file, and the analytic design is its first
+trial. The budget counts ngspice bench runs, six a trial (the ac and iq decks, the handshake at tt and ff at the
+trial's least launch delay, 40 vectors with the four full ripples at tt, and startup at tt). Each trial's score is
+the least margin over the rows, each margin taken over its limit, and it fails where a run fails. Each run has its
+own folder under `-f` and one ngspice thread. TPE keeps its study in `journal.log` there (or `--journal FILE`), so a
+stopped run resumes, and several machines on a shared file system can work on one study. `FILE` gets the best
+trial's design, which is committed as `design/cdet_sky130.toml` only after the 200 vectors and a whole `signoff
+run` confirm it (`docs/sizing_sky130.md`, Refinement).
+
+The paper's Table I (`tests/fixtures/table1_paper.tsv`) is set beside the tool's model and the schematic over the
+same Ccouple and Cload values in `build/sky130/table1.md`, which `make` writes and `docs/table1_sky130.md` copies.
+The report gates nothing.
+
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command. It runs DRC, LVS and extraction on the built layout,
