@@ -246,7 +246,10 @@ def _ac(design_path, folder):
     spice.run(deck[0] + "\n" + header + deck[1], folder, "ac.sp")
     rows = read_columns(folder / "ac.txt", 2)
     figures = band([row[0] for row in rows], [row[1] for row in rows])
-    figures.update(model_ratios(figures, amplifier_band(design)))
+    # the schematic carries none of the wiring that the design file estimates for the layout, so the model
+    # is set beside it without that wiring
+    bare = dict(design, wiring={key: 0.0 for key in design["wiring"]})
+    figures.update(model_ratios(figures, amplifier_band(bare)))
     return figures
 
 
@@ -368,10 +371,16 @@ class Trials:
 
 # OPTIMISERS
 def best(record):
-    """The trial of greatest least margin, the earlier of equal ones; failed trials never win."""
+    """The trial of greatest least margin among those that meet every row that the analytic design (trial 0)
+    meets, the earlier of equal ones; failed trials never win. A trial that loses a met row cannot replace the
+    analytic design, however much it raises its least row."""
     ran = [entry for entry in record if entry.get("status") == "ran"]
     if not ran:
         raise RefineError("refine: no trial ran to its margins")
+    first = next((entry for entry in ran if entry["trial"] == 0), None)
+    if first is not None:
+        met = [row for row, value in first["margins"].items() if value >= 0]
+        ran = [entry for entry in ran if all(entry["margins"].get(row, -math.inf) >= 0 for row in met)]
     return max(ran, key=lambda entry: (entry["least"], -entry["trial"]))
 
 

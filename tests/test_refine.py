@@ -89,10 +89,10 @@ def test_a_failed_run_scores_the_trial_as_failed(tmp_path):
 
 
 # PICKING THE BEST
-def entry(number, least=None):
+def entry(number, least=None, **margins):
     if least is None:
         return {"trial": number, "status": "failed", "error": "x"}
-    return {"trial": number, "status": "ran", "least": least}
+    return {"trial": number, "status": "ran", "least": least, "margins": margins or {"row": least}}
 
 
 def test_best_takes_the_greatest_least_margin_in_either_order():
@@ -102,6 +102,17 @@ def test_best_takes_the_greatest_least_margin_in_either_order():
     assert refine.best([entry(0), entry(1, -3.0)])["trial"] == 1
     with pytest.raises(refine.RefineError, match="no trial ran"):
         refine.best([entry(0), entry(1)])
+
+
+def test_best_keeps_every_row_that_the_analytic_design_meets():
+    analytic = entry(0, -2.0, saving=-2.0, ff=0.1)
+    loses_ff = entry(1, -0.5, saving=-0.5, ff=-0.3)
+    keeps_ff = entry(2, -1.5, saving=-1.5, ff=0.05)
+    assert refine.best([analytic, loses_ff, keeps_ff])["trial"] == 2
+    assert refine.best([keeps_ff, loses_ff, analytic])["trial"] == 2
+    assert refine.best([analytic, loses_ff])["trial"] == 0
+    # a row that the analytic design misses may stay missed
+    assert refine.best([entry(0, -2.0, saving=-2.0, ff=-0.1), loses_ff])["trial"] == 1
 
 
 def test_least_row_in_either_order():
@@ -257,3 +268,18 @@ def test_cli_writes_the_best_trial(tmp_path, monkeypatch, capsys):
     assert f"wrote trial {winner['trial']}" in printed
     assert output.read_text().startswith("# Written by `python -m solvesense refine")
     assert load_design(output)["mos"]["sensor"]["nf"] == winner["point"]["sensor_nf"]
+
+
+# THE AC RUN ON THE SCHEMATIC
+def test_model_of_the_schematic_leaves_out_the_wiring(tmp_path):
+    from conftest import need_tool
+    from solvesense.physics import amplifier_band
+    need_tool("ngspice")
+    design_path = ROOT / "design/cdet_sky130.toml"
+    figures = refine._ac(design_path, tmp_path)
+    design = load_design(design_path)
+    bare = amplifier_band(dict(design, wiring={key: 0.0 for key in design["wiring"]}))
+    wired = amplifier_band(design)
+    assert figures["bw_model_ratio"] == pytest.approx(bare["bw_hz"] / figures["bw_hz"])
+    # the wiring narrows the predicted band by about a fifth, more than the test's tolerance
+    assert abs(wired["bw_hz"] / figures["bw_hz"] - figures["bw_model_ratio"]) > 0.1
