@@ -121,8 +121,8 @@ def _refine(args):
                   f"{peers['cycle_ratio']:.3f} | {peers['mean_saving_pct']:.2f} | {entry['point']}")
         else:
             print(f"{entry['trial']} | failed | {entry.get('error', '')} | | | | {entry['point']}")
-    for mark, count, value in milestones(trials.record, args.budget):
-        shown = "none ran" if value is None else f"{value:+.4f}"
+    for mark, count, top, kept in milestones(trials.record, args.budget):
+        shown = "none ran" if top is None else f"{top:+.4f}, winner {kept:+.4f}"
         print(f"best least margin after {mark} simulations ({count} trials of {SIMULATIONS_PER_TRIAL}): {shown}")
     print(f"core-minutes of ngspice: {trials.core_minutes:.1f}")
     winner = best(trials.record)

@@ -105,6 +105,8 @@ def read_levers(targets, ranked):
             raise RefineError(f"targets: [refine] recovery choices are {' and '.join(RECOVERY)}, not {value!r}")
     if "bypass" in by_name["recovery"].values and not isinstance(data.get("bypass"), dict):
         raise RefineError("targets: [refine] recovery offers the bypass, but [refine.bypass] gives no size")
+    if "bleeder" in by_name["recovery"].values and "mbleed" not in targets["mos"]:
+        raise RefineError("targets: [refine] recovery offers the bleeder, but [mos.mbleed] gives no size")
     population = data.get("population", 10)
     if isinstance(population, bool) or not isinstance(population, int) or population < 5:
         raise RefineError("targets: [refine] population must be a whole number of at least 5")
@@ -230,20 +232,25 @@ def read_limits(path):
 
 
 # BENCHES
-def _ac(design_path, folder):
-    from .band import band
+def _deck(design_path, folder, name):
+    """A bench deck of benches/ run on the schematic of cdet at tt; returns the design and ngspice's output."""
     from .design import load_design
-    from .measure import read_columns
-    from .measure.ac import model_ratios
     from .netlist import write_netlist
-    from .physics import amplifier_band
     from . import spice
     design = load_design(design_path)
     write_netlist(design, folder / "cdet.spice")
     header = spice.model_header(design["kit"]) + ".param vdd=0.4\n" + \
         f".include {(folder / 'cdet.spice').resolve()}\n"
-    deck = (Path(__file__).resolve().parents[1] / "benches/ac.sp").read_text().split("\n", 1)
-    spice.run(deck[0] + "\n" + header + deck[1], folder, "ac.sp")
+    deck = (Path(__file__).resolve().parents[1] / "benches" / name).read_text().split("\n", 1)
+    return design, spice.run(deck[0] + "\n" + header + deck[1], folder, name)
+
+
+def _ac(design_path, folder):
+    from .band import band
+    from .measure import read_columns
+    from .measure.ac import model_ratios
+    from .physics import amplifier_band
+    design, _ = _deck(design_path, folder, "ac.sp")
     rows = read_columns(folder / "ac.txt", 2)
     figures = band([row[0] for row in rows], [row[1] for row in rows])
     # the schematic carries none of the wiring that the design file estimates for the layout, so the model
@@ -255,15 +262,7 @@ def _ac(design_path, folder):
 
 def _iq(design_path, folder):
     import re
-    from .design import load_design
-    from .netlist import write_netlist
-    from . import spice
-    design = load_design(design_path)
-    write_netlist(design, folder / "cdet.spice")
-    header = spice.model_header(design["kit"]) + ".param vdd=0.4\n" + \
-        f".include {(folder / 'cdet.spice').resolve()}\n"
-    deck = (Path(__file__).resolve().parents[1] / "benches/iq.sp").read_text().split("\n", 1)
-    output = spice.run(deck[0] + "\n" + header + deck[1], folder, "iq.sp")
+    _, output = _deck(design_path, folder, "iq.sp")
     found = re.search(r"^iq_na = (\S+)", output, re.M)
     if not found:
         raise MeasureError(f"{folder / 'iq.sp'} printed no iq_na")
@@ -450,12 +449,14 @@ def run_de(evaluate, levers, start, trials, seed, population):
 
 
 def milestones(record, budget):
-    """The best least margin after each milestone of simulations that the budget reaches."""
+    """After each milestone of simulations that the budget reaches: the trials run, the greatest least margin of
+    any trial, and the winner's (None where no trial ran)."""
     rows = []
     for mark in [mark for mark in MILESTONES if mark <= budget] or [budget]:
         within = [entry for entry in record if (entry["trial"] + 1) * SIMULATIONS_PER_TRIAL <= mark]
         ran = [entry for entry in within if entry.get("status") == "ran"]
-        rows.append((mark, len(within), max(entry["least"] for entry in ran) if ran else None))
+        top = max(entry["least"] for entry in ran) if ran else None
+        rows.append((mark, len(within), top, best(within)["least"] if ran else None))
     return rows
 
 

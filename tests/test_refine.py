@@ -121,12 +121,14 @@ def test_least_row_in_either_order():
 
 
 def test_milestones_count_six_simulations_a_trial():
-    record = [entry(number, least) for number, least in enumerate([-1.0, None, 0.5] + [0.1] * 40)]
+    record = [entry(0, -1.0, saving=-1.0, ff=0.2), entry(1), entry(2, 0.5, saving=0.5, ff=-0.1)]
+    record += [entry(number, -0.5, saving=-0.5, ff=0.1) for number in range(3, 43)]
     rows = refine.milestones(record, 200)
     # 50 simulations hold 8 trials, 100 hold 16 and 200 hold 33
-    assert [(mark, count) for mark, count, _ in rows] == [(50, 8), (100, 16), (200, 33)]
-    assert rows[0][2] == 0.5
-    assert refine.milestones(record[:2], 12) == [(12, 2, -1.0)]
+    assert [(mark, count) for mark, count, *_ in rows] == [(50, 8), (100, 16), (200, 33)]
+    # trial 2 has the greatest least margin, but it loses ff, so trial 3 is the winner
+    assert rows[0][2:] == (0.5, -0.5)
+    assert refine.milestones(record[:2], 12) == [(12, 2, -1.0, -1.0)]
 
 
 # MARGINS
@@ -245,6 +247,7 @@ def test_budget_without_a_trial(tmp_path, capsys, budget):
      "whole steps"),
     ("sensor_nf = {choices = [6, 12, 24, 48]}", "sensor_nf = {choices = [6, 24, 48]}", "analytic design's sensor_nf"),
     ("population = 10", "population = 4", "population"),
+    ("[mos.mbleed]\nw = 0.42\nl = 2.0\nnf = 1\n", "", "[mos.mbleed] gives no size"),
 ])
 def test_lever_outside_its_bin(tmp_path, capsys, old, new, message):
     path = targets_with(tmp_path, old, new)
@@ -283,3 +286,11 @@ def test_model_of_the_schematic_leaves_out_the_wiring(tmp_path):
     assert figures["bw_model_ratio"] == pytest.approx(bare["bw_hz"] / figures["bw_hz"])
     # the wiring narrows the predicted band by about a fifth, more than the test's tolerance
     assert abs(wired["bw_hz"] / figures["bw_hz"] - figures["bw_model_ratio"]) > 0.1
+
+
+def test_iq_run_without_its_figure_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(refine, "_deck", lambda design_path, folder, name: ({}, "iq_na = \n"))
+    with pytest.raises(refine.MeasureError, match="printed no iq_na"):
+        refine._iq(ROOT / "design/cdet_sky130.toml", tmp_path)
+    monkeypatch.setattr(refine, "_deck", lambda design_path, folder, name: ({}, "iq_na = 21.5\n"))
+    assert refine._iq(ROOT / "design/cdet_sky130.toml", tmp_path) == {"iq_na": 21.5}

@@ -68,9 +68,10 @@ trial. The budget counts ngspice bench runs, six a trial (the ac and iq decks, t
 trial's least launch delay, 40 vectors with the four full ripples at tt, and startup at tt). Each trial's score is
 the least margin over the rows, each margin taken over its limit, and it fails where a run fails. Each run has its
 own folder under `-f` and one ngspice thread. TPE keeps its study in `journal.log` there (or `--journal FILE`), so a
-stopped run resumes, and several machines on a shared file system can work on one study. `FILE` gets the best
-trial's design, which is committed as `design/cdet_sky130.toml` only after the 200 vectors and a whole `signoff
-run` confirm it (`docs/sizing_sky130.md`, Refinement).
+stopped run resumes, and several machines on a shared file system can work on one study. `FILE` gets the winner's
+design, the best trial among those that meet every row that the analytic design meets. It replaces
+`design/cdet_sky130.toml` only after the 200 vectors and a whole `signoff run` confirm it (`docs/sizing_sky130.md`,
+Refinement).
 
 The paper's Table I (`tests/fixtures/table1_paper.tsv`) is set beside the tool's model and the schematic over the
 same Ccouple and Cload values in `build/sky130/table1.md`, which `make` writes and `docs/table1_sky130.md` copies.

@@ -101,3 +101,8 @@ of user time and 0.6 of system time (`time` around it), with 358 unit tests in 2
 It reports that request_after_settle fails without the fault too, since the row's own item waits for the rca8
 layout, so the entries can catch nothing. The faults took 117 s of wall time. Once the rca8 layout exists and the
 spec faults run again, each adds a draw at tt.
+
+The Table I report (`make build/sky130/table1.md`) runs 18 .op and .ac decks on the schematic, about 4.6 s each
+alone, or 43 to 56 s of wall time on its two workers. Its tests (`tests/test_table1.py`) and the refinement's
+(`tests/test_refine.py`, with stand-in bench runs) take about 10 and 45 s. The refinement itself stays outside CI:
+200 simulations took 160.2 core-minutes with DE and about 140 with TPE (Refinement in `docs/sizing_sky130.md`).

@@ -18,15 +18,15 @@ names the pending row that stands for it.
 | R11 Halved Cmono only in the layout | three `[[fault]]` entries in `signoff/cdet_sky130.toml`: the layout patch against spec:request_after_settle and lvs, the design-file patch against spec:request_after_settle | caught in the signoff run of 2026-12-22: lvs (Xcmono area 35.6 um2 in the layout against 72.25 um2) and request_after_settle/schematic at 81.5 % for both spec entries; under the launch rule both spec entries read 98.5 % (3 of 200 early, signoff run at commit beb3d9f), still caught |
 | R12 Trigger paired with the wrong REQ edge | `solvesense/measure/settle.py` request(); `tests/test_measure_vectors.py` (no fall of its own, REQ already low, a pulse of the previous trigger ending after the edge); the period is the greater of twice the full carry and the ripples' t_req plus VLOG's recovery | built |
 | R13 Saving against the longest of the draw | worst_comp_ns is the greater of the pre-run's full carry and the draw's longest t_comp, both printed; `test_draw_without_the_full_carry_uses_the_pre_run` and the test with the draw longer in both orders | built |
-| R14 Halved Cmono not caught | the schematic run of both Cmono values over the 200 vectors (table in `docs/sizing_sky130.md`), and the three fault entries | missed since the auto-zero: the patch halves the sized 8.2 um Cmono to 5.755 um; with the 12-finger design the halved Cmono gives 100 % after settling at tt on the extracted cdet (signoff sim vectors in a copy with the patch), and signoff runs no spec fault while the row's own item waits for the rca8 layout; listed in `signoff/pending` (before the auto-zero, 17 of 200 Requests came early on the schematic) |
+| R14 Halved Cmono not caught | the schematic run of both Cmono values over the 200 vectors (table in `docs/sizing_sky130.md`), and the three fault entries; the refinement's objective weighs the saving, whose short idle width is also what makes a halved Cmono catchable (`solvesense refine`, `tests/test_refine.py`) | missed since the auto-zero: the patch halves the sized 8.2 um Cmono to 5.755 um; with the 12-finger design the halved Cmono gives 100 % after settling at tt on the extracted cdet (signoff sim vectors in a copy with the patch), and signoff runs no spec fault while the row's own item waits for the rca8 layout; listed in `signoff/pending` (before the auto-zero, 17 of 200 Requests came early on the schematic) |
 | R15 Startup triggers closer than the Request delay | the startup bench launches each short computation the minimum launch delay after REQ rises, or after its own trigger where REQ gave none; `tests/test_measure_startup.py` | built; no startup pulse errors at tt or ss |
-| R16 CI budget for the handshake bench and the fault builds | the measured table in `docs/budget.md`: maximum step of 1 % of the full carry in every bench, the saved nodes that each bench measures, fault builds that remake only what the patch touches | measured: handshake 14.5 and startup 1.1 core-minutes a kit |
+| R16 CI budget for the handshake bench and the fault builds | the measured table in `docs/budget.md`: maximum step of 1 % of the full carry in every bench, the saved nodes that each bench measures, fault builds that remake only what the patch touches ; the refinement's budget counts ngspice runs, six a trial, and stays outside CI (`docs/budget.md`) | measured: handshake 14.5 and startup 1.1 core-minutes a kit; a refinement of 200 simulations took 160.2 core-minutes (DE, run 2 in `docs/sizing_sky130.md`, Refinement) |
 | R17 VLOG drift moves amp_out | the vectors bench keeps its fixed order; the handshake sequence holds long after long and long after short; the auto-zero resets `amp_out` at each REQ rise, and the 3 us launch delay holds at tt and ff (`docs/sizing_sky130.md`, Auto-zero) | built: the launch delay fell from 12 to 3 us |
 | R18 Worst case from the rising full carry alone | the pre-run holds both ripple directions in both operand orders and prints each ripple's t_comp and t_req and ripples_early; `test_pre_run_holds_both_ripples_in_both_orders` | built; at tt every ripple's Request comes after its sum (least margin 438 ns); at ss all four are early (stretch) |
 | R19 Operand edges kick VLOG | TRIG rises 150 ns after the operand edge (attempt B5 of `docs/sizing_sky130.md` shows the early ripples without it); a MIM on VLOG was tried (A1, A4, B6) and not kept | built |
 | R20 Source times lose their digits | every deck writes source times and delays in ns to 1 ps (`solvesense.bench.ns`); `tests/test_source_times.py` holds the written times strictly increasing and in place for the longest run of the vectors, handshake and startup benches at each corner, and a run whose ngspice log warns of non-increasing time points fails (`test_ngspice_warning_of_non_increasing_times_fails_the_run`) | built; no bench log of the signoff run at commit beb3d9f holds the warning (882 in the tt draw before) |
 | R21 The vectors period forgets the amplifier's memory | the fixed period is the greater of twice the full carry and the longest pre-run t_req plus the launch rule (the greater of `launch_min_ns` and VLOG's recovery), in `solvesense/measure/timing.py`; the pre-run doubles its period while it breaks the rule; `tests/test_launch_rule.py` (each term just past the other, both orders) | built: 17800 ns at tt against 9820 ns before, least gap 12427 ns after the repeat; the saving row fell to 3.18 % under the rule and is in `signoff/pending` (`docs/sizing_sky130.md`, Saving under the launch rule) |
-| R22 Timing rows only at the nominal point | handshake_margin_mismatch over 10 samples; the idle auto-zero `mzero`, the replica pair and the width-spread arithmetic of `solvesense size` (mres, trip point, drift, the adder's spread, the margin that 3 sigma asks, and the aimed t_req line), held by `tests/test_size.py::test_width_spread_by_hand` and `test_drift_over_the_idle_width_by_hand`; the vectors bench prints req_slope and req_intercept_ns (`tests/test_measure_vectors.py::test_line_fit_by_hand`); attempts M1 to M3 in `docs/sizing_sky130.md` (Auto-zero) | missed: -128.5 ns at sample 9, 3 of 10 negative (-4167.75 ns and 6 of 10 before), in `signoff/pending`; the ten-sample vectors study is in `docs/sizing_sky130.md` (Auto-zero) |
+| R22 Timing rows only at the nominal point | handshake_margin_mismatch over 10 samples; the idle auto-zero `mzero`, the replica pair and the width-spread arithmetic of `solvesense size` (mres, trip point, drift, the adder's spread, the margin that 3 sigma asks, and the aimed t_req line), held by `tests/test_size.py::test_width_spread_by_hand` and `test_drift_over_the_idle_width_by_hand`; the vectors bench prints req_slope and req_intercept_ns (`tests/test_measure_vectors.py::test_line_fit_by_hand`); attempts M1 to M3 in `docs/sizing_sky130.md` (Auto-zero); `solvesense refine` searches `mres`, the switch, the idle Request and the amplifier with the spread arithmetic's margin among its rows (`tests/test_refine.py`, Refinement in `docs/sizing_sky130.md`) | missed: -346.2 ns at sample 3, 1 of 10 negative with the 12-finger design (-128.5 ns and 3 of 10 with 6 fingers, -4167.75 ns and 6 of 10 before the auto-zero), in `signoff/pending`; the refinement's trial 30 met it on the extracted cdet (937.6 ns at worst) but lost amp_gain_mismatch and saving, so it was not committed; the ten-sample vectors study is in `docs/sizing_sky130.md` (Auto-zero) |
 | R23 The amplifier idles at one point and senses towards another | the pair is the inverter's replica divided in width, so both share one trip point; the iq bench prints amp_out_idle_v with the switch closed over its 30 samples; `solvesense size` prints the trip point's sigma and the drift over the idle width | built: the closed amp_out spreads by 1.04 mV sigma over 30 samples (iq bench); the trip point sits 38 mV above the window's middle (`plan:centred_trip_point`) |
 | R24 The switch's gate edge lands on amp_out | `buf_n` is labelled, its gate track runs beside the device row with a VSS track between it and the amplifier's tracks, and the output buffer sits beside `mzero`; the caps bench prints buf_n_amp_in_ff and buf_n_amp_out_ff (`tests/test_measure_caps.py`), and both are in the targets' wiring estimate, from which the tool prints the opening kick | built: 0.051 and 0.037 fF extracted (0.169 fF to amp_out in the first placement) |
 | R25 One trigger delay for every corner | `delay_ns` per corner in the design file, scaled by the tool from the typical delay by the logic's own full carry (`tests/test_size.py::test_trigger_delay_follows_the_logic_by_hand`); the handshake bench prints opening_min_ns, opening_max_ns, kick_end_ns and dip_start_ns (`tests/test_measure_handshake.py`) | built: at tt the switch opens at 241 ns after a 212 ns kick; at ff at 100 ns, after the earliest dip (5 ns), with the margin met at 39.8 ns |

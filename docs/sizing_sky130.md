@@ -847,3 +847,94 @@ and `--samples 10`, in a copy with `launch_min_ns` changed):
 The design file now gives 1.5 us. At that delay the cycle ratio is 19 % lower, and the missed mismatch row
 keeps one negative sample of ten, 177 ns deeper. At 1 us the nominal rows still hold, but the mismatch worst
 falls to -986.5 ns.
+
+## Refinement
+
+`solvesense refine` searches around the analytic design with schematic trials. Its levers are the `[refine]`
+table of the targets file, and the analytic design is always trial 0.
+
+| lever | range | what it sets |
+|---|---|---|
+| amplifier | 0 to 13 | the sizing's own candidates that meet every bound, best first (trip points 0.054 to 0.251 V) |
+| sensor_nf | 6, 12, 24, 48 | sensor fingers of 5 / 0.35 um |
+| recovery | bleeder, bypass | `mbleed`, or `mbypass` (2 x 1 / 0.35 um) without the bleeder (R29) |
+| mres_nf | 1 to 6 | fingers of `mres` at 3 / 0.5 um |
+| mzero_l | 0.35, 0.5, 1 um | the switch's length at 0.42 um |
+| idle_request_ns | 1000 to 4000 by 50 | Cmono through equation (4) and the width factor, for the trial's amplifier and `mres` |
+| delay_tt_ns, delay_ff_ns | 50 to 300, 20 to 150 by 10 | trigger delay at tt and ff; ss follows tt by the logic's carry |
+| width_tt_ns, width_ff_ns | 200 to 500, 100 to 300 by 50 | trigger width at tt and ff |
+| launch_min_ns | 1000 to 3000 by 250 | the least launch delay |
+
+A trial runs six ngspice benches on the schematics, one thread each: the ac deck (.op and .ac with TRIG high), the
+iq deck, the handshake at tt and at ff at the trial's least launch delay, 40 vectors of the draw with the four full
+ripples at tt, and startup at tt. The budget counts these runs, so 200 simulations are 33 trials. Each row's
+margin is taken over its limit (a row with a limit of zero, the handshake margin, over that corner's full carry),
+and a trial scores its least margin. One pulse counts only where it is missed. The two mismatch rows come from the
+tool's arithmetic, not from samples. amp_gain_mismatch is the room of the trip point after 3 sigma over half the
+gain window, and handshake_margin_mismatch is the tt margin less the 3-sigma spread over the full carry. The
+winner is the trial of greatest least margin among those that meet every row that trial 0 meets.
+
+### Runs
+
+Both optimisers ran on the same budget and seed, side by side on the 8-core machine, four runs at once each
+(`python -m solvesense refine design/targets_sky130.toml --optimiser tpe|de --budget 200 --seed 1 --workers 4`).
+The first pair ran at commit aec1fa2, and the second at a291136. Run 1 set the schematic's .ac beside the model
+with the layout's wiring in it, so model_bandwidth read 0.72 for the analytic design (0.975 on the extracted
+layout) and counted against good trials. Run 1 also had no winner rule, so its best trial lost met rows. TPE's
+first run was stopped after 26 trials when this was found. Run 2 uses the model without the wiring, and the winner
+rule above.
+
+| run | optimiser | best least margin after 50 / 100 / 200 simulations | winner's after 200 | winner | core-minutes |
+|---|---|---|---|---|---|
+| 1 | TPE | -0.837 / -0.837 / -0.339 (26 trials) | - | stopped | 142 (the trials' run time) |
+| 1 | DE | -1.303 / -1.303 / -1.303 | - | trial 4, without the rule | 166.5 |
+| 2 | TPE | -0.837 / -0.837 / -0.339 | -2.144 | trial 0, the analytic design | 166.9 |
+| 2 | DE | -1.303 / -1.303 / -1.303 | -1.741 | trial 30 | 160.2 |
+
+The winners' columns of run 2 come from `refine.milestones` over each run's trial record. Both runs drew the same trials (TPE's first 26 and DE's 33), because the fix moved no trial's least margin, only the model rows beneath it and the choice of the winner. The analytic design scores -2.144, limited by the saving (-11.4 % over the 40 vectors). Each optimiser's best
+least margin came from trials that trade the handshake for the saving. TPE's best (trial 24, -0.339) saved
+20.1 % with 0.877 correlation, but failed ff by 152 ns. DE's best (trial 4, -1.303) failed tt by 971 ns and ff
+by 267 ns. Across both runs, every trial that saved more than 10 % lost the handshake at ff, by 152 to 669 ns, as
+the sensor study found (What holds ff).
+
+DE's winner, trial 30, keeps every row that the analytic design meets on the schematic:
+
+| figure (schematic, tt) | analytic (trial 0) | trial 30 |
+|---|---|---|
+| design | amplifier 0, 12 fingers, bleeder, `mres` x 2, Cmono 8.2 um, 1.5 us | amplifier 10 (mp2 4 x 4 / 0.5, mn2 2 x 4 / 0.5, pair / 4), 6 fingers, bypass, `mres` x 5, `mzero` L 0.5 um, Cmono 7.4 um, delays 190 / 130 ns, widths 250 / 200 ns, 1.75 us |
+| 40 vectors | 100 %, 0.857, -11.4 % | 100 %, 0.691, -7.4 % |
+| 200 vectors | 100 %, 0.858, -12.04 % | 100 %, 0.699, -8.32 % |
+| handshake at tt and ff | 1748 and 138 ns | 1355 and 24 ns |
+| startup, gain, iq | 3.29 us, 19.95 dB, 21.2 nA | 3.57 us, 19.10 dB, 12.3 nA |
+| margin the tool's spread asks | 4165 ns | 1547 ns |
+| sensor_penalty, cycle_ratio, saving_ratio | 1.98, 3.01, -0.187 | 1.72, 2.79, -0.114 |
+| t_req line | 3379 ns + 0.512 t_comp | 3002 ns + 0.396 t_comp |
+
+The 200 vectors are `python -m solvesense trial ... --count 200` on the schematics. The whole `signoff run` of
+trial 30 (in a copy of the project with the design-file fault patch moved to its 7.4 um) gave, on the extracted
+`cdet`:
+
+| row | trial 30 | committed design |
+|---|---|---|
+| vectors at tt | 100 %, 0.653, -46.40 % | 100 %, 0.911, -35.44 % |
+| handshake_margin | 2023.2 ns at tt, 61.8 ns at ff | 2306.5 and 79.1 ns |
+| handshake_margin_mismatch | 937.6 ns worst, 10 of 10 met | -346.2 ns, 1 of 10 negative |
+| amp_gain_mismatch | 10.74 dB (sample 7), 1 of 30 under 12 dB | 16.10 dB |
+| startup, amp_gain, quiescent | 7.66 us, 17.50 dB, 12.3 nA | 3.53 us, 17.58 dB, 21.2 nA |
+| model ratios | 1.19, 0.948 | 1.23, 0.976 |
+| sensor_penalty, cycle_ratio, saving_ratio | 1.58, 3.26, -0.709 | 1.98, 3.49, -0.585 |
+| area | 2795.8 um2 | 3254.8 um2 |
+
+Trial 30 meets the handshake under mismatch, which no design before it did, but it loses amp_gain_mismatch and
+its saving falls 11 points further below the row. Its least margin on the extracted layout is therefore lower than
+the analytic design's, and the analytic design stays. Three findings come out of the runs.
+
+- The saving moves by 28 to 38 points from the schematic to the extracted layout (-12.0 to -35.4 % for the analytic
+  design, -8.3 to -46.4 % for trial 30, both over the 200 vectors). The schematic trials rank designs by a figure
+  that extraction reorders, so the refinement's saving is only a guide.
+- The tool's room arithmetic ranked trial 30's amplifier above the analytic one (+0.125 against -0.038), while
+  the samples put it below (10.74 against 16.10 dB at worst). The refinement should weigh a handful of fixed
+  mismatch samples of the ac bench's transient instead.
+- The tool's spread arithmetic asked trial 30 for 1547 ns of margin and found 1355 ns, and its ten samples all
+  passed, with the least at 937.6 ns. A slower switch and a short idle Request (1000 ns) narrowed the spread, as
+  the arithmetic predicted.
