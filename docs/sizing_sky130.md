@@ -925,6 +925,10 @@ trial 30 (in a copy of the project with the design-file fault patch moved to its
 | sensor_penalty, cycle_ratio, saving_ratio | 1.58, 3.26, -0.709 | 1.98, 3.49, -0.585 |
 | area | 2795.8 um2 | 3254.8 um2 |
 
+DRC, LVS and extraction passed. Of the faults, the LVS entry was caught, and the two spec entries ran no draw,
+as with the committed design. The run ended SIGNOFF FAIL, because amp_gain_mismatch failed and the pending row
+of handshake_margin_mismatch/schematic no longer did.
+
 Trial 30 meets the handshake under mismatch, which no design before it did, but it loses amp_gain_mismatch and
 its saving falls 11 points further below the row. Its least margin on the extracted layout is therefore lower than
 the analytic design's, and the analytic design stays. Three findings come out of the runs.
