@@ -223,7 +223,7 @@ def main(argv=None):
     tune.add_argument("--count", type=int, default=40, help="vectors of the draw in each trial's vectors run")
     tune.add_argument("--journal", help="optuna's journal file; default journal.log in the run folder")
     tune.add_argument("-f", "--folder", default="build/refine")
-    tune.add_argument("-o", "--output", required=True, help="the design file of the best trial")
+    tune.add_argument("-o", "--output", required=True, help="the design file of the winning trial")
     tune.set_defaults(run=_refine)
     paper = commands.add_parser("table1", help="Table I of the paper beside the model and the schematic, "
                                                "over Ccouple and Cload")

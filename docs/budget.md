@@ -105,4 +105,6 @@ spec faults run again, each adds a draw at tt.
 The Table I report (`make build/sky130/table1.md`) runs 18 .op and .ac decks on the schematic, about 4.6 s each
 alone, or 43 to 56 s of wall time on its two workers. Its tests (`tests/test_table1.py`) and the refinement's
 (`tests/test_refine.py`, with stand-in bench runs) take about 10 and 45 s. The refinement itself stays outside CI:
-200 simulations took 160.2 core-minutes with DE and about 140 with TPE (Refinement in `docs/sizing_sky130.md`).
+200 simulations took 160.2 core-minutes with DE and 166.9 with TPE (run 2 of Refinement in
+`docs/sizing_sky130.md`). The whole `.ci/run` on a clean clone with an empty HOME took 692 s at commit 3fc0d90,
+with 26.9 core-minutes of user time and 0.6 of system time, 421 unit tests among them.
