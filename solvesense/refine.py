@@ -239,8 +239,7 @@ def _deck(design_path, folder, name):
     from . import spice
     design = load_design(design_path)
     write_netlist(design, folder / "cdet.spice")
-    header = spice.model_header(design["kit"]) + ".param vdd=0.4\n" + \
-        f".include {(folder / 'cdet.spice').resolve()}\n"
+    header = spice.schematic_header(design["kit"], [folder / "cdet.spice"])
     deck = (Path(__file__).resolve().parents[1] / "benches" / name).read_text().split("\n", 1)
     return design, spice.run(deck[0] + "\n" + header + deck[1], folder, name)
 

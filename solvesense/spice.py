@@ -17,6 +17,13 @@ def model_header(kit, corner="tt"):
     return f".lib {kit_file(kit, 'models')} {corner}\n"
 
 
+def schematic_header(kit, netlists, corner="tt"):
+    """The models, the supply parameter and the netlists of a deck on the schematics."""
+    from .physics import VDD
+    includes = "".join(f".include {Path(netlist).resolve()}\n" for netlist in netlists)
+    return model_header(kit, corner) + f".param vdd={VDD}\n" + includes
+
+
 def run(deck, folder, name="run.sp"):
     """Run a deck in batch mode in folder and return its standard output."""
     folder = Path(folder)

@@ -129,7 +129,7 @@ def spice_point(design, side, pair, folder):
         raise MeasureError(f"{netlist}: no single end of the cdet subcircuit to put Cload before")
     netlist.write_text(text.replace(".ends cdet\n", f"Cload amp_out VSS {pair[1]:g}f\n.ends cdet\n"))
 
-    header = spice.model_header(design["kit"]) + ".param vdd=0.4\n" + f".include {netlist}\n"
+    header = spice.schematic_header(design["kit"], [netlist])
     spice.run(DECK.format(ccouple=pair[0], cload=pair[1], header=header), folder, "ac.sp")
     rows = read_columns(folder / "ac.txt", 2)
     figures = _band([row[0] for row in rows], [row[1] for row in rows], pair)

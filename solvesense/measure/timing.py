@@ -45,8 +45,7 @@ def schematic_setup(design_path, load_path, corner, folder):
     design, load = load_design(design_path), load_design(load_path)
     write_netlist(design, folder / "cdet.spice")
     write_netlist(load, folder / "rca8.spice")
-    header = spice.model_header(design["kit"], corner) + f".param vdd={VDD}\n"
-    header += f".include {(folder / 'cdet.spice').resolve()}\n.include {(folder / 'rca8.spice').resolve()}\n"
+    header = spice.schematic_header(design["kit"], (folder / "cdet.spice", folder / "rca8.spice"), corner)
     return setup_from(design_path, load_path, corner, VDD, header)
 
 
