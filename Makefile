@@ -23,11 +23,11 @@ build/%/cdet.spice: design/cdet_%.toml $(SOURCES) $(VENV)/installed
 build/%/rca8.spice: design/rca8_%.toml $(SOURCES) $(VENV)/installed
 	$(PYTHON) -m solvesense netlist $< -o $@
 
-# the sensor study's report: the sizing model beside the committed sweep (docs/sensor_cost_<kit>.md is a copy)
+# the sensor study's report: the sizing model beside the committed sweep (doc/sensor_cost_<kit>.md is a copy)
 build/%/sensor_cost.md: design/targets_%.toml tests/cases/sensor_sweep_%.tsv $(SOURCES) $(VENV)/installed
 	$(PYTHON) -m solvesense study $< --simulated tests/cases/sensor_sweep_$*.tsv -o $@
 
-# Table I of the paper beside the model and the schematic over Ccouple and Cload (docs/table1_<kit>.md is a copy)
+# Table I of the paper beside the model and the schematic over Ccouple and Cload (doc/table1_<kit>.md is a copy)
 build/%/table1.md: design/cdet_%.toml tests/fixtures/table1_paper.tsv $(SOURCES) $(VENV)/installed
 	$(PYTHON) -m solvesense table1 design/cdet_$*.toml --paper tests/fixtures/table1_paper.tsv -f build/$*/table1 -o $@
 

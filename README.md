@@ -25,8 +25,19 @@ file, whose given devices and choices say where they came from:
     .venv/bin/python -m solvesense characterise sky130      # refit solvesense/kits/sky130.toml
     .venv/bin/python -m solvesense size design/targets_sky130.toml -o design/cdet_sky130.toml
 
-The tool prints each bound with its margin. A row that no candidate can meet stops it with the row's name and
-writes nothing. `docs/sizing_sky130.md` explains the bounds and the choices.
+The tool prints each bound with its margin. Some bounds stop it and others only rank the candidates.
+
+| bound | where it is missed |
+|---|---|
+| amp_gain (peak gain with its margin), the band's low and high corners, ccouple, quiescent, startup | no amplifier candidate meets all of them: the tool stops with the bound that the nearest candidate misses |
+| the size of Ccouple | no square MIM of at least the kit's least width stays within the ccouple row: the tool stops |
+| the sensor's dip against hold_mv | no finger count's dip is lifted to hold_mv by the chosen amplifier's gain after its margin: the tool stops |
+| amp_gain_mismatch (room of the closed `amp_out` less 3 sigma of the trip point and the drift) | ranks only: the most room first, then the higher gain, then the lower current, and a negative margin is printed (-5.466 mV for the committed design) |
+| sensor_penalty | ranks only, among the finger counts that hold the dip |
+| the width spread and the aimed t_req line | printed only |
+
+A stop gives the bound's name and a non-zero exit, and writes nothing. `doc/sizing_sky130.md` explains the bounds
+and the choices.
 
 The load of the benches is `rca8`, an 8-bit ripple-carry adder of mirror full adders, written from
 `design/rca8_sky130.toml`. The vectors bench runs 200 fixed-seed operand pairs from `tests/cases/vectors.txt`,
@@ -46,7 +57,7 @@ on the schematics are
     .venv/bin/python -m solvesense handshake design/cdet_sky130.toml -f build/trial/NAME [--launch NS]
     .venv/bin/python -m solvesense startup design/cdet_sky130.toml -f build/trial/NAME
 
-and `docs/benches.md` gives every bench's rules.
+and `doc/benches.md` gives every bench's rules.
 
 The sensor's cost against the amplifier's gain (Section III of the paper) is a study that gates nothing.
 `solvesense size` predicts the sensor's drop and penalty at each finger count from the adder's current, which
@@ -54,7 +65,7 @@ The sensor's cost against the amplifier's gain (Section III of the paper) is a s
     .venv/bin/python -m solvesense ripple design/rca8_sky130.toml [--corner ff]
 
 measures. The study's schematic runs and its report (`make` writes `build/sky130/sensor_cost.md`, and
-`docs/sensor_cost_sky130.md` is a copy) come from
+`doc/sensor_cost_sky130.md` is a copy) come from
 
     .venv/bin/python -m solvesense sweep DESIGN... --fingers 6 12 24 48 96 --jobs 3 -o tests/cases/sensor_sweep_sky130.tsv
     .venv/bin/python -m solvesense study design/targets_sky130.toml --simulated tests/cases/sensor_sweep_sky130.tsv -o FILE
@@ -70,11 +81,11 @@ the least margin over the rows, each margin taken over its limit, and it fails w
 own folder under `-f` and one ngspice thread. TPE keeps its study in `journal.log` there (or `--journal FILE`), so a
 stopped run resumes, and several machines on a shared file system can work on one study. `FILE` gets the winner's
 design, the best trial among those that meet every row that the analytic design meets. It replaces
-`design/cdet_sky130.toml` only after the 200 vectors and a whole `signoff run` confirm it (`docs/sizing_sky130.md`,
+`design/cdet_sky130.toml` only after the 200 vectors and a whole `signoff run` confirm it (`doc/sizing_sky130.md`,
 Refinement).
 
 The paper's Table I (`tests/fixtures/table1_paper.tsv`) is set beside the tool's model and the schematic over the
-same Ccouple and Cload values in `build/sky130/table1.md`, which `make` writes and `docs/table1_sky130.md` copies.
+same Ccouple and Cload values in `build/sky130/table1.md`, which `make` writes and `doc/table1_sky130.md` copies.
 The report gates nothing.
 
 ## Sign-off
@@ -103,5 +114,5 @@ diffusion and tap as gate, source or drain, and bulk.
 | `design/` | sizing targets and the design files that the tool writes, one a kit |
 | `benches/` | ngspice decks of the benches |
 | `signoff/` | configurations, locked limits, the pending list |
-| `docs/` | sizing notes, bench rules, review table |
+| `doc/` | sizing notes, bench rules, the CI budget, study reports, the design review's table (`design_review.rst`) |
 | `tests/` | unit tests, `cases/` (own inputs), `fixtures/` (taken from elsewhere), `faults/` (patches) |

@@ -1,7 +1,20 @@
-# CI budget on SKY130
+# CI budget
 
-CI must end within 60 minutes on 2 cores with both kits, so one kit may take at most 60 core-minutes. The table
-holds what one `signoff run signoff/cdet_sky130.toml` measured on this sizing (run of 2026-12-22 on the working tree
+CI must end within 60 minutes on a 2-core machine that may run at half the speed of ours. That is 120
+core-minutes of the slower machine, or 60 core-minutes as we measure them (user time of `.ci/run` on our 8-core
+machine), for both kits together. SKY130 may take 30 of them and SG13G2 the other 30, each with its own builds,
+benches and faults. The unit tests are booked with SKY130. The plan aims at 45 minutes, about 22 core-minutes a
+kit, and SKY130 alone is already over that aim.
+
+The clean-clone `.ci/run` of commit 45b7f51 (empty HOME, 8-core machine) took 568 s of wall time and 24.6
+core-minutes of user time, SIGNOFF OPEN with 422 unit tests, and a review run of the same commit measured 27. The
+extracted `rca8` of the next step enlarges every transient of the vectors, handshake and startup benches and must
+come out of the 3 to 5 core-minutes left in SKY130's share, by the maximum step and the saved nodes. SG13G2 starts
+with its whole 30, against a vectors period that follows VLOG's recovery rather than its carry (R42).
+
+## SKY130 at commit aa12321
+
+The table holds what one `signoff run signoff/cdet_sky130.toml` measured on this sizing (run of 2026-12-22 on the working tree
 that became commit aa12321, its iq bench then still loaded with `rca8`), read from the run folders under `build/signoff/cdet_sky130/`. Seconds are wall seconds of one ngspice or
 tool process, each on one thread. The machine had 8 cores and ran other simulations at the same time, so the
 figures are upper bounds rather than exact.
@@ -54,7 +67,7 @@ startup bench 1.1, against the plan's estimate of 28 for both.
 
 That whole run took 1,324 core-seconds of user time (22 core-minutes; less than the table's sum, whose wall
 seconds count processes that shared the cores) and 5 min 24 s of wall time; with the unit
-tests (about 1.2 core-minutes) and the builds, a kit stays within 25 of its 60 core-minutes. The whole `.ci/run`
+tests (about 1.2 core-minutes) and the builds, SKY130 took about 25 core-minutes. The whole `.ci/run`
 on a clean clone with an empty HOME took 371 s at commit 7a5f296 and 392 s at commit d9cdfbf, whose unit tests
 (now with the sizing tool's and the characterisation's) took 89 s.
 
@@ -75,7 +88,7 @@ Hazards) is expected to bring it down to a few microseconds, and the period with
 
 The whole `signoff run` at commit beb3d9f took 10 min 28 s of wall time and 32.8 core-minutes of user time, against
 22 before the launch rule. With the unit tests, now with the second simulations of
-`tests/test_second_simulations.py`, and the builds, a kit stays within 40 of its 60 core-minutes. Since commit
+`tests/test_second_simulations.py`, and the builds, SKY130 took about 40 core-minutes, over its share of 30. Since commit
 bdf823e the ideal-supply pre-run repeats until its carry settles to 1 %. In the clean-clone CI at commit a2759a4 that
 took three runs at both corners, 19 s at tt and 50 s at ss in all, and the whole `.ci/run` took 854 s with 265 unit
 tests in 246 s.
@@ -106,5 +119,5 @@ The Table I report (`make build/sky130/table1.md`) runs 18 .op and .ac decks on 
 alone, or 43 to 56 s of wall time on its two workers. Its tests (`tests/test_table1.py`) and the refinement's
 (`tests/test_refine.py`, with stand-in bench runs) take about 10 and 45 s. The refinement itself stays outside CI:
 200 simulations took 160.2 core-minutes with DE and 166.9 with TPE (run 2 of Refinement in
-`docs/sizing_sky130.md`). The whole `.ci/run` on a clean clone with an empty HOME took 692 s at commit 3fc0d90,
+`doc/sizing_sky130.md`). The whole `.ci/run` on a clean clone with an empty HOME took 692 s at commit 3fc0d90,
 with 26.9 core-minutes of user time and 0.6 of system time, 421 unit tests among them.

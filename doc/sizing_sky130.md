@@ -298,7 +298,7 @@ A second simulation placed the full carry as the first trigger at a fixed time a
 and passed at 22 us with 18 ns of margin. The true valid time therefore lies between 18 and 22 us, and the bench's
 27.17 us, the first launch after it, agrees. That sweep was a scratch script. Its committed form,
 `tests/test_second_simulations.py`, repeats each of the bench's confirmations as a full carry at a fixed time in a deck
-of its own (`docs/benches.md`, Startup bench).
+of its own (`doc/benches.md`, Startup bench).
 
 The inner nets show the cause. The bench's own deck of that run, with `amp_in`, `amp_out` and `mono_n2` saved as
 well and stopped at 80 us, gave:
@@ -510,7 +510,7 @@ width by microseconds (R2).
 ## Saving under the launch rule
 
 The vectors bench now holds every edge of the draw at least the design's least launch delay (12 us) after the REQ
-rise before it (R21, `docs/benches.md`). Its period at tt grew from 9820 ns to 17800 ns. A Request of the draw then
+rise before it (R21, `doc/benches.md`). Its period at tt grew from 9820 ns to 17800 ns. A Request of the draw then
 ended 460 ns later than the ripples' longest, and the draw ran again at 18710 ns. On the committed design (extracted
 `cdet`, schematic of `rca8`, `signoff run` on the tree of commit ab41be2) the three rows read:
 
@@ -647,7 +647,7 @@ ns at 1.5 us, so the design file keeps 3 us.
 ### Gain under mismatch
 
 amp_gain_mismatch is now read from the ac bench's transient, which opens the switch and drives VLOG with a 1 mV sine
-at the band's centre (`docs/benches.md`). At tt without mismatch it reads 17.28 dB against 17.57 dB from the .ac at
+at the band's centre (`doc/benches.md`). At tt without mismatch it reads 17.28 dB against 17.57 dB from the .ac at
 its peak on the extracted layout, and `tests/test_measure_ac.py::test_sensing_gain_against_the_ac_sweep` holds it
 within 1 dB of the .ac at the same frequency on the schematic (19.64 against 19.95 dB when written). The fitted
 period starts a quarter period after the opening, because the opening kick (about 9 mV on the extracted layout)
@@ -727,7 +727,7 @@ With the committed amplifier (19.37 dB predicted, 16.37 dB after the margin) and
 | 96 | 5.8 | 5.3 | 1.140 | 23.54 | -7.17 |
 
 With the bleeder the dip peaks near 12 fingers: a narrower sensor idles so low that the ripple adds little. A wider
-one drops less at both the idle and the ripple current. The sweep of `docs/sensor_cost_sky130.md` sets these beside
+one drops less at both the idle and the ripple current. The sweep of `doc/sensor_cost_sky130.md` sets these beside
 the simulated figures for three amplifier and VLOG choices. The model reads the penalty about 10 % low against
 the simulations with the bypass (1.144 against 1.249 at 48 fingers, 1.254 against 1.385 at 24), and 15 % low with the
 bleeder (2.245 against 2.64 at 6 fingers). The fit is extrapolated below its lowest gate bias (50 mV) there, and the
