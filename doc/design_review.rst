@@ -313,8 +313,8 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
      - medium
      - Every trial netlist carries the layout's wiring per net, and the committed design's trial must give
        ``signoff``'s t_req vector for vector before a sizing is trusted.
-     - A test that the committed design's trial gives the extracted run's mean Request within 1 %. Not built
-       (step 6).
+     - A test that the committed design's trial gives the extracted run's mean Request within 1 %. Not built:
+       ``plan:faithful_trials`` (step 6).
    * - R33 The halved Cmono hides in the slack that ff leaves at tt
      - ``signoff`` runs a spec fault only where its row passes without it, and on the schematic load the halved
        Cmono gives 100 % after settling, because the idle Request that holds ff is about twice what tt needs.
@@ -351,8 +351,8 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
        ``signoff`` runs the low corner of both, so the trial's ff margin read 256.7 ns against signoff's 79.1 ns.
      - medium
      - The trial commands take each corner's model header exactly as ``signoff`` writes it.
-     - A test that holds the trial's ff handshake of the committed design to signoff's within a few ns. Not built
-       (step 6).
+     - A test that holds the trial's ff handshake of the committed design to signoff's within a few ns. Not built:
+       ``plan:faithful_trials`` (step 6).
    * - R38 The leakage replica alone cannot give the ff hold that the saving needs
      - A 10 % saving asks the ff idle to fall by 234 to 330 ns, and the ideal stand-in gained 50 to 150 ns, since
        the replica leaves the tt/ff ratio of the idle widths unchanged.
