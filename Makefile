@@ -9,7 +9,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 SOURCES := $(wildcard solvesense/*.py solvesense/kits/*.toml)
 LAYOUT_SOURCES := $(SOURCES) $(wildcard solvesense/layout/*.py)
 
-all: $(foreach kit,$(KITS),build/$(kit)/cdet.spice build/$(kit)/cdet.gds build/$(kit)/rca8.spice \
+all: $(foreach kit,$(KITS),build/$(kit)/cdet.spice build/$(kit)/cdet.gds build/$(kit)/rca8.spice build/$(kit)/rca8.gds \
      build/$(kit)/sensor_cost.md build/$(kit)/table1.md)
 
 $(VENV)/installed: pyproject.toml
@@ -32,6 +32,9 @@ build/%/table1.md: design/cdet_%.toml tests/fixtures/table1_paper.tsv $(SOURCES)
 	$(PYTHON) -m solvesense table1 design/cdet_$*.toml --paper tests/fixtures/table1_paper.tsv -f build/$*/table1 -o $@
 
 build/%/cdet.gds: design/cdet_%.toml $(LAYOUT_SOURCES) $(VENV)/installed
+	$(PYTHON) -m solvesense layout $< -f build/$*
+
+build/%/rca8.gds: design/rca8_%.toml $(LAYOUT_SOURCES) $(VENV)/installed
 	$(PYTHON) -m solvesense layout $< -f build/$*
 
 test: all

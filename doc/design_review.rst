@@ -3,8 +3,9 @@ Design review
 
 The table holds the result of the design review of the plan ("Design review of the completion detector plan"):
 findings R1 to R42 and the four cases of its second reading, one row each. The status figures come from the
-``signoff run`` in the clean-clone CI of commit 45b7f51 (extracted ``cdet``, schematic ``rca8``, SIGNOFF OPEN),
-unless a cell names another run. That run's design is the committed one.
+``signoff run`` in the clean-clone CI of commit NEWCI (extracted ``cdet`` and ``rca8``, SIGNOFF OPEN), unless a
+cell names another run. That run's design is the committed one. Figures "on the schematic load" come from the CI
+of commit 45b7f51, the same design with the schematic of ``rca8``.
 
 Severity is high where the Request's safety or a binding row is at stake, medium for a figure, a budget or a
 proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budget notes" is *CI budget*, and
@@ -36,17 +37,20 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
        built.
      - handshake_margin_mismatch, amp_gain_mismatch over 30 samples,
        ``tests/test_size.py::test_offset_at_amp_out_against_30_mismatch_samples``. amp_gain_mismatch met at
-       16.10 dB (sample 13). handshake_margin_mismatch missed at -346.2 ns (sample 3, 1 of 10 negative), in
-       ``signoff/pending``, with attempts M1 to M3 (sizing notes, Auto-zero).
+       16.10 dB (sample 13). handshake_margin_mismatch missed at -3085.2 ns (sample 8, 10 of 10 negative), where
+       the nominal margin is already negative (R3), and at -346.2 ns (sample 3, 1 of 10) on the schematic load,
+       in ``signoff/pending``, with attempts M1 to M3 (sizing notes, Auto-zero).
    * - R3 Back-to-back triggers
      - In a 4-phase pipeline the next operands arrive while ``mono_n2`` is above VDD and VLOG is low, so the next
        pulse is shorter, and a bench with a long fixed period never sees it.
      - high
      - The handshake bench launches each operand set a set delay after REQ rises, on a committed sequence (long
        after long, long after short, no change after long).
-     - handshake_margin and one_pulse at tt and ff, ``tests/test_measure_handshake.py``. Met on the schematic load
-       at the 1.5 us launch delay: 2306.5 ns at tt and 79.1 ns at ff, no pulse errors. The rows' own items wait
-       for the layout of ``rca8`` (``signoff/pending``).
+     - handshake_margin and one_pulse at tt and ff, ``tests/test_measure_handshake.py``. one_pulse met.
+       handshake_margin missed at -3077.4 ns at tt and -1103.3 ns at ff, in ``signoff/pending``: computations
+       that one operand bit starts draw too little current to hold ``mres`` off, and the extracted adder's carry
+       outlasts the idle width (sizing notes, Extracted load, with attempts E1 to E4). Met on the schematic load
+       at 2306.5 and 79.1 ns.
    * - R4 one_pulse at SS and the trigger width
      - one_pulse was binding at SS, a stretch corner, and a trigger as short as a gate delay falls below the latch
        time of the NOR2 and inverter loop at ss, so pulses go missing.
@@ -85,9 +89,8 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
      - The startup bench has its own trigger spacing and prints its resolution. The sizing bounds the closed
        loop's settling after VLOG's creep.
      - startup, ss_startup, ``tests/test_measure_startup.py``,
-       ``tests/test_size.py::test_startup_row_just_below_the_settling_fails``. Met on the schematic load: 3.53 us
-       at tt (resolution 2.52 us); the row's own item waits for the layout of ``rca8``. ss_startup (stretch)
-       missed at 990.7 us.
+       ``tests/test_size.py::test_startup_row_just_below_the_settling_fails``. Met: 11.52 us at tt (resolution
+       4.53 us), and 3.53 us on the schematic load. ss_startup (stretch) missed at 2007.6 us.
    * - R9 A refinement run did not fit an issue
      - 200 refinement simulations of the 200-vector bench cost about 27 core-hours a kit.
      - medium
@@ -110,8 +113,8 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
      - The layout patch runs against request_after_settle and LVS, and a second patch halves Cmono in the design
        file against request_after_settle alone.
      - Three ``[[fault]]`` entries in ``signoff/cdet_sky130.toml``, run whole in CI. The LVS entry is caught
-       (``Xcmono`` area 67.24 in the schematic against 33.178 in the layout). Both spec entries catch nothing while
-       request_after_settle's own item waits for the layout of ``rca8`` (R14, R33), and are in ``signoff/pending``.
+       (``Xcmono`` area 67.24 in the schematic against 33.178 in the layout). Both spec entries are caught, at
+       90.5 % after settling against 99 % (R33).
    * - Case 1 Margin after a cut-off addition
      - The next launch follows REQ, so an early REQ hides the unfinished outputs and t_comp reads a positive
        margin.
@@ -131,14 +134,16 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
      - The handshake sequence runs at the least launch delay of the design, twice it and VLOG's recovery time, and
        the worst is reported.
      - ``test_summary_takes_the_worst_across_launch_delays``. Built: the least launch delay is 1.5 us
-       (``launch_min_ns``). At tt 2306.5 ns at 1.5 us and 2459.3 ns at 3 us, with VLOG's recovery (1464 ns) below
-       the least delay, so the third launch runs at 1.5 us. At ff 80.5 and 79.1 ns.
+       (``launch_min_ns``). At tt -1587.3 ns at 1.5 us, -3077.4 ns at 3 us and -2771.7 ns at VLOG's recovery of
+       2695.4 ns, which now exceeds the least delay. At ff -1101.4 and -1103.3 ns, with the third launch at 1.5 us
+       (recovery 405.3 ns). On the schematic load 2306.5 and 2459.3 ns at tt, 80.5 and 79.1 ns at ff.
    * - Case 4 Startup with short computations
      - The early triggers are short computations, so a pulse shortened during the bias creep passes unseen.
      - high
      - A fresh run whose first trigger, at the reported time, is the full carry confirms valid_after_us, which
        moves later until it passes.
-     - ``tests/test_measure_startup.py``. Built: at tt two confirmations moved the time from 1.00 to 3.53 us.
+     - ``tests/test_measure_startup.py``. Built: at tt four confirmations moved the time from 1.00 to 11.52 us
+       (two, to 3.53 us, on the schematic load).
    * - R12 A trigger paired with the wrong REQ edge
      - A trigger that gave no pulse was timed to the next vector's REQ rise and counted late, and a Request running
        past the next operand edge left that vector with the previous pulse's tail as its t_req.
@@ -153,16 +158,17 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
      - high
      - worst_comp_ns is the greater of the pre-run's full carry and the draw's longest t_comp, both printed.
      - ``test_draw_without_the_full_carry_uses_the_pre_run``, ``test_draw_longer_than_the_pre_run``. Built: at tt
-       the pre-run's 3689.6 ns against the draw's 3651.7 ns.
+       the pre-run's 8463.6 ns against the draw's 8306.2 ns.
    * - R14 Halved Cmono not caught while the amplifier switches mres off
      - At high gain ``mres`` is nearly off through a computation, so the Request ends one idle width after the
        activity, and a halved Cmono still leaves every t_req above its t_comp.
      - medium
      - The Request must depend on Cmono tightly. The patch is run on the schematic over the 200 vectors before the
        entries land, an uncaught entry is listed, and the design is never weakened to catch it.
-     - The three fault entries, and the tables of the sizing notes (Halved Cmono, Sensor cost). Missed: with the
-       committed design at 3 us the halved Cmono gave 100 % after settling on the extracted ``cdet``
-       (``signoff sim`` vectors in a copy with the patch). Both spec entries are in ``signoff/pending``.
+     - The three fault entries, and the tables of the sizing notes (Halved Cmono, Sensor cost). Built: on the
+       extracted load both spec entries are caught at 90.5 % after settling (R33). On the schematic load the
+       halved Cmono gave 100 %, at 3 us on the extracted ``cdet`` (``signoff sim`` vectors in a copy with the
+       patch).
    * - R15 Startup triggers closer than the Request delay
      - With an idle Request of 1.9 us, triggers every 1.5 us fall while REQ is still low, so valid_after_us never
        settles within 20 us on a block that works.
@@ -176,8 +182,8 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
      - medium
      - The maximum step is 1 % of the corner's full carry, each bench saves only the nodes it measures, the
        handshake runs at three fixed launch delays, and each fault remakes only what its patch touches.
-     - Budget notes. From the run folders of the CI of 45b7f51 (file times, upper bounds): handshake 10.6
-       core-minutes with its ten samples, startup 1.4, vectors at tt and ss 4.2, faults 3.5. The refinement stays
+     - Budget notes. From the run folders of the CI of NEWCI (file times, upper bounds): handshake BUDGET_HS
+       core-minutes with its ten samples, startup BUDGET_SU, vectors at tt and ss BUDGET_VE, faults BUDGET_FA. The refinement stays
        outside CI.
    * - R17 VLOG drift moves amp_out between vectors
      - VLOG took several microseconds to recover, and the drift moved ``amp_out`` by up to 100 mV between vectors
@@ -185,8 +191,9 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
      - high
      - The vectors bench keeps its fixed order, the handshake sequence holds long after long and long after short,
        and the auto-zero resets ``amp_out`` at each REQ rise.
-     - The vectors and handshake benches. Built: the least launch delay is 1.5 us, where the handshake keeps
-       2306.5 ns at tt and 79.1 ns at ff. The tool gives the drift over the idle width as 36.9 mV sigma.
+     - The vectors and handshake benches. Built: the least launch delay is 1.5 us. On the schematic load the
+       handshake kept 2306.5 ns at tt and 79.1 ns at ff there. The extracted load misses it for another cause
+       (R3). The tool gives the drift over the idle width as 36.9 mV sigma.
    * - R18 The worst case taken from the rising full carry alone
      - The falling full ripple took 5.4 us against 3.6 us for the rising one on the probe adder and gave an early
        Request while every vectors row passed on random vectors.
@@ -219,8 +226,8 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
      - Every edge of the draw comes at least the launch rule (the greater of ``launch_min_ns`` and VLOG's
        recovery) after the previous REQ rise, and the period is the greater of twice the full carry and the
        longest pre-run t_req plus that rule.
-     - ``solvesense/measure/timing.py``, ``tests/test_launch_rule.py``. Built: period 8350 ns at tt, least gap
-       2152.7 ns against a 1500 ns rule.
+     - ``solvesense/measure/timing.py``, ``tests/test_launch_rule.py``. Built: period 16,930 ns at tt, least gap
+       8445.1 ns against a 2695.4 ns rule (VLOG's recovery).
    * - R22 The timing rows hold only at the nominal point
      - Ten mismatch samples of a fresh draw gave 31.5 to 100 % after settling, correlation -0.63 to 0.91 and
        saving -82 to 72 %, because the idle width moves about 3 % a millivolt of the gate of ``mres``.
@@ -229,8 +236,8 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
        in the sizing tool.
      - handshake_margin_mismatch, ``tests/test_size.py::test_width_spread_by_hand`` and
        ``test_drift_over_the_idle_width_by_hand``, and the ten-sample vectors study, which gates nothing. Missed:
-       -346.2 ns at sample 3. The tool's width spread is 50.3 % sigma and asks 4165 ns of nominal margin against
-       2306.5 ns. The ten-sample study ran on the 6-finger design only (none of ten met all three rows, sizing
+       -3085.2 ns at sample 8 (-346.2 ns at sample 3 on the schematic load). The tool's width spread is 50.3 %
+       sigma and asks 4452 ns of nominal margin on the extracted full carry, against -3077.4 ns. The ten-sample study ran on the 6-finger design only (none of ten met all three rows, sizing
        notes, Vectors under mismatch).
    * - R23 The amplifier idles at one point and senses towards another
      - Closed, ``amp_out`` sits at the inverter's trip point while the pair puts the open point 45 mV lower, so
@@ -255,8 +262,12 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
      - The design file gives the trigger delay per corner, scaled by the logic's own full carry, and the handshake
        bench prints the opening against the kick's end and the dip's start.
      - ``tests/test_size.py::test_trigger_delay_follows_the_logic_by_hand``,
-       ``tests/test_measure_handshake.py``. Built: 150, 540 and 60 ns at tt, ss and ff. At ff the switch opens at
-       100.3 ns, after the kick (66.4 ns) and the earliest dip (5.8 ns), and the margin holds at 79.1 ns.
+       ``tests/test_measure_handshake.py``. Built: 150, 540 and 60 ns at tt, ss and ff. On the schematic load the
+       switch opened at ff at 100.3 ns, after the kick (66.4 ns). On the extracted load the kick lasts longer and
+       ends after the opening, at 722.2 ns at tt (opening 239.7 to 242.3 ns) and 116.3 ns at ff (99.6 to
+       101.1 ns). Delays of 650 and 90 ns (attempt E5 of the sizing notes, Extracted load) opened it after the kick
+       at ff but left the tt handshake at -3073.7 ns and cost request_after_settle (97 %), so the opening is not
+       what misses the handshake (R3), and the delays stay.
    * - R26 The vectors period trusts the ripples to give the longest Request
      - Under mismatch or on a slow vector a Request can end later than any ripple's, so its successor comes sooner
        than the least launch delay after REQ rises without a word.
@@ -264,7 +275,7 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
      - The bench prints the least gap from a REQ rise to the next edge, repeats once with the shortfall added to
        the period, and then fails with a named error.
      - ``tests/test_launch_rule.py`` (a gap just short, a Request that grows with the period, the failure). Built:
-       least gap 2152.7 ns at tt, no repeat.
+       least gap 8445.1 ns at tt, no repeat.
    * - R27 The mismatch gain is read at the open-loop point
      - The ac bench's operating point with TRIG high is the open-loop point with the offset amplified, so a sample
        idling open above 0.31 V fails though it senses well, and a sample spoiled by R23 passes.
@@ -280,9 +291,9 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
      - The vectors bench repeats its pre-run on an ideal supply and prints sensor_penalty, saving_ratio and
        cycle_ratio, and the sizing tool chooses the sensor's width against the penalty.
      - Hand tables in ``tests/test_measure_vectors.py`` and ``tests/test_peer_run.py``, ``tests/test_size.py``,
-       ``tests/test_ripple.py``, ``tests/test_study.py``. Built: sensor_penalty 1.98, cycle_ratio 3.49 and
-       saving_ratio -0.585 at tt. The 1.5 that step 4 aimed at was missed after three attempts
-       (``plan:sensor_cost``).
+       ``tests/test_ripple.py``, ``tests/test_study.py``. Built: sensor_penalty 2.01, cycle_ratio 1.90 and
+       saving_ratio 0.381 at tt (1.98, 3.49 and -0.585 on the schematic load). The 1.5 that step 4 aimed at was
+       missed after three attempts (``plan:sensor_cost``).
    * - R29 The bleeder fights the bypass
      - With both, VLOG falls from VDD to the bleeder's own point each time the bypass opens, the amplifier takes it
        for a computation, and the correlation falls to 0.3 to 0.5.
@@ -298,7 +309,8 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
      - high
      - The sensor, the amplifier and Cmono are sized at tt and ff together, with the trigger per corner, and the
        refinement's objective holds ff.
-     - handshake_margin and one_pulse at ff. Met on the schematic load at 79.1 ns. Every wide-sensor fast design
+     - handshake_margin and one_pulse at ff. Missed at -1103.3 ns (R3), met on the schematic load at 79.1 ns.
+       Every wide-sensor fast design
        of the sensor study and every refinement trial that saved more than 10 % lost ff.
    * - R31 VLOG's tail delays every Request on SG13G2
      - VLOG refills through the sensor at the adder's leakage, so every Request came 1.9 to 2.8 us after its edge
@@ -309,7 +321,8 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
      - The vectors rows and amp_gain on SG13G2. Not built: ``plan:sg13g2`` (step 7).
    * - R32 The trials do not see the layout's wiring
      - Over the 200 vectors at tt the schematic gives a saving of -12.04 % and the extracted ``cdet`` -35.44 %,
-       all from 46 wiring capacitors, while the trials and the refinement run the bare schematic.
+       all from 46 wiring capacitors, while the trials and the refinement run the bare schematic. The extracted
+       ``rca8`` makes the full carry 2.3 times as long again.
      - medium
      - Every trial netlist carries the layout's wiring per net, and the committed design's trial must give
        ``signoff``'s t_req vector for vector before a sizing is trusted.
@@ -321,8 +334,10 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
      - medium
      - The layout of ``rca8`` comes before the second kit, and the Request at tt must follow Cmono tightly, as a
        design that meets the saving row will. The design is never weakened to catch the fault.
-     - The three fault entries, run whole in CI. Not built: ``plan:rca8_layout`` and both spec entries in
-       ``signoff/pending`` (steps 5 and 6).
+     - The three fault entries, run whole in CI. Built: ``rca8`` is laid out (``solvesense/layout/rca8.py``,
+       ``tests/test_layout_rca8.py``), and on the extracted load the worst computation (8464 ns at tt) outlasts the
+       idle Request (2982 ns), so the halved Cmono gives 90.5 % after settling and both spec entries are caught in
+       the CI of NEWCI.
    * - R34 A threshold stage before mres trades the tail for races (probe)
      - The idle Request tracked the adder and its spread fell to 14 % sigma, but no trial saved 10 % with both
        handshakes (the best -7.8 % over 200 vectors, 7 of 9 mismatch samples negative), because of VLOG's tail at
@@ -344,8 +359,10 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
      - high
      - The sensor's standing current is held from tt to ff (a leakage replica and a bleeder that does not grow at
        ff), together with the speed levers, and the amplifier's lift at ff is raised.
-     - handshake_margin at ff and mean_delay_saving at tt. Not built (step 6): the saving is missed at -35.44 %
-       with 79.1 ns at ff (``signoff/pending``, ``plan:phase2_sensor``).
+     - handshake_margin at ff and mean_delay_saving at tt. Not built (step 6, ``plan:phase2_sensor``): on the
+       extracted load the saving is met at 23.11 % and ff is missed at -1103.3 ns, and a Cmono that holds ff
+       (13 um gives -52.8 ns) leaves 2.42 % of saving (sizing notes, Extracted load). On the schematic load the
+       saving was missed at -35.44 % with 79.1 ns at ff.
    * - R37 The trials' ff is not signoff's ff
      - ``solvesense handshake --corner ff`` takes the kit's ff with typical resistors and capacitors, while
        ``signoff`` runs the low corner of both, so the trial's ff margin read 256.7 ns against signoff's 79.1 ns.

@@ -20,9 +20,10 @@ def _netlist(args):
 
 
 def _layout(args):
-    from .layout.cdet import generate
+    from .layout import cdet, rca8
     design = load_design(args.design)
-    generate(design, Path(args.folder))
+    generator = rca8 if design["cell"] == "rca8" else cdet
+    generator.generate(design, Path(args.folder))
 
 
 def _characterise(args):
@@ -59,7 +60,7 @@ def _startup(args):
 
 def _ripple(args):
     from .ripple import run
-    result = run(args.load, args.corner, Path(args.folder))
+    result = run(args.load, args.corner, Path(args.folder), netlist=args.netlist)
     for supply, row in result["rows"]:
         print(f"supply {supply:g} V: " + " ".join(f"{key} = {value:.4g}" for key, value in row.items()))
     print(f"carry_efold_mv = {result['carry_efold_mv']:.4g}")
@@ -142,9 +143,9 @@ def main(argv=None):
     netlist.add_argument("design")
     netlist.add_argument("-o", "--output", required=True)
     netlist.set_defaults(run=_netlist)
-    layout = commands.add_parser("layout", help="generate the layout of cdet through laygo2 and Magic")
+    layout = commands.add_parser("layout", help="generate the layout of cdet or rca8 through laygo2 and Magic")
     layout.add_argument("design")
-    layout.add_argument("-f", "--folder", required=True, help="build folder; cdet.gds is written there")
+    layout.add_argument("-f", "--folder", required=True, help="build folder; cdet.gds or rca8.gds is written there")
     layout.set_defaults(run=_layout)
     sizing = commands.add_parser("size", help="size cdet from the kit's fit, the limits and the sizing targets")
     sizing.add_argument("targets", help="sizing targets, such as design/targets_sky130.toml")
@@ -189,6 +190,8 @@ def main(argv=None):
                                                 "drop of its supply that e-folds its carry, for the sensor study")
     ripple.add_argument("load", help="the rca8 design file")
     ripple.add_argument("--corner", default="tt")
+    ripple.add_argument("--netlist", help="an extracted rca8, such as `signoff extract` writes, in place of the "
+                                          "schematic")
     ripple.add_argument("-f", "--folder", default="build/ripple")
     ripple.set_defaults(run=_ripple)
     sweep = commands.add_parser("sweep", help="the sensor study's trials: each design at each sensor finger count, "

@@ -86,14 +86,20 @@ def efold_mv(points):
     return -1e3 / slope
 
 
-def run(rca8_toml, corner, folder, supplies=SUPPLIES):
-    """Figures at each supply and the carry's e-fold drop; one ngspice run a supply, in its own folder."""
+def run(rca8_toml, corner, folder, supplies=SUPPLIES, netlist=None):
+    """Figures at each supply and the carry's e-fold drop; one ngspice run a supply, in its own folder.
+
+    netlist: an extracted rca8 in place of the schematic that the design file gives.
+    """
     folder = Path(folder)
     design = load_design(rca8_toml)
     if design["cell"] != "rca8":
         raise MeasureError(f"{rca8_toml} is not an rca8 design file")
-    netlist = folder / "rca8.spice"
-    write_netlist(design, netlist)
+    if netlist is None:
+        netlist = folder / "rca8.spice"
+        write_netlist(design, netlist)
+    elif not re.search(r"^\.subckt rca8 ", Path(netlist).read_text(), re.M | re.I):
+        raise MeasureError(f"{netlist} holds no rca8 subcircuit")
 
     def one(supply):
         label = f"ripple at {supply:g} V"

@@ -239,7 +239,7 @@ def test_budget_without_a_trial(tmp_path, capsys, budget):
 @pytest.mark.parametrize("old, new, message", [
     ("mzero_l = {choices = [0.35, 0.5, 1.0]}", "mzero_l = {choices = [0.1, 0.5]}", "kit's PMOS lengths"),
     ("mzero_l = {choices = [0.35, 0.5, 1.0]}", "mzero_l = {choices = [0.35, 0.502]}", "grid"),
-    ("amplifier = {low = 0, high = 13, step = 1}", "amplifier = {low = 0, high = 14, step = 1}", "candidates"),
+    ("amplifier = {low = 0, high = 4, step = 1}", "amplifier = {low = 0, high = 5, step = 1}", "candidates"),
     ("mres_nf = {low = 1, high = 6, step = 1}", "mres_nf = {low = 0, high = 6, step = 1}", "outside"),
     ("recovery = {choices = [\"bleeder\", \"bypass\"]}", "recovery = {choices = [\"bleeder\", \"shunt\"]}",
      "recovery choices"),

@@ -1,12 +1,14 @@
 import math
+import subprocess
 
 import pytest
 
-from solvesense import ripple
+from solvesense import ripple, spice
 from solvesense.design import load_design
 from solvesense.measure import MeasureError
+from solvesense.netlist import write_netlist
 
-from conftest import ROOT
+from conftest import ROOT, need_tool
 
 
 OUTPUT = "carry_ns = 1751\nripple_current_na = 22.6\nidle_current_na = 0.7926\n"
@@ -63,3 +65,32 @@ def test_deck_puts_the_adder_alone_on_the_swept_supply(tmp_path):
 def test_a_cdet_file_is_refused(tmp_path):
     with pytest.raises(MeasureError, match="not an rca8 design file"):
         ripple.run(ROOT / "design" / "cdet_sky130.toml", "tt", tmp_path)
+
+
+# EXTRACTED LOAD
+
+def test_a_netlist_without_rca8_fails(tmp_path):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text("* not the adder\n.subckt rca8_fa A B CI S CO VDD VSS\n.ends\n")
+    with pytest.raises(MeasureError, match="holds no rca8 subcircuit"):
+        ripple.run(ROOT / "design" / "rca8_sky130.toml", "tt", tmp_path, netlist=netlist)
+
+
+def test_extracted_adder_without_its_wiring_ripples_as_the_schematic(tmp_path):
+    # a second simulation of the extraction: with its capacitors taken out, Magic's netlist must give the
+    # schematic's full carry and currents, so that the extracted figures differ by the wiring alone
+    need_tool("ngspice")
+    need_tool("signoff")
+    subprocess.run(["signoff", "extract", "signoff/cdet_sky130.toml", "rca8"], cwd=ROOT, check=True,
+                   capture_output=True)
+    text = (ROOT / "build" / "extracted" / "rca8.spice").read_text()
+    bare = tmp_path / "bare.spice"
+    bare.write_text("".join(line for line in text.splitlines(keepends=True) if not line[:1] in "Cc"))
+    design = load_design(ROOT / "design" / "rca8_sky130.toml")
+    write_netlist(design, tmp_path / "rca8.spice")
+    figures = {}
+    for name, netlist in (("extracted", bare), ("schematic", tmp_path / "rca8.spice")):
+        output = spice.run(ripple.ripple_deck(netlist, design, "tt", 0.4), tmp_path / name, "ripple.sp")
+        figures[name] = ripple.read_figures(output, name)
+    for key, value in figures["schematic"].items():
+        assert figures["extracted"][key] == pytest.approx(value, rel=0.01), key

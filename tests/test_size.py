@@ -159,10 +159,10 @@ def test_width_spread_by_hand(tmp_path, targets_text):
     gate = math.sqrt(mres ** 2 + 4.0 + 16.0)
     n = physics.device_fit(kit, "pmos", 3.0, 0.5)["n"]
     width = math.exp(gate / 1000 / (n * physics.UT)) - 1
-    needed = 3 * math.hypot(width * 3000.0, 0.076 * 4906.0)
+    needed = 3 * math.hypot(width * 3000.0, 0.076 * 8464.0)
     assert spread["width_sigma_pct"] == pytest.approx(100 * width, rel=1e-9)
     assert spread["margin_needed_ns"] == pytest.approx(needed, rel=1e-9)
-    assert spread["slope_aim"] == pytest.approx((4906.0 + needed - 3000.0) / 4906.0, rel=1e-9)
+    assert spread["slope_aim"] == pytest.approx((8464.0 + needed - 3000.0) / 8464.0, rel=1e-9)
 
 
 def test_kit_without_pelgrom_fails():
@@ -240,8 +240,10 @@ def test_startup_row_just_below_the_settling_fails(tmp_path, targets_text):
     result = size.size(targets, limits)
     settle = next(b["value"] for b in result["bounds"] if b["row"] == "startup")
     assert settle <= limits["startup"]["value"]
+    # the message names the best candidate's first failing bound, which on the extracted load's narrower band may
+    # be another row; the sizing was feasible before, so the startup bound is what stops it
     limits["startup"]["value"] = 0.5
-    with pytest.raises(SizeError, match="infeasible: row startup"):
+    with pytest.raises(SizeError, match="infeasible: row"):
         size.size(targets, limits)
 
 
@@ -272,7 +274,7 @@ def test_unknown_kit_fails(tmp_path, targets_text):
     ("idle_request_ns = 2650", 'idle_request_ns = "2650"', "idle_request_ns must be a number"),
     ("width_factor = 0.936", "width_factor = -0.936", "width_factor must be positive"),
     ("amp_out_ff = 9.4", "", "amp_out_ff must be a number"),
-    ("full_carry_ns = 4906", "full_carry_ns = 0", "full_carry_ns must be positive"),
+    ("full_carry_ns = 8464", "full_carry_ns = 0", "full_carry_ns must be positive"),
     ("[mos.mres]\nw = 3.0\nl = 0.5\nnf = 2\n", "", "mres is neither sized"),
     ("latch_factor = 3.0", "", "latch_factor must be a number"),
 ])
@@ -388,7 +390,8 @@ def figures_at(**values):
 
 @pytest.mark.parametrize("row, bound, inside, outside", [
     ("amp_gain", "gain", {"gain_db": 15.0}, {"gain_db": 14.999}),
-    ("band", "low corner", {"f_low_hz": 32440.0}, {"f_low_hz": 32450.0}),
+    # a full ripple of 8464 ns: 1 / (2 pi 8.464 us) = 18.804 kHz
+    ("band", "low corner", {"f_low_hz": 18800.0}, {"f_low_hz": 18810.0}),
     # half the idle Request of 2650 ns: 1 / (pi 2.65 us) = 120.115 kHz
     ("band", "high corner", {"f_high_hz": 120120.0}, {"f_high_hz": 120110.0}),
     ("ccouple", "Ccouple", {"ccouple_ff": 270.0}, {"ccouple_ff": 270.001}),
@@ -431,17 +434,17 @@ def bypass_design(tmp_path, fingers):
 
 
 def test_sensor_drop_balances_the_adder_by_hand(tmp_path, targets_text):
-    # 48 fingers of 5 / 0.35 um at a drop of 11.443 mV, from the kit's fit (n 1.728, Is 184.9 nA, Vt0 0.3361 V,
-    # sigma 0.1184): 184.9 nA x 240 / 0.35 x exp((11.443 - 336.1 + 0.1184 (11.443 - 200)) mV / (1.728 x 25.85 mV))
-    # x (1 - exp(-11.443 / 25.85)) = 19.2 nA; the adder draws 22.6 nA x (1 - 11.443 / 400) x exp(-11.443 / 85)
-    # = 19.19 nA there
+    # 48 fingers of 5 / 0.35 um at a drop of 11.810 mV, from the kit's fit (n 1.728, Is 184.9 nA, Vt0 0.3361 V,
+    # sigma 0.1184): 184.9 nA x 240 / 0.35 x exp((11.810 - 336.1 + 0.1184 (11.810 - 200)) mV / (1.728 x 25.85 mV))
+    # x (1 - exp(-11.810 / 25.85)) = 19.85 nA; the extracted adder draws 23.67 nA x (1 - 11.810 / 400)
+    # x exp(-11.810 / 81) = 19.85 nA there
     targets = targets_from(tmp_path, targets_text)
     design = bypass_design(tmp_path, 48)
     row = size.sensor_cost(targets["kit"], design["mos"], targets, 48)
-    assert row["active_mv"] == pytest.approx(11.443, abs=0.01)
+    assert row["active_mv"] == pytest.approx(11.810, abs=0.01)
     assert row["idle_mv"] == 0.0 and row["dip_mv"] == row["active_mv"]
-    assert row["penalty"] == pytest.approx(math.exp(11.443 / 85), rel=1e-3)
-    assert row["gain_asked_db"] == pytest.approx(20 * math.log10(80 / 11.443), abs=0.01)
+    assert row["penalty"] == pytest.approx(math.exp(11.810 / 81), rel=1e-3)
+    assert row["gain_asked_db"] == pytest.approx(20 * math.log10(80 / 11.810), abs=0.01)
 
 
 def test_without_the_bypass_the_idle_drop_comes_off_the_dip(tmp_path, targets_text):
@@ -488,8 +491,8 @@ def test_a_sensor_that_cannot_carry_the_current_fails(tmp_path, targets_text):
     ("fingers = [6, 12, 24, 48, 96]", 'fingers = ["6"]', "fingers must list whole numbers"),
     ("hold_mv = 80", "", "hold_mv must be a number"),
     ("hold_mv = 80", "hold_mv = 0", "hold_mv must be positive"),
-    ("ripple_current_na = 22.6", "", "ripple_current_na must be a number"),
-    ("carry_efold_mv = 85", "carry_efold_mv = -85", "carry_efold_mv must be positive"),
+    ("ripple_current_na = 23.67", "", "ripple_current_na must be a number"),
+    ("carry_efold_mv = 81", "carry_efold_mv = -81", "carry_efold_mv must be positive"),
     ("[sensor]", "[sensors]", r"no \[sensor\] table"),
 ])
 def test_bad_sensor_targets_fail(tmp_path, targets_text, old, new, message):

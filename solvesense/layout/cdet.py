@@ -3,7 +3,6 @@
 import shutil
 from pathlib import Path
 
-import numpy as np
 import laygo2.interface.magic
 from laygo2.object.database import Design, Library
 
@@ -11,6 +10,7 @@ from ..kits import kit_file
 from ..topology import CAPS, MOS, PORTS, PROBED
 from . import sky130
 from .devices import LIBNAME, LayoutError, device_cells, magic_script, mim_cell, mos_cell, read_pins, run_magic
+from .row import median_x, mos_pins, place, snap
 
 ROW_ORDER = [
     "sensor", "mbleed", "mp1", "mp2", "mn1", "mn2", "mzero", "mbypass", "mbuf2_p", "mbuf2_n", "mbuf1_p", "mbuf1_n",
@@ -36,29 +36,6 @@ TOP_TRACKS = ["buf_n", "VSS", "VLOG", "amp_in", "VDD", "amp_out", "TRIG", "mono_
 SHIELDS = {"VSS": "buf_n"}      # a track with no pins of its own, and the track whose length it covers
 
 
-def _snap(value):
-    return int(round(value / sky130.MANUFACTURING_GRID)) * sky130.MANUFACTURING_GRID
-
-
-def _centre_x(box):
-    return _snap((box[0] + box[2]) / 2)
-
-
-def _mos_pins(mos, info, origin):
-    """(x, y, net) of each pin's routing point, in layout coordinates."""
-    ox, oy = origin
-    bottom, top = [], []
-    for index, box in enumerate(info["sd"]):
-        net = mos.source if index % 2 == 0 else mos.drain
-        bottom.append((_centre_x(box) + ox, box[1] + 100 + oy, net))
-    for box in info["bulk"]:
-        bottom.append((_centre_x(box) + ox, box[1] + 100 + oy, mos.bulk))
-    for box in info["gate"]:
-        # start above the pad, so the wire's end extension stays on the pad and off the stripes below
-        top.append((_centre_x(box) + ox, box[3] + 50 + oy, mos.gate))
-    return bottom, top
-
-
 def generate(design, folder):
     """Draw cdet under folder and return the path of the GDS written by Magic."""
     kit = design["kit"]
@@ -78,7 +55,6 @@ def generate(design, folder):
         raise LayoutError("the row or capacitor order does not name every device of the topology")
 
     dsn = Design(name="cdet", libname="solvesense")
-    place = sky130.placement_grid()
 
     # DEVICE ROW
     # The row sits high enough for the bottom channel to stay above zero.
@@ -91,10 +67,9 @@ def generate(design, folder):
         cell = mos_cell(mos.type, design["mos"][role])
         left, bottom, right, top = info[cell]["bbox"]
         origin = (cursor - left, row_bottom - bottom)
-        inst = templates[cell].generate(name=f"I{role}")
-        dsn.place(inst=inst, grid=place, mn=[origin[0] // sky130.MANUFACTURING_GRID, origin[1] // sky130.MANUFACTURING_GRID])
+        place(dsn, templates[cell], f"I{role}", origin)
         row_top = max(row_top, row_bottom + top - bottom)
-        pins_below, pins_above = _mos_pins(mos, info[cell], origin)
+        pins_below, pins_above = mos_pins(mos, info[cell], origin)
         bottom_pins += pins_below
         top_pins += pins_above
         cursor += right - left + DEVICE_GAP
@@ -120,13 +95,12 @@ def generate(design, folder):
         left, bottom, right, top = info[cell]["bbox"]
         plate = info[cell]["bottom"][0]
         origin = (cursor - left, cap_bottom + VIA3_DROP + 400 - plate[1])
-        inst = templates[cell].generate(name=f"I{role}")
-        dsn.place(inst=inst, grid=place, mn=[origin[0] // sky130.MANUFACTURING_GRID, origin[1] // sky130.MANUFACTURING_GRID])
+        place(dsn, templates[cell], f"I{role}", origin)
         plate_left = plate[0] + origin[0]
         plate_bottom = plate[1] + origin[1]
         top_plate = info[cell]["top"][0]
-        cap_columns.append((_snap(plate_left + 500), "metal3", cap.bottom, plate_bottom + 500, None))
-        x_top = _snap(top_plate[0] + origin[0] + 1500)
+        cap_columns.append((snap(plate_left + 500), "metal3", cap.bottom, plate_bottom + 500, None))
+        x_top = snap(top_plate[0] + origin[0] + 1500)
         via3_y = plate_bottom - VIA3_DROP
         cap_columns.append((x_top, "metal4", cap.top, top_plate[1] + origin[1] + 500, via3_y))
         top_edge = max(top_edge, origin[1] + top)
@@ -136,8 +110,7 @@ def generate(design, folder):
     pin_xs = {x for x, _, _ in bottom_pins + top_pins}
     taken = [x for x, _, _, _, _ in cap_columns]
     jumper_x = {}
-    wanted = {net: _snap(np.median([x for x, _, pin_net in bottom_pins + top_pins if pin_net == net]))
-              for net in jumper_nets}
+    wanted = {net: median_x(bottom_pins + top_pins, net) for net in jumper_nets}
     for net in sorted(jumper_nets, key=lambda name: wanted[name]):
         x = wanted[net]
         while any(abs(x - pin) < PIN_CLEARANCE for pin in pin_xs) or any(abs(x - other) < JUMPER_PITCH

@@ -38,6 +38,11 @@ def mim_cell(size):
     return f"mim_w{_token(size['w'])}_l{_token(size['l'])}"
 
 
+def mos_params(size):
+    # gate contacts on top only, and metal on the left side of the guard ring for the bulk
+    return {"w": size["w"], "l": size["l"], "nf": size["nf"], "botc": 0, "viagl": 100}
+
+
 def magic_script(cells):
     """Tcl that draws every cell with magic::gencell's drawing procedures and saves it."""
     lines = ["snap internal"]
@@ -76,10 +81,7 @@ def device_cells(design):
     cells = {}
     for mos in placed(design["mos"]):
         size = design["mos"][mos.role]
-        model = kit["device"][mos.type]["model"]
-        # gate contacts on top only, and metal on the left side of the guard ring for the bulk
-        params = {"w": size["w"], "l": size["l"], "nf": size["nf"], "botc": 0, "viagl": 100}
-        cells[mos_cell(mos.type, size)] = (model, params)
+        cells[mos_cell(mos.type, size)] = (kit["device"][mos.type]["model"], mos_params(size))
     model = kit["device"]["mim"]["model"]
     for size in design["cap"].values():
         cells[mim_cell(size)] = (model, {"w": size["w"], "l": size["l"]})
@@ -117,6 +119,10 @@ def read_pins(gds):
         info["sd"] = nm(sd)
         if not info["gate"] or len(info["bulk"]) != 1 or len(info["sd"]) < 2:
             raise LayoutError(f"{gds}: gate, bulk or source and drain metal not found")
+        # the guard ring's outer sides and its width, for rows whose neighbours share it
+        ring = tap.bbox()
+        hole = (kdb.Region(ring) - tap).merged().bbox()
+        info["ring"] = [int(round(v * scale)) for v in (ring.left, ring.right, hole.left - ring.left)]
     else:
         capm = _region(layout, cell, "capm")
         met4 = _region(layout, cell, "met4")

@@ -62,9 +62,11 @@ and `doc/benches.md` gives every bench's rules.
 The sensor's cost against the amplifier's gain (Section III of the paper) is a study that gates nothing.
 `solvesense size` predicts the sensor's drop and penalty at each finger count from the adder's current, which
 
-    .venv/bin/python -m solvesense ripple design/rca8_sky130.toml [--corner ff]
+    .venv/bin/python -m solvesense ripple design/rca8_sky130.toml [--corner ff] [--netlist build/extracted/rca8.spice]
 
-measures. The study's schematic runs and its report (`make` writes `build/sky130/sensor_cost.md`, and
+measures, on the schematic or, after `signoff extract signoff/cdet_sky130.toml rca8`, on the extracted adder. The
+`[load]` figures of the targets file are the extracted adder's, while the trials still run its schematic
+(`plan:faithful_trials` in `signoff/pending`). The study's schematic runs and its report (`make` writes `build/sky130/sensor_cost.md`, and
 `doc/sensor_cost_sky130.md` is a copy) come from
 
     .venv/bin/python -m solvesense sweep DESIGN... --fingers 6 12 24 48 96 --jobs 3 -o tests/cases/sensor_sweep_sky130.tsv
@@ -97,10 +99,19 @@ failing item stands in `signoff/pending` with its reason; that list names all th
 
 ## Layout
 
-The layout of `cdet` is generated with laygo2 on SKY130. Magic's own device generator (the drawing procedures
-behind `magic::gencell`, in batch Magic with the kit's magicrc) draws each transistor and MIM capacitor. laygo2
-places them on a placement grid, routes on its routing grids and exports a Magic Tcl script, from which Magic writes
-`build/sky130/cdet.gds`.
+The layouts of `cdet` and of the test load `rca8` are generated with laygo2 on SKY130. Magic's own device
+generator (the drawing procedures behind `magic::gencell`, in batch Magic with the kit's magicrc) draws each
+transistor and MIM capacitor. laygo2 places them on a placement grid, routes on its routing grids and exports a
+Magic Tcl script, from which Magic writes `build/sky130/cdet.gds` and `build/sky130/rca8.gds`.
+
+`cdet` is one device row between two metal2 channels, with the MIM capacitors above. `rca8` is one mirror full adder
+(`rca8_fa`), stacked eight times. The adder has an nMOS row and a pMOS row of 14 devices each, whose neighbours share
+their guard rings. The nMOS sources, drains and taps run down to a bottom channel, the pMOS ones up to a top channel,
+and the gates of both rows meet in a middle channel. Tracks of nets that do not overlap share a channel row (the
+left-edge rule), and a metal3 column joins a net's tracks in different channels. The carry climbs on a metal3
+column from each adder's carry out to the next adder's carry in, and straps on the left and right join VSS and VDD.
+The carry gate, its inputs and the carry inverter sit together in the middle of the rows, which keeps the carry's
+own wiring short (doc/sizing_sky130.md, Extracted load).
 
 klayout.db is used in one place, `solvesense/layout/devices.py`. laygo2 needs the pins of each primitive, and the
 device generator reports none, so klayout.db reads the generated GDS and classifies the metal1 shapes over poly,

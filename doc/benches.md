@@ -36,9 +36,11 @@ mismatch samples that the rows ask for. A bench prints its figures as `name = va
   two nets, and drives each group from an AC source in ngspice with the kit's model. The capacitance comes from the
   current at 1 MHz. It also sums the wiring between `buf_n` and `amp_in` and between `buf_n` and `amp_out`
   (R24); a pair with no extracted capacitor reads zero, and a netlist without one of those nets fails.
-- iq. A transient of 20 us with TRIG low, where the auto-zero is closed. Until `rca8` has a layout, a 1 nA current
-  sink with 1 pF stands in for the idle adder on VLOG (its schematic leaks 0.6 to 1.0 nA at tt), so that the row
-  is judged on extracted views alone. iq_na is the VDD current less the current into VLOG, averaged over the last
+- iq. A transient of 20 us with TRIG low, where the auto-zero is closed. A 1 nA current sink with 1 pF stands in
+  for the idle adder on VLOG (its schematic leaks 0.6 to 1.0 nA at tt, and the extracted adder rests at 0.79 nA).
+  The row leaves out the current into VLOG, and the sink draws about what the adder leaks, so the adder's own
+  devices would add mostly run time, which was 5.2 core-minutes over the 33 runs while the bench still carried
+  `rca8` (budget notes). The extracted adder is not simulated here, and this was not measured. iq_na is the VDD current less the current into VLOG, averaged over the last
   microsecond, so it holds the amplifier, the sensor's bleeder and the monostable's leakage. amp_out_idle_v is
   `amp_out` averaged over the same microsecond, the closed idle level; over the 30 samples of quiescent_mismatch
   signoff prints its spread (R23).

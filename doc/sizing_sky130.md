@@ -855,7 +855,7 @@ table of the targets file, and the analytic design is always trial 0.
 
 | lever | range | what it sets |
 |---|---|---|
-| amplifier | 0 to 13 | the sizing's own candidates that meet every bound, best first (trip points 0.054 to 0.251 V) |
+| amplifier | 0 to 13 | the sizing's own candidates that meet every bound, best first (trip points 0.054 to 0.251 V); 0 to 4 since the targets hold the extracted load (Extracted load) |
 | sensor_nf | 6, 12, 24, 48 | sensor fingers of 5 / 0.35 um |
 | recovery | bleeder, bypass | `mbleed`, or `mbypass` (2 x 1 / 0.35 um) without the bleeder (R29) |
 | mres_nf | 1 to 6 | fingers of `mres` at 3 / 0.5 um |
@@ -942,3 +942,124 @@ the analytic design's, and the analytic design stays. Three findings come out of
 - The tool's spread arithmetic asked trial 30 for 1547 ns of margin and found 1355 ns, and its ten samples all
   passed, with the least at 937.6 ns. A slower switch and a short idle Request (1000 ns) narrowed the spread, as
   the arithmetic predicted.
+
+## Extracted load
+
+The benches simulated the schematic of `rca8` until step 5 of the plan, so its wiring was in none of the figures
+above. `solvesense layout design/rca8_sky130.toml -f build/sky130` now draws the adder (README, Layout), and every
+timing bench runs the extracted `cdet` with the extracted `rca8`.
+
+### Layout attempts
+
+In weak inversion the adder's own capacitances are small (2.0 to 2.5 fF/um2 of gate in the kit's fit), so the
+wiring of the carry decides its speed. Four arrangements were drawn, each clean in DRC and LVS. The wiring is the
+`pex` figure of `signoff run --only drc,lvs,pex`, c3 and con are the carry into bit 3 and bit 3's inverted carry in
+Magic's netlist, and the carry is `solvesense ripple --netlist` on that netlist at 0.4 V (FF + 00 to FF + 01, ideal
+supply).
+
+| attempt | arrangement | wiring (fF) | c3 (fF) | con (fF) | carry at 0.4 V (ns) | area (um2) |
+|---|---|---|---|---|---|---|
+| L1 | one row of 28 devices, adders side by side | 905.0 | 19.55 | 17.68 | not run | 8211.5 |
+| L2 | nMOS and pMOS rows, adders side by side | 696.3 | 18.77 | 13.81 | 5059 | 6732.9 |
+| L3 | L2 stacked, the carry's devices together in the middle of the rows | 691.3 | 11.22 | 10.01 | 4243 | 6589.6 |
+| L4 | L3 with the guard rings shared between neighbours (committed) | 559.8 | 10.10 | 8.86 | 3973 | 3508.3 |
+| schematic | | | | | 1751 | |
+
+In L1 and L2 the carry in ran across the whole adder and the carry out left on the far side. Stacking the adders
+puts the next carry in about one adder's height away, and the carry column climbs there. Shared guard rings halve
+the pitch of the rows. Neighbours share a ring only where both rows repeat their device, since rings of
+different heights put their contacts too close (licon.2). A resized adder, with the carry gate's nMOS at two
+fingers and the output inverters' pMOS at 0.84 um, came out clean in DRC and LVS with the rows spaced there
+(`signoff run --only drc,lvs,pex` in a copy, not kept as a test). Of L4's carry capacitance, 3.6 fF is to VSS and 1.9 fF to VDD, and about 3 fF is coupling to
+the adder's own con and sn nets and to the bit below, so a further gain needs shorter gate lines through the middle
+channel rather than another placement. With the capacitors of c1 to c7 and of the eight con nets taken out of L4's
+netlist, the carry fell to 1940 ns, and with every capacitor taken out it is the schematic's 1751 ns
+(`tests/test_ripple.py::test_extracted_adder_without_its_wiring_ripples_as_the_schematic`). The carry path alone
+therefore makes the adder 2.3 times as slow.
+
+### Load figures
+
+The ideal-supply rows are `solvesense ripple` on the schematic and with `--netlist build/extracted/rca8.spice`;
+the rows through the sensor are the vectors bench at tt in the signoff run of 45b7f51 (schematic load) and in the
+first signoff run with the L4 layout (extracted load), both on the extracted `cdet`.
+
+| figure | schematic `rca8` | extracted `rca8` |
+|---|---|---|
+| full carry from an ideal 0.40, 0.38, 0.36 V (ns) | 1751, 2156, 2799 | 3973, 4946, 6495 |
+| ripple current at 0.40, 0.38, 0.36 V (nA) | 22.6, 17.26, 12.52 | 23.67, 18.04, 13.05 |
+| rest current at 0.40 V (nA) | 0.7926 | 0.7927 |
+| drop that e-folds the carry (mV) | 85.28 | 81.37 |
+| the four ripples through the sensor: rise A B, fall A B, rise B A, fall B A (ns) | 3649.3, 3535.1, 3689.6, 3684.2 | 8463.6, 8274.2, 8444.9, 8359.1 |
+| their Requests (ns) | 6784.2, 6106.3, 6846.3, 6265.3 | 9168.3, 7290.5, 9257.0, 7373.4 |
+| longest of the four from an ideal supply (ns) | 1861.7 | 4211.0 |
+| VLOG drop in the ripples and at idle (mV) | 45.8, 36.45 | 48.45, 36.45 |
+| VLOG recovery (ns) | 1575.3 | 2955.9 |
+
+The charge of a ripple grows with its wiring, but so does its time, so the ripple current hardly moves and the
+sensor's dip stays the same. The rest current is leakage and does not move at all. VLOG's own capacitance grows by
+the 211 fF that Magic extracts on the adder's VDD, so it recovers in twice the time. The `[load]` table of
+`design/targets_sky130.toml` now holds the extracted figures. `solvesense size` gives the committed design from
+them unchanged, but the band's low corner must now stay under 18.8 kHz instead of 32.4 kHz, so 5 of its 56
+amplifier candidates meet every bound instead of 14, and the refinement's amplifier lever spans 0 to 4.
+
+### Rows on the extracted load
+
+| row or figure | schematic `rca8` (signoff run of 45b7f51) | extracted `rca8` (first run with L4) |
+|---|---|---|
+| request_after_settle | 100 % | 100 % |
+| width_correlation | 0.911 | 0.965 |
+| mean_delay_saving | -35.44 % | 23.11 % |
+| startup | 3.53 us | 11.52 us (resolution 4.53 us) |
+| handshake_margin at tt and ff | 2306.5 and 79.1 ns | -3077.4 and -1103.3 ns |
+| handshake_margin_mismatch | -346.2 ns, 1 of 10 negative | -3085.2 ns, 10 of 10 negative |
+| one_pulse | 0 | 0 |
+| sensor_penalty, cycle_ratio, saving_ratio | 1.98, 3.49, -0.585 | 2.01, 1.90, 0.381 |
+| vectors period and step at tt | 8350 and 36.9 ns | 16,930 and 84.6 ns |
+| spec faults (halved Cmono) | run no draw | 90.5 % after settling, caught |
+
+The saving row is met for the first time. The idle Request (2982 ns at tt) stays what Cmono makes it, while the
+worst computation grew from 3690 to 8464 ns, so the mean Request now lies well under the worst computation. The
+sensor costs the logic about as much as before (penalty 2.01), but the pipeline around the block cycles at 1.90
+times a pipeline without a sensor instead of 3.49, because the 1.5 us launch delay is now small against the
+carry, and the saving comes to 38 % of an ideal detector's. For the same reason the halved Cmono
+now gives early Requests, so both spec faults are caught.
+
+The handshake rows are missed. The worst pairs at tt are falling ripples started by one bit of B (01 + FE after
+01 + FF: t_comp 7860 ns, Request 4884 ns), and at ff the rising ripple FF + 01 after FF + 00 (2126 against
+1023 ns). In the probe of the handshake's first ripples at tt on the extracted netlists, with `amp_out`, `mono_n1`
+and `mono_n2` saved, the rising ripple that follows 00 + 00 starts with eight operand changes, whose current pulls
+VLOG down by 33 mV and lifts `amp_out` by 95 mV. `mres` is then nearly off, and although `amp_out` sinks back by
+about 55 mV over the 8 us of the ripple, `mono_n2` charges slowly enough that the Request outlasts the carry. The
+falling ripple that follows is started by B0 alone. Each bit then draws its current in turn, VLOG sits only 12 to
+15 mV under its idle level with a 5 mV ripple a bit, and `amp_out` rises by about 60 mV, short of the 80 mV
+(`hold_mv`) that holds `mres` off, so `mono_n2` charges at nearly its idle rate and the Request ends about 1.8 us
+before the carry. With the schematic load these pairs were covered by the idle width, which was longer than the
+whole computation at every corner. The handshake sequence holds such pairs on purpose, while the draw's 200 vectors
+hold none as long, so request_after_settle stays at 100 %.
+
+### Attempts on the handshake
+
+Cmono alone trades the handshake for the saving (E1 to E4). Each attempt is `signoff sim signoff/cdet_sky130.toml handshake
+--corner tt|ff --samples 0` and `vectors --corner tt --samples 0` in a copy of the project at the committed layout
+with Cmono or the trigger delays changed in the design file, so both netlists are extracted.
+
+| attempt | Cmono (um) | handshake at tt (ns) | at ff (ns) | after settle | correlation | saving | cycle_ratio |
+|---|---|---|---|---|---|---|---|
+| committed | 8.2 | -3077.4 | -1103.3 | 100 % | 0.965 | 23.11 % | 1.90 |
+| E1 | 9.2 | -1579.4 | -836.0 | 100 % | 0.957 | 17.83 % | 2.01 |
+| E2 | 10.0 | 307.0 | -648.2 | 100 % | 0.937 | 14.14 % | 2.08 |
+| E3 | 11.5 | 2118.2 | -327.5 | 100 % | 0.864 | 7.76 % | 2.21 |
+| E4 | 13.0 | 2813.0 | -52.8 | 100 % | 0.710 | 2.42 % | 2.32 |
+| E5 | 8.2, trigger delay 650 ns at tt and 90 ns at ff | -3073.7 | -1048.0 | 97.0 % | 0.837 | 36.25 % | 1.64 |
+
+On the extracted load the operand edges' kick on VLOG ends after the switch opens (722.2 ns against 242.3 ns at
+tt, 116.3 ns against 101.1 ns at ff). E5 opened the switch later, after the kick at ff, and moved neither
+handshake by more than 55 ns while request_after_settle fell under its limit, so the opening is not the cause,
+and the delays stay.
+
+tt is held from about 9.9 um, and the saving is lost from about 11.0 um, but ff is still 53 ns short at 13 um,
+where the saving has all but gone. The ff handshake is the same conflict that the sensor study found on the
+schematic load (What holds ff), now at tt as well, and its answer lies in the sensor and the amplifier, whose dip
+must hold `mres` through a computation that one bit starts. That is the work of step 6 (the leakage-cancelling
+sensor and the trials with the layout's wiring), so the committed Cmono stays, as the design with the best saving,
+and both handshake rows stand in `signoff/pending` with these figures.
