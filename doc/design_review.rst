@@ -3,7 +3,7 @@ Design review
 
 The table holds the result of the design review of the plan ("Design review of the completion detector plan"):
 findings R1 to R42 and the four cases of its second reading, one row each. The status figures come from the
-``signoff run`` in the clean-clone CI of commit NEWCI (extracted ``cdet`` and ``rca8``, SIGNOFF OPEN), unless a
+``signoff run`` in the clean-clone CI of commit 408e9af (extracted ``cdet`` and ``rca8``, SIGNOFF OPEN), unless a
 cell names another run. That run's design is the committed one. Figures "on the schematic load" come from the CI
 of commit 45b7f51, the same design with the schematic of ``rca8``.
 
@@ -182,8 +182,8 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
      - medium
      - The maximum step is 1 % of the corner's full carry, each bench saves only the nodes it measures, the
        handshake runs at three fixed launch delays, and each fault remakes only what its patch touches.
-     - Budget notes. From the run folders of the CI of NEWCI (file times, upper bounds): handshake BUDGET_HS
-       core-minutes with its ten samples, startup BUDGET_SU, vectors at tt and ss BUDGET_VE, faults BUDGET_FA. The refinement stays
+     - Budget notes. From the run folders of the CI of 408e9af (file times, upper bounds): handshake 8.3
+       core-minutes with its ten samples, startup 0.9, vectors at tt and ss 4.0, faults 3.6. The refinement stays
        outside CI.
    * - R17 VLOG drift moves amp_out between vectors
      - VLOG took several microseconds to recover, and the drift moved ``amp_out`` by up to 100 mV between vectors
@@ -337,7 +337,7 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
      - The three fault entries, run whole in CI. Built: ``rca8`` is laid out (``solvesense/layout/rca8.py``,
        ``tests/test_layout_rca8.py``), and on the extracted load the worst computation (8464 ns at tt) outlasts the
        idle Request (2982 ns), so the halved Cmono gives 90.5 % after settling and both spec entries are caught in
-       the CI of NEWCI.
+       the CI of 408e9af.
    * - R34 A threshold stage before mres trades the tail for races (probe)
      - The idle Request tracked the adder and its spread fell to 14 % sigma, but no trial saved 10 % with both
        handshakes (the best -7.8 % over 200 vectors, 7 of 9 mismatch samples negative), because of VLOG's tail at

@@ -1,16 +1,14 @@
 """Layout generator of cdet: one device row, a metal2 channel above and below it, MIM capacitors on top."""
 
-import shutil
 from pathlib import Path
 
 import laygo2.interface.magic
 from laygo2.object.database import Design, Library
 
-from ..kits import kit_file
 from ..topology import CAPS, MOS, PORTS, PROBED
 from . import sky130
-from .devices import LIBNAME, LayoutError, device_cells, magic_script, mim_cell, mos_cell, read_pins, run_magic
-from .row import median_x, mos_pins, place, snap
+from .devices import LayoutError, device_cells, mim_cell, mos_cell
+from .row import device_library, median_x, mos_pins, place, snap, write_gds
 
 ROW_ORDER = [
     "sensor", "mbleed", "mp1", "mp2", "mn1", "mn2", "mzero", "mbypass", "mbuf2_p", "mbuf2_n", "mbuf1_p", "mbuf1_n",
@@ -43,12 +41,8 @@ def generate(design, folder):
     gds = folder / "cdet.gds"
     gds.unlink(missing_ok=True)
     devlib = folder / "devlib"
-    if devlib.exists():
-        shutil.rmtree(devlib)
     cells = device_cells(design)
-    run_magic(kit, magic_script(cells), devlib)
-    info = {name: read_pins(devlib / f"{LIBNAME}_{name}.gds") for name in cells}
-    templates = {name: sky130.device_template(name, info[name]) for name in cells}
+    info, templates = device_library(kit, cells, devlib)
     mos_by_role = {mos.role: mos for mos in MOS}
     cap_by_role = {cap.role: cap for cap in CAPS}
     if sorted(ROW_ORDER) != sorted(mos_by_role) or sorted(CAP_ORDER) != sorted(cap_by_role):
@@ -202,23 +196,11 @@ def generate(design, folder):
     library.append(dsn)
     script = laygo2.interface.magic.export(
         library, cellname="cdet", libpath=str(folder), scale=sky130.MAGIC_SCALE, tech_library=kit["pdk"])
-    header = f"snap internal\naddpath {devlib}\n"
     footer = []
     for net, x, y in labels:
         cx, cy = x * sky130.MAGIC_SCALE, y * sky130.MAGIC_SCALE
         footer += [f"box values {cx:.0f} {cy:.0f} {cx:.0f} {cy:.0f}", f"label {net} FreeSans 60 0 0 0 center metal2"]
-    footer += [
-        "save",
-        "cellname rename solvesense_cdet cdet",
-        "save cdet",
-        f"gds write {gds}",
-        'puts "EXPORT DONE"',
-        "quit -noprompt",
-    ]
-    run_magic(kit, header + script + "\n".join(footer) + "\n", folder / "magic")
-    if not gds.is_file():
-        raise LayoutError(f"Magic wrote no {gds}")
-    return gds
+    return write_gds(kit, devlib, script, [("solvesense_cdet", "cdet")], gds, folder / "magic", footer)
 
 
 def _track_end(pins, jumper_x, net, x):

@@ -10,8 +10,8 @@ from laygo2.object.template import NativeInstanceTemplate
 
 from ..topology import FULL_ADDER, RCA8_BITS, Mos
 from . import sky130
-from .devices import LIBNAME, LayoutError, magic_script, mos_cell, mos_params, read_pins, run_magic
-from .row import centre_x, left_edge, median_x, place, snap
+from .devices import LayoutError, mos_cell, mos_params
+from .row import centre_x, device_library, left_edge, median_x, place, snap, write_gds
 
 ROW_GAP = 1400          # between guard rings of one row
 EDGE = ROW_GAP // 2     # from the adder's side, where a supply strap runs, to its first guard ring
@@ -277,10 +277,7 @@ def generate(design, folder):
     if work.exists():
         shutil.rmtree(work)
     devlib = work / "devlib"
-    cells = device_cells(design)
-    run_magic(kit, magic_script(cells), devlib)
-    info = {name: read_pins(devlib / f"{LIBNAME}_{name}.gds") for name in cells}
-    templates = {name: sky130.device_template(name, info[name]) for name in cells}
+    info, templates = device_library(kit, device_cells(design), devlib)
     adder, width, height, track_y, spans, carry_x = _adder(design, info, templates)
 
     # STACK
@@ -332,16 +329,5 @@ def generate(design, folder):
     library.append(top)
     script = laygo2.interface.magic.export(
         library, cellname=["rca8_fa", "rca8"], libpath=str(work), scale=sky130.MAGIC_SCALE, tech_library=kit["pdk"])
-    header = f"snap internal\naddpath {devlib}\n"
-    footer = [
-        "cellname rename solvesense_rca8_fa rca8_fa",
-        "cellname rename solvesense_rca8 rca8",
-        "load rca8",
-        f"gds write {gds}",
-        'puts "EXPORT DONE"',
-        "quit -noprompt",
-    ]
-    run_magic(kit, header + script + "\n".join(footer) + "\n", work / "magic")
-    if not gds.is_file():
-        raise LayoutError(f"Magic wrote no {gds}")
-    return gds
+    return write_gds(kit, devlib, script, [("solvesense_rca8_fa", "rca8_fa"), ("solvesense_rca8", "rca8")], gds,
+                     work / "magic")

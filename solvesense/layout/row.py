@@ -1,8 +1,11 @@
 """Placement and pin points shared by the row layouts of cdet and rca8."""
 
+import shutil
+
 import numpy as np
 
 from . import sky130
+from .devices import LIBNAME, LayoutError, magic_script, read_pins, run_magic
 
 
 def snap(value):
@@ -57,3 +60,27 @@ def left_edge(intervals, gap):
 
 def median_x(pins, net):
     return snap(np.median([x for x, _, pin_net in pins if pin_net == net]))
+
+
+def device_library(kit, cells, folder):
+    """Draw the primitives with Magic into a fresh folder; their pins and laygo2 templates by cell name."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    run_magic(kit, magic_script(cells), folder)
+    info = {name: read_pins(folder / f"{LIBNAME}_{name}.gds") for name in cells}
+    templates = {name: sky130.device_template(name, info[name]) for name in cells}
+    return info, templates
+
+
+def write_gds(kit, devlib, script, renames, gds, folder, extra=()):
+    """Run laygo2's Magic script with the primitives of devlib, rename its cells and write the last one's GDS.
+
+    renames: (laygo2's name, our name) of each cell, the top cell last; extra: Magic commands before the save.
+    """
+    lines = [f"snap internal\naddpath {devlib}\n" + script, *extra, "save"]
+    lines += [f"cellname rename {old} {new}" for old, new in renames]
+    lines += [f"save {renames[-1][1]}", f"gds write {gds}", 'puts "EXPORT DONE"', "quit -noprompt"]
+    run_magic(kit, "\n".join(lines) + "\n", folder)
+    if not gds.is_file():
+        raise LayoutError(f"Magic wrote no {gds}")
+    return gds

@@ -121,3 +121,31 @@ alone, or 43 to 56 s of wall time on its two workers. Its tests (`tests/test_tab
 200 simulations took 160.2 core-minutes with DE and 166.9 with TPE (run 2 of Refinement in
 `doc/sizing_sky130.md`). The whole `.ci/run` on a clean clone with an empty HOME took 692 s at commit 3fc0d90,
 with 26.9 core-minutes of user time and 0.6 of system time, 421 unit tests among them.
+
+## With the extracted rca8
+
+The vectors, handshake and startup benches now simulate the extracted `rca8` (224 devices and 753 wiring
+capacitors) beside the extracted `cdet`. Its full carry through the sensor is 2.3 times as long (8464 against
+3690 ns at tt), and the maximum step, 1 % of it, grows by the same factor, so the benches take fewer steps, each of
+them dearer. The table compares the run folders of the clean-clone CI of 73bf3c1 (schematic load) with those of
+408e9af (extracted load). Simulated time is the sum of the stop times of the decks left in each run folder (a
+pre-run that repeats leaves one deck), steps are the rows that ngspice wrote, and core-minutes are file times as
+above, so they are upper bounds.
+
+| bench | simulated (us), 73bf3c1 | 408e9af | steps, 73bf3c1 | 408e9af | core-minutes, 73bf3c1 | 408e9af |
+|---|---|---|---|---|---|---|
+| vectors at tt | 1,980 | 3,809 | 62,075 | 54,461 | 1.60 | 1.78 |
+| vectors at ss | 18,217 | 40,980 | 65,140 | 65,745 | 1.94 | 2.20 |
+| handshake at tt | 1,399 | 2,567 | 17,617 | 13,135 | 0.60 | 0.70 |
+| handshake at ff | 542 | 571 | 38,983 | 19,480 | 0.88 | 0.70 |
+| handshake at ss | 6,898 | 7,309 | 9,246 | 8,032 | 0.56 | 0.63 |
+| handshake, 10 samples at tt | 18,360 | 26,193 | 203,825 | 129,339 | 6.43 | 6.28 |
+| startup at tt | 745 | 1,054 | 11,820 | 7,857 | 0.39 | 0.36 |
+| startup at ss | 11,181 | 4,891 | 25,321 | 6,097 | 0.90 | 0.53 |
+| the three faults | - | - | - | - | 2.87 | 3.57 |
+
+The faults grew most, because both spec entries now run the draw at tt with the halved Cmono, where before
+`signoff` found that their row failed without the fault. The whole `.ci/run` of 408e9af on a clean clone with an empty HOME took
+643 s of wall time, 23.3 core-minutes of user time and 0.6 of system time (`/usr/bin/time` around it), with 444
+unit tests in 299 s, against 541 s and 21.5 core-minutes at 73bf3c1. SKY130 stays within its 30 core-minutes, so
+neither the step nor the saved nodes changed.

@@ -980,8 +980,8 @@ therefore makes the adder 2.3 times as slow.
 ### Load figures
 
 The ideal-supply rows are `solvesense ripple` on the schematic and with `--netlist build/extracted/rca8.spice`;
-the rows through the sensor are the vectors bench at tt in the signoff run of 45b7f51 (schematic load) and in the
-first signoff run with the L4 layout (extracted load), both on the extracted `cdet`.
+the rows through the sensor are the vectors bench at tt in the signoff runs in the CI of 45b7f51 (schematic load)
+and of 408e9af (extracted load, the L4 layout), both on the extracted `cdet`.
 
 | figure | schematic `rca8` | extracted `rca8` |
 |---|---|---|
@@ -1004,7 +1004,7 @@ amplifier candidates meet every bound instead of 14, and the refinement's amplif
 
 ### Rows on the extracted load
 
-| row or figure | schematic `rca8` (signoff run of 45b7f51) | extracted `rca8` (first run with L4) |
+| row or figure | schematic `rca8` (CI of 45b7f51) | extracted `rca8` (CI of 408e9af) |
 |---|---|---|
 | request_after_settle | 100 % | 100 % |
 | width_correlation | 0.911 | 0.965 |
@@ -1026,22 +1026,23 @@ now gives early Requests, so both spec faults are caught.
 
 The handshake rows are missed. The worst pairs at tt are falling ripples started by one bit of B (01 + FE after
 01 + FF: t_comp 7860 ns, Request 4884 ns), and at ff the rising ripple FF + 01 after FF + 00 (2126 against
-1023 ns). In the probe of the handshake's first ripples at tt on the extracted netlists, with `amp_out`, `mono_n1`
-and `mono_n2` saved, the rising ripple that follows 00 + 00 starts with eight operand changes, whose current pulls
-VLOG down by 33 mV and lifts `amp_out` by 95 mV. `mres` is then nearly off, and although `amp_out` sinks back by
+1023 ns). A probe ran the handshake's first seven pairs at tt and a 3 us launch delay on the extracted
+netlists of that run, with `amp_out`, `mono_n1` and `mono_n2` saved (`measure.handshake.simulate` from a script
+outside the project, which reproduced the run's t_comp and Request of those pairs). In it, the rising ripple that
+follows 00 + 00 starts with nine operand changes, whose current pulls VLOG down by 33 mV and lifts `amp_out` by 95 mV. `mres` is then nearly off, and although `amp_out` sinks back by
 about 55 mV over the 8 us of the ripple, `mono_n2` charges slowly enough that the Request outlasts the carry. The
 falling ripple that follows is started by B0 alone. Each bit then draws its current in turn, VLOG sits only 12 to
 15 mV under its idle level with a 5 mV ripple a bit, and `amp_out` rises by about 60 mV, short of the 80 mV
-(`hold_mv`) that holds `mres` off, so `mono_n2` charges at nearly its idle rate and the Request ends about 1.8 us
-before the carry. With the schematic load these pairs were covered by the idle width, which was longer than the
-whole computation at every corner. The handshake sequence holds such pairs on purpose, while the draw's 200 vectors
+(`hold_mv`) that holds `mres` off. `mres` stays partly on, and the Request (6449 ns, against 2982 ns at idle)
+ends about 1.8 us before the carry. With the schematic load these pairs were covered by the idle width, which was
+longer than the whole computation at tt and ff. The handshake sequence holds such pairs on purpose, while the draw's 200 vectors
 hold none as long, so request_after_settle stays at 100 %.
 
 ### Attempts on the handshake
 
-Cmono alone trades the handshake for the saving (E1 to E4). Each attempt is `signoff sim signoff/cdet_sky130.toml handshake
---corner tt|ff --samples 0` and `vectors --corner tt --samples 0` in a copy of the project at the committed layout
-with Cmono or the trigger delays changed in the design file, so both netlists are extracted.
+Cmono alone trades the handshake for the saving (E1 to E4). Each attempt is `signoff sim
+signoff/cdet_sky130.toml handshake --corner tt|ff --samples 0` and `vectors --corner tt --samples 0` in a copy of the project with the layouts of
+408e9af and Cmono or the trigger delays changed in the design file, so both netlists are extracted.
 
 | attempt | Cmono (um) | handshake at tt (ns) | at ff (ns) | after settle | correlation | saving | cycle_ratio |
 |---|---|---|---|---|---|---|---|
