@@ -539,13 +539,18 @@ def _rank(entry):
     return round(entry[1]["offset_margin_mv"], 3), round(entry[1]["gain_db"], 3), -entry[1]["bias_a"]
 
 
+def _share(bound):
+    """A bound's margin over its limit, so that misses in dB, kHz, fF, nA and us compare."""
+    return bound["margin"] / (abs(bound["limit"]) or 1.0)
+
+
 def ranked(tried):
     """The candidates that meet every other bound, best first: the most offset room, then the most gain, then the
-    least current; a SizeError names the bound that the least failing candidate misses."""
+    least current; a SizeError names the bound that the least failing candidate misses, by share of its limit."""
     candidates = feasible(tried)
     if not candidates:
-        amplifier, figures, checked = max(tried, key=lambda entry: min(b["margin"] for b in _hard(entry[2])))
-        worst = min(_hard(checked), key=lambda bound: bound["margin"])
+        amplifier, figures, checked = max(tried, key=lambda entry: min(_share(b) for b in _hard(entry[2])))
+        worst = min(_hard(checked), key=_share)
         raise SizeError(f"infeasible: row {worst['row']}, {worst['bound']} = {worst['value']:.4g} against "
                         f"{worst['sense']} {worst['limit']:.4g}, in the best of {len(tried)} amplifier candidates")
     # sorted is stable, so equal candidates keep the order in which they were tried

@@ -200,6 +200,19 @@ def test_choice_skips_a_candidate_just_past_a_hard_bound():
     assert size.choose(tried)[0]["name"] == "b"
 
 
+def missing(name, row, limit, margin):
+    checked = [{"row": row, "bound": row, "value": limit - margin, "limit": limit, "sense": "max", "margin": margin}]
+    return ({"name": name}, {"offset_margin_mv": 0.0, "gain_db": 16.0, "bias_a": 1e-8}, checked)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_failing_candidate_by_share_of_its_limit_in_both_orders(order):
+    # 2 nA over a 200 nA limit is the smaller miss than 1 us over 20 us, though its number is the larger
+    tried = [missing("a", "quiescent", 200.0, -2.0), missing("b", "startup", 20.0, -1.0)][::order]
+    with pytest.raises(SizeError, match="infeasible: row quiescent"):
+        size.choose(tried)
+
+
 def test_no_feasible_candidate_names_the_row():
     tried = [entry("a", -10.0, 14.0, 1e-8, hard_margin=-1.0), entry("b", -10.0, 14.5, 1e-8, hard_margin=-0.5)]
     with pytest.raises(SizeError, match="infeasible: row amp_gain"):
@@ -240,10 +253,8 @@ def test_startup_row_just_below_the_settling_fails(tmp_path, targets_text):
     result = size.size(targets, limits)
     settle = next(b["value"] for b in result["bounds"] if b["row"] == "startup")
     assert settle <= limits["startup"]["value"]
-    # the message names the best candidate's first failing bound, which on the extracted load's narrower band may
-    # be another row; the sizing was feasible before, so the startup bound is what stops it
     limits["startup"]["value"] = 0.5
-    with pytest.raises(SizeError, match="infeasible: row"):
+    with pytest.raises(SizeError, match="infeasible: row startup"):
         size.size(targets, limits)
 
 
