@@ -98,8 +98,13 @@ def run(rca8_toml, corner, folder, supplies=SUPPLIES, netlist=None):
     if netlist is None:
         netlist = folder / "rca8.spice"
         write_netlist(design, netlist)
-    elif not re.search(r"^\.subckt rca8 ", Path(netlist).read_text(), re.M | re.I):
-        raise MeasureError(f"{netlist} holds no rca8 subcircuit")
+    else:
+        try:
+            text = Path(netlist).read_text()
+        except OSError as error:
+            raise MeasureError(f"cannot read {netlist}: {error.strerror}") from None
+        if not re.search(r"^\.subckt rca8 ", text, re.M | re.I):
+            raise MeasureError(f"{netlist} holds no rca8 subcircuit")
 
     def one(supply):
         label = f"ripple at {supply:g} V"

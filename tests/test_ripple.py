@@ -76,6 +76,11 @@ def test_a_netlist_without_rca8_fails(tmp_path):
         ripple.run(ROOT / "design" / "rca8_sky130.toml", "tt", tmp_path, netlist=netlist)
 
 
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        ripple.run(ROOT / "design" / "rca8_sky130.toml", "tt", tmp_path, netlist=tmp_path / "absent.spice")
+
+
 def test_extracted_adder_without_its_wiring_ripples_as_the_schematic(tmp_path):
     # a second simulation of the extraction: with its capacitors taken out, Magic's netlist must give the
     # schematic's full carry and currents, so that the extracted figures differ by the wiring alone

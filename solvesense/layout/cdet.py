@@ -8,7 +8,7 @@ from laygo2.object.database import Design, Library
 from ..topology import CAPS, MOS, PORTS, PROBED
 from . import sky130
 from .devices import LayoutError, device_cells, mim_cell, mos_cell
-from .row import device_library, median_x, mos_pins, place, snap, write_gds
+from .row import device_library, median_x, pin_points, place, snap, write_gds
 
 ROW_ORDER = [
     "sensor", "mbleed", "mp1", "mp2", "mn1", "mn2", "mzero", "mbypass", "mbuf2_p", "mbuf2_n", "mbuf1_p", "mbuf1_n",
@@ -63,7 +63,7 @@ def generate(design, folder):
         origin = (cursor - left, row_bottom - bottom)
         place(dsn, templates[cell], f"I{role}", origin)
         row_top = max(row_top, row_bottom + top - bottom)
-        pins_below, pins_above = mos_pins(mos, info[cell], origin)
+        pins_below, pins_above = pin_points(mos, info[cell], origin)
         bottom_pins += pins_below
         top_pins += pins_above
         cursor += right - left + DEVICE_GAP

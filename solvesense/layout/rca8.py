@@ -11,7 +11,7 @@ from laygo2.object.template import NativeInstanceTemplate
 from ..topology import FULL_ADDER, RCA8_BITS, Mos
 from . import sky130
 from .devices import LayoutError, mos_cell, mos_params
-from .row import centre_x, device_library, left_edge, median_x, place, snap, write_gds
+from .row import device_library, left_edge, median_x, pin_points, place, snap, write_gds
 
 ROW_GAP = 1400          # between guard rings of one row
 EDGE = ROW_GAP // 2     # from the adder's side, where a supply strap runs, to its first guard ring
@@ -67,21 +67,10 @@ def device_cells(design):
 
 def _pins(mos, info, origin):
     """(x, y, net, channel) of each pin's routing point; a pMOS reaches up to the top channel and down to the gates."""
-    ox, oy = origin
-    pins = []
     upper = mos.type == "pmos"
-    for index, box in enumerate(info["sd"]):
-        net = mos.source if index % 2 == 0 else mos.drain
-        y = box[3] - 100 if upper else box[1] + 100
-        pins.append((centre_x(box) + ox, y + oy, net, "top" if upper else "bottom"))
-    for box in info["bulk"]:
-        y = box[3] - 100 if upper else box[1] + 100
-        pins.append((centre_x(box) + ox, y + oy, mos.bulk, "top" if upper else "bottom"))
-    for box in info["gate"]:
-        # start inside the pad, so the wire's end extension stays on it
-        y = box[1] - 50 if upper else box[3] + 50
-        pins.append((centre_x(box) + ox, y + oy, mos.gate, "middle"))
-    return pins
+    wires, gates = pin_points(mos, info, origin, upper)
+    side = "top" if upper else "bottom"
+    return [(x, y, net, side) for x, y, net in wires] + [(x, y, net, "middle") for x, y, net in gates]
 
 
 def _channel(pins, through, width, columns):

@@ -16,19 +16,22 @@ def centre_x(box):
     return snap((box[0] + box[2]) / 2)
 
 
-def mos_pins(mos, info, origin):
-    """(x, y, net) of each pin's routing point, in layout coordinates."""
+def pin_points(mos, info, origin, upper=False):
+    """(x, y, net) of each source, drain and bulk pin's routing point, and of each gate's, in layout coordinates.
+
+    A lower device reaches down from its source, drain and bulk and up from its gates; an upper one the reverse.
+    """
     ox, oy = origin
-    bottom, top = [], []
+    wires, gates = [], []
     for index, box in enumerate(info["sd"]):
         net = mos.source if index % 2 == 0 else mos.drain
-        bottom.append((centre_x(box) + ox, box[1] + 100 + oy, net))
+        wires.append((centre_x(box) + ox, (box[3] - 100 if upper else box[1] + 100) + oy, net))
     for box in info["bulk"]:
-        bottom.append((centre_x(box) + ox, box[1] + 100 + oy, mos.bulk))
+        wires.append((centre_x(box) + ox, (box[3] - 100 if upper else box[1] + 100) + oy, mos.bulk))
     for box in info["gate"]:
-        # start above the pad, so the wire's end extension stays on the pad and off the stripes below
-        top.append((centre_x(box) + ox, box[3] + 50 + oy, mos.gate))
-    return bottom, top
+        # start beyond the pad, so the wire's end extension stays on the pad and off the stripes beside it
+        gates.append((centre_x(box) + ox, (box[1] - 50 if upper else box[3] + 50) + oy, mos.gate))
+    return wires, gates
 
 
 def place(dsn, template, name, origin):
