@@ -10,7 +10,7 @@ SOURCES := $(wildcard solvesense/*.py solvesense/kits/*.toml)
 LAYOUT_SOURCES := $(SOURCES) $(wildcard solvesense/layout/*.py)
 
 all: $(foreach kit,$(KITS),build/$(kit)/cdet.spice build/$(kit)/cdet.gds build/$(kit)/rca8.spice build/$(kit)/rca8.gds \
-     build/$(kit)/sensor_cost.md build/$(kit)/table1.md)
+     build/$(kit)/extracted/rca8.spice build/$(kit)/sensor_cost.md build/$(kit)/table1.md)
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -37,9 +37,16 @@ build/%/cdet.gds: design/cdet_%.toml $(LAYOUT_SOURCES) $(VENV)/installed
 build/%/rca8.gds: design/rca8_%.toml $(LAYOUT_SOURCES) $(VENV)/installed
 	$(PYTHON) -m solvesense layout $< -f build/$*
 
+# the extracted adder that the trials run as their load, as signoff's timing benches do
+build/%/extracted/rca8.spice: build/%/rca8.gds build/%/rca8.spice signoff/cdet_%.toml
+	signoff extract signoff/cdet_$*.toml rca8 --to build/$*/extracted --out build/$*/extract
+
 test: all
 	$(PYTHON) -m pytest -q tests
 	for kit in $(KITS); do signoff run signoff/cdet_$$kit.toml || exit 1; done
+	# the trials against the run just made: mean Request at tt within 1 %, ff handshake margin within 5 ns
+	for kit in $(KITS); do $(PYTHON) -m solvesense fidelity design/cdet_$$kit.toml --view design/cdet_$$kit.wiring.toml \
+	    --load design/rca8_$$kit.toml --run build/signoff/cdet_$$kit -f build/$$kit/fidelity || exit 1; done
 
 clean:
 	rm -rf build

@@ -4,7 +4,8 @@ Design review
 The table holds the result of the design review of the plan ("Design review of the completion detector plan"):
 findings R1 to R42 and the four cases of its second reading, one row each. The status figures come from the
 ``signoff run`` in the clean-clone CI of commit 408e9af (extracted ``cdet`` and ``rca8``, SIGNOFF OPEN), unless a
-cell names another run. That run's design is the committed one. Figures "on the schematic load" come from the CI
+cell names another run. R32, R36 and R37 cite the sizing notes' Faithful trials, whose runs are against the CI of
+efb1ba6, the same design and layout. That run's design is the committed one. Figures "on the schematic load" come from the CI
 of commit 45b7f51, the same design with the schematic of ``rca8``.
 
 Severity is high where the Request's safety or a binding row is at stake, medium for a figure, a budget or a
@@ -324,10 +325,14 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
        all from 46 wiring capacitors, while the trials and the refinement run the bare schematic. The extracted
        ``rca8`` makes the full carry 2.3 times as long again.
      - medium
-     - Every trial netlist carries the layout's wiring per net, and the committed design's trial must give
-       ``signoff``'s t_req vector for vector before a sizing is trusted.
-     - A test that the committed design's trial gives the extracted run's mean Request within 1 %. Not built:
-       ``plan:faithful_trials`` (step 6).
+     - Every trial netlist carries the wiring of its own layout (drawn and extracted in the run folder) and the
+       extracted ``rca8``. The sizing model takes the amplifier's wiring from the committed view
+       (``design/cdet_sky130.wiring.toml``), and with it the analytic sizing finds no design within its bounds,
+       which stays a listed miss (sizing notes, Faithful trials).
+     - ``solvesense fidelity`` after ``signoff run`` in ``make test``, with ``tests/test_fidelity.py`` (a case just
+       past 1 % and 5 ns each way, a missing or garbled run, view or header). Built: the committed design's trial
+       gave the run's 6451.6 ns mean Request over 40 vectors, and two resized designs gave their trials' handshake
+       margins in ``signoff sim`` on their extracted layouts. The tt handshake, outside the check, came 22.4 ns off.
    * - R33 The halved Cmono hides in the slack that ff leaves at tt
      - ``signoff`` runs a spec fault only where its row passes without it, and on the schematic load the halved
        Cmono gives 100 % after settling, because the idle Request that holds ff is about twice what tt needs.
@@ -360,16 +365,20 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
      - The sensor's standing current is held from tt to ff (a leakage replica and a bleeder that does not grow at
        ff), together with the speed levers, and the amplifier's lift at ff is raised.
      - handshake_margin at ff and mean_delay_saving at tt. Not built (step 6, ``plan:phase2_sensor``): on the
-       extracted load the saving is met at 23.11 % and ff is missed at -1103.3 ns, and a Cmono that holds ff
-       (13 um gives -52.8 ns) leaves 2.42 % of saving (sizing notes, Extracted load). On the schematic load the
-       saving was missed at -35.44 % with 79.1 ns at ff.
+       extracted load the saving is met at 23.11 % and ff is missed at -1103.3 ns. The refinement on the faithful
+       trials with the bleeder, the pair divider, the release chain and the hold device as levers (TPE, 200
+       simulations, seed 1) held both handshakes in one trial only, at a saving of -3.82 %, and every trial that
+       saved more than 10 % missed ff by 585 to 1649 ns (sizing notes, Faithful trials). The winner is the
+       committed design.
    * - R37 The trials' ff is not signoff's ff
      - ``solvesense handshake --corner ff`` takes the kit's ff with typical resistors and capacitors, while
        ``signoff`` runs the low corner of both, so the trial's ff margin read 256.7 ns against signoff's 79.1 ns.
      - medium
-     - The trial commands take each corner's model header exactly as ``signoff`` writes it.
-     - A test that holds the trial's ff handshake of the committed design to signoff's within a few ns. Not built:
-       ``plan:faithful_trials`` (step 6).
+     - The trial commands write each corner's model header line for line as ``signoff`` does, from the corners
+       of the locked limits file and the kit's ``[header]`` template.
+     - ``tests/test_fidelity.py`` (the tt and ff headers against copies of signoff's, the low corner at ff) and
+       the fidelity check, which compares the headers of each run. Built: the trial's ff margin of the committed
+       design is signoff's -1103.3 ns.
    * - R38 The leakage replica alone cannot give the ff hold that the saving needs
      - A 10 % saving asks the ff idle to fall by 234 to 330 ns, and the ideal stand-in gained 50 to 150 ns, since
        the replica leaves the tt/ff ratio of the idle widths unchanged.

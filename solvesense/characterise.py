@@ -21,6 +21,12 @@ JOBS = 3
 
 # WEAK-INVERSION POINTS
 FIT_VGS = (0.050, 0.075, 0.100, 0.125, 0.150, 0.175, 0.200, 0.225, 0.250, 0.275, 0.300)
+# at the other corners the short LVT PMOS reaches threshold near 0.1 V, so the gate biases start lower there
+LOW_VGS = (-0.100, -0.075, -0.050, -0.025, 0.000, 0.025)
+
+
+def fit_vgs(corner):
+    return FIT_VGS if corner == "tt" else LOW_VGS + FIT_VGS
 FIT_VDS = (0.10, 0.20, 0.30, 0.40)
 CAP_BIAS = VDD / 2
 WEAK_MARGIN = 0.1      # V below Vth, about 4 UT
@@ -77,12 +83,22 @@ def node_voltage(kind, value):
     return value if kind == "nmos" else VDD - value
 
 
-def fit_deck(kit, kind, w, l):
+# the corners of the fit: tt from the kit's .lib, and each other from its model header as signoff writes it
+CORNERS = ("tt", "ff")
+
+
+def corner_models(kit, corner):
+    if corner == "tt":
+        return spice.model_header(kit).rstrip()
+    return spice.corner_header(kit, spice.read_corner(kit, corner)).rstrip()
+
+
+def fit_deck(kit, kind, w, l, corner="tt"):
     """Operating points over FIT_VGS x FIT_VDS, and Vth and capacitances at VGS = VDS = CAP_BIAS."""
     bias = node_voltage(kind, CAP_BIAS)
     lines = [
-        f"* {kind} at W = {w:g} um, L = {l:g} um over the weak-inversion fit points",
-        spice.model_header(kit).rstrip(),
+        f"* {kind} at W = {w:g} um, L = {l:g} um over the weak-inversion fit points, at {corner}",
+        corner_models(kit, corner),
         f"vdd vdd 0 {VDD}",
         f"vg g 0 {bias:g}",
         f"vd d 0 {bias:g}",
@@ -94,7 +110,7 @@ def fit_deck(kit, kind, w, l):
         lines += [f"let {name}_value = {probe(kit, kind, 'xm', name)}", f'echo "{name} = $&{name}_value"']
 
     # one operating point a fit point
-    for vgs in FIT_VGS:
+    for vgs in fit_vgs(corner):
         for vds in FIT_VDS:
             lines += [
                 f"alter vg dc = {node_voltage(kind, vgs):g}",
@@ -117,11 +133,11 @@ def read_values(output, names, label):
     return values
 
 
-def read_points(output, label):
+def read_points(output, label, corner="tt"):
     points = [tuple(float(value) for value in match)
               for match in re.findall(r"^point (\S+) (\S+) = (\S+)$", output, re.M)]
-    if len(points) != len(FIT_VGS) * len(FIT_VDS):
-        raise spice.SpiceError(f"ngspice printed {len(points)} of {len(FIT_VGS) * len(FIT_VDS)} "
+    if len(points) != len(fit_vgs(corner)) * len(FIT_VDS):
+        raise spice.SpiceError(f"ngspice printed {len(points)} of {len(fit_vgs(corner)) * len(FIT_VDS)} "
                                f"fit points for {label}")
     return points
 
@@ -144,14 +160,14 @@ def fit_weak_inversion(points, w, l, vt0):
             "fit_error_pct": 100 * float(np.max(np.abs(error)))}
 
 
-def fit_device(kit, kind, w, l, folder):
-    label = f"{kind} L = {l:g} um"
-    output = spice.run(fit_deck(kit, kind, w, l), folder, "fit.sp")
+def fit_device(kit, kind, w, l, folder, corner="tt"):
+    label = f"{kind} L = {l:g} um at {corner}"
+    output = spice.run(fit_deck(kit, kind, w, l, corner), folder, "fit.sp")
     values = read_values(output, QUANTITIES, label)
     vt0 = abs(values["vth"])
 
     # equation (1) holds only well below threshold, which the short PMOS reaches inside FIT_VGS
-    points = [point for point in read_points(output, label) if point[0] <= vt0 - WEAK_MARGIN + 1e-9]
+    points = [point for point in read_points(output, label, corner) if point[0] <= vt0 - WEAK_MARGIN + 1e-9]
     if len({point[0] for point in points}) < 3:
         raise KitError(f"{label}: Vth = {vt0:.3f} V leaves fewer than three gate biases of the fit "
                        "in weak inversion")
@@ -214,19 +230,19 @@ def mismatch(kit, folder, pool):
 
 
 def characterise(kit, folder, sizes=None):
-    """Fit tables by type and length, and Pelgrom coefficients by type."""
+    """Fit tables by corner, type and size, and Pelgrom coefficients by type."""
     sizes = sizes or design_sizes(kit["name"])
-    jobs = [(kind, w, l) for kind, values in sizes.items() for w, l in values]
+    jobs = [(corner, kind, w, l) for corner in CORNERS for kind, values in sizes.items() for w, l in values]
 
     def run(job):
-        kind, w, l = job
-        return fit_device(kit, kind, w, l, Path(folder) / f"{kind}_w{w:g}_l{l:g}")
+        corner, kind, w, l = job
+        return fit_device(kit, kind, w, l, Path(folder) / f"{corner}_{kind}_w{w:g}_l{l:g}", corner)
 
     with ThreadPoolExecutor(JOBS) as pool:
         tables = pool.map(run, jobs)
-        fits = {kind: {} for kind in sizes}
-        for (kind, w, l), table in zip(jobs, tables):
-            fits[kind][(w, l)] = table
+        fits = {corner: {kind: {} for kind in sizes} for corner in CORNERS}
+        for (corner, kind, w, l), table in zip(jobs, tables):
+            fits[corner][kind][(w, l)] = table
         pelgrom = mismatch(kit, folder, pool)
     return fits, pelgrom
 
@@ -251,11 +267,16 @@ def fit_toml(kit, fits, pelgrom):
         f"# vt0 is the model's Vth at VGS = VDS = {CAP_BIAS:g} V, and gds_gm and the capacitances are taken there too,",
         "# with the drain strip shared as in an inner finger of the netlist.",
     ]
-    for kind, tables in fits.items():
-        for (w, l), table in sorted(tables.items()):
-            lines.append(f'[fit.{kind}."{w:g}/{l:g}"]')
-            lines += [f"{key} = {number(value)}" for key, value in table.items()]
-            lines.append("")
+    for corner, kinds in fits.items():
+        if corner != "tt":
+            lines += [f"# The same fit at {corner} (fit_{corner}), under the model header that signoff writes for "
+                      f"that corner, with VGS from {LOW_VGS[0]:g} V.", ""]
+        section = "fit" if corner == "tt" else f"fit_{corner}"
+        for kind, tables in kinds.items():
+            for (w, l), table in sorted(tables.items()):
+                lines.append(f'[{section}.{kind}."{w:g}/{l:g}"]')
+                lines += [f"{key} = {number(value)}" for key, value in table.items()]
+                lines.append("")
     lines += [
         "# PELGROM",
         f"# Written by {command}: sigma(Vth) = a_vt_mv_um / sqrt(W L), fitted on {SAMPLES} draws",
@@ -275,7 +296,8 @@ def write_fit(kit_name, folder):
     text = kit["path"].read_text()
     head = text.split("# WEAK-INVERSION FIT")[0]
     kit["path"].write_text(head + fit_toml(kit, fits, pelgrom))
-    summary = {f"{kind} {w:g}/{l:g}": table for kind, tables in fits.items() for (w, l), table in tables.items()}
+    summary = {f"{corner} {kind} {w:g}/{l:g}": table for corner, kinds in fits.items()
+               for kind, tables in kinds.items() for (w, l), table in tables.items()}
     for kind, table in pelgrom.items():
         summary[f"{kind} pelgrom"] = {"a_vt_mv_um": table["a_vt_mv_um"], "samples": table["samples"]}
         for (w, l), value in zip(MISMATCH_SIZES, table["sigma_mv"]):

@@ -11,6 +11,7 @@ from .refine import RefineError
 from .size import SizeError
 from .spice import SpiceError
 from .vectors import VectorError
+from .wiring import WiringError
 
 
 def _netlist(args):
@@ -24,6 +25,31 @@ def _layout(args):
     design = load_design(args.design)
     generator = rca8 if design["cell"] == "rca8" else cdet
     generator.generate(design, Path(args.folder))
+
+
+def _wiring(args):
+    from .wiring import extract, from_extraction, write_view
+    if args.extracted:
+        caps, source = from_extraction(args.extracted), f"the extraction {args.extracted}"
+        command = f"python -m solvesense wiring {args.design} --extracted {args.extracted} -o {args.output}"
+    else:
+        caps = extract(args.design, Path(args.folder))
+        source = f"`signoff extract` of the layout that `solvesense layout` draws for {args.design}"
+        command = f"python -m solvesense wiring {args.design} -o {args.output}"
+    write_view(caps, Path(args.output), command, source)
+    print(f"{len(caps)} capacitors, {sum(caps.values()):.2f} fF, written to {args.output}")
+
+
+def _fidelity(args):
+    from .fidelity import check
+    lines, failures = check(args.design, args.load, args.view, Path(args.signed), Path(args.folder), args.sequence,
+                            args.vectors, Path.cwd())
+    print("\n".join(lines))
+    for failure in failures:
+        print(f"fidelity: {failure}", file=sys.stderr)
+    print("fidelity: FAIL" if failures else "fidelity: PASS")
+    if failures:
+        raise SystemExit(1)
 
 
 def _characterise(args):
@@ -44,18 +70,21 @@ def _vectors(args):
 
 def _trial(args):
     from .measure.vectors import trial
-    figures = trial(args.design, args.load, args.vectors, args.corner, args.count, Path(args.folder))
+    figures = trial(args.design, args.load, args.vectors, args.corner, args.count, Path(args.folder), args.wiring,
+                    args.load_netlist)
     print_figures(figures)
 
 
 def _handshake(args):
     from .measure.handshake import trial
-    print_figures(trial(args.design, args.load, args.sequence, args.corner, Path(args.folder), args.launch))
+    print_figures(trial(args.design, args.load, args.sequence, args.corner, Path(args.folder), args.launch,
+                        args.wiring, args.load_netlist))
 
 
 def _startup(args):
     from .measure.startup import trial
-    print_figures(trial(args.design, args.load, args.vectors, args.corner, Path(args.folder)))
+    print_figures(trial(args.design, args.load, args.vectors, args.corner, Path(args.folder), args.wiring,
+                        args.load_netlist))
 
 
 def _ripple(args):
@@ -64,6 +93,7 @@ def _ripple(args):
     for supply, row in result["rows"]:
         print(f"supply {supply:g} V: " + " ".join(f"{key} = {value:.4g}" for key, value in row.items()))
     print(f"carry_efold_mv = {result['carry_efold_mv']:.4g}")
+    print(f"supply_cap_ff = {result['supply_cap_ff']:.4g}")
 
 
 def _sweep(args):
@@ -99,11 +129,19 @@ def _table1(args):
 
 def _size(args):
     from .size import read_limits, read_targets, report, size, write
+    from .size import around
     targets = read_targets(args.targets)
     limits = read_limits(args.limits or targets["limits"])
-    result = size(targets, limits)
+    result = around(targets, limits, load_design(args.design)) if args.design else size(targets, limits)
     print(report(result))
+    if args.signed or args.design:
+        from .request import predict, report_lines, signed_figures
+        from .wiring import read_view
+        predicted = predict(result["design"], read_view(targets["wiring_view"]), targets)
+        print("\n".join(report_lines(predicted, signed_figures(args.signed) if args.signed else None)))
     command = f"python -m solvesense size {args.targets}"
+    if args.design:
+        command += f" --design {args.design}"
     if args.output:
         write(result, args.output, command, targets)
 
@@ -112,8 +150,10 @@ def _refine(args):
     from .refine import SIMULATIONS_PER_TRIAL, best, milestones, refine, write_design
     command = (f"python -m solvesense refine {args.targets} --optimiser {args.optimiser} --budget {args.budget} "
                f"--seed {args.seed} --workers {args.workers} --count {args.count} -o {args.output}")
+    if args.design:
+        command += f" --design {args.design}"
     trials = refine(args.targets, args.optimiser, args.budget, args.seed, args.workers, Path(args.folder), args.load,
-                    args.vectors, args.count, args.journal)
+                    args.vectors, args.count, args.journal, design=args.design)
     print("trial | least margin | limiting row | sensor_penalty | cycle_ratio | saving (%) | point")
     for entry in trials.record:
         if entry.get("status") == "ran":
@@ -136,6 +176,13 @@ def _margins(args):
     print("\n".join(margins(read_rows(args.first), read_rows(args.second))))
 
 
+def _trial_options(command):
+    command.add_argument("--wiring", help="a wiring view, or none for the bare schematic; by default the trial "
+                                          "draws and extracts the design's own layout in its run folder")
+    command.add_argument("--load-netlist", help="the extracted rca8 (default build/<kit>/extracted/rca8.spice, "
+                                                "which make writes), or schematic")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="solvesense")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -147,9 +194,31 @@ def main(argv=None):
     layout.add_argument("design")
     layout.add_argument("-f", "--folder", required=True, help="build folder; cdet.gds or rca8.gds is written there")
     layout.set_defaults(run=_layout)
+    view = commands.add_parser("wiring", help="write the wiring view of a cdet design: the capacitors between its "
+                                              "nets in the extraction of its layout")
+    view.add_argument("design")
+    view.add_argument("--extracted", help="an extracted netlist to read, in place of drawing and extracting")
+    view.add_argument("-f", "--folder", default="build/wiring", help="where the layout is drawn and extracted")
+    view.add_argument("-o", "--output", required=True)
+    view.set_defaults(run=_wiring)
+    faithful = commands.add_parser("fidelity", help="hold the trial of the committed design to the signed-off run "
+                                                    "of the same build: mean Request at tt and ff handshake margin")
+    faithful.add_argument("design")
+    faithful.add_argument("--view", required=True, help="the committed wiring view of the design")
+    faithful.add_argument("--run", dest="signed", required=True, help="the folder of `signoff run`, "
+                                                                      "build/signoff/<name>")
+    faithful.add_argument("--load", default="design/rca8_sky130.toml")
+    faithful.add_argument("--vectors", default="tests/cases/vectors.txt")
+    faithful.add_argument("--sequence", default="tests/cases/handshake.txt")
+    faithful.add_argument("-f", "--folder", required=True, help="run folder of the two trials")
+    faithful.set_defaults(run=_fidelity)
     sizing = commands.add_parser("size", help="size cdet from the kit's fit, the limits and the sizing targets")
     sizing.add_argument("targets", help="sizing targets, such as design/targets_sky130.toml")
     sizing.add_argument("--limits", help="limits file, in place of the one that the targets name")
+    sizing.add_argument("--run", dest="signed", help="a signoff run folder, build/signoff/<name>, whose figures the Request "
+                                      "model is printed beside")
+    sizing.add_argument("--design", help="a design to keep: its figures and bounds are printed, and -o writes it "
+                                         "again with the wiring of the targets' view")
     sizing.add_argument("-o", "--output", help="design file to write; without it the bounds are only printed")
     sizing.set_defaults(run=_size)
     characterise = commands.add_parser("characterise", help="fit the weak-inversion parameters of a kit file")
@@ -163,28 +232,32 @@ def main(argv=None):
     draw.add_argument("--handshake", action="store_true", help="write the committed handshake sequence")
     draw.add_argument("-o", "--output", help="default tests/cases/vectors.txt, or tests/cases/handshake.txt")
     draw.set_defaults(run=_vectors)
-    trial = commands.add_parser("trial", help="run the vectors bench on the schematics, for sizing trials")
+    trial = commands.add_parser("trial", help="run the vectors bench on the trial netlists (cdet's schematic with "
+                                          "its layout's wiring, the extracted rca8, signoff's corner header)")
     trial.add_argument("design")
     trial.add_argument("--load", default="design/rca8_sky130.toml")
     trial.add_argument("--vectors", default="tests/cases/vectors.txt")
     trial.add_argument("--corner", default="tt")
     trial.add_argument("--count", type=int, default=200)
     trial.add_argument("-f", "--folder", required=True, help="run folder; vectors.tsv is written there")
+    _trial_options(trial)
     trial.set_defaults(run=_trial)
-    shake = commands.add_parser("handshake", help="run the handshake bench on the schematics, for sizing trials")
+    shake = commands.add_parser("handshake", help="run the handshake bench on the trial netlists")
     shake.add_argument("design")
     shake.add_argument("--load", default="design/rca8_sky130.toml")
     shake.add_argument("--sequence", default="tests/cases/handshake.txt")
     shake.add_argument("--corner", default="tt")
     shake.add_argument("--launch", type=float, help="least launch delay in ns, in place of the design's")
     shake.add_argument("-f", "--folder", required=True, help="run folder; handshake.tsv is written there")
+    _trial_options(shake)
     shake.set_defaults(run=_handshake)
-    start = commands.add_parser("startup", help="run the startup bench on the schematics, for sizing trials")
+    start = commands.add_parser("startup", help="run the startup bench on the trial netlists")
     start.add_argument("design")
     start.add_argument("--load", default="design/rca8_sky130.toml")
     start.add_argument("--vectors", default="tests/cases/vectors.txt")
     start.add_argument("--corner", default="tt")
     start.add_argument("-f", "--folder", required=True, help="run folder; startup.tsv is written there")
+    _trial_options(start)
     start.set_defaults(run=_startup)
     ripple = commands.add_parser("ripple", help="the adder's current over its full ripple and at rest, and the "
                                                 "drop of its supply that e-folds its carry, for the sensor study")
@@ -225,6 +298,8 @@ def main(argv=None):
     tune.add_argument("--vectors", default="tests/cases/vectors.txt")
     tune.add_argument("--count", type=int, default=40, help="vectors of the draw in each trial's vectors run")
     tune.add_argument("--journal", help="optuna's journal file; default journal.log in the run folder")
+    tune.add_argument("--design", help="the design to start from, its first trial (such as the committed one); "
+                                       "by default the analytic sizing of the targets")
     tune.add_argument("-f", "--folder", default="build/refine")
     tune.add_argument("-o", "--output", required=True, help="the design file of the winning trial")
     tune.set_defaults(run=_refine)
@@ -240,7 +315,7 @@ def main(argv=None):
     try:
         args.run(args)
     except (BandError, DesignError, KitError, LayoutError, SizeError, SpiceError, MeasureError, RefineError,
-            VectorError) as error:
+            VectorError, WiringError) as error:
         print(f"solvesense: {error}", file=sys.stderr)
         return 2
     return 0

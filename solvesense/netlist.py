@@ -29,7 +29,8 @@ def diffusion(w, nf, finger, length):
     return {"ad": drain[0], "pd": drain[1], "as": source[0], "ps": source[1]}
 
 
-def cdet_subckt(design):
+def cdet_subckt(design, wiring=None):
+    """cdet's subcircuit; with wiring, a view's capacitors between its nets in fF, the layout's wiring."""
     kit = design["kit"]
     lines = [f".subckt cdet {' '.join(PORTS)}"]
     for mos in placed(design["mos"]):
@@ -45,6 +46,9 @@ def cdet_subckt(design):
     for cap in CAPS:
         size = design["cap"][cap.role]
         lines.append(f"X{cap.role} {cap.top} {cap.bottom} {model} w={_size(size['w'])} l={_size(size['l'])}")
+    if wiring:
+        from .wiring import netlist_lines
+        lines += netlist_lines(wiring)
     lines.append(".ends cdet")
     return "\n".join(lines) + "\n"
 
@@ -77,9 +81,9 @@ def rca8_subckt(design):
     return "\n".join(lines) + "\n"
 
 
-def write_netlist(design, path):
+def write_netlist(design, path, wiring=None):
     text = f"* {design['cell']} on {design['kit']['name']}, written by solvesense from {design['path'].name}\n"
-    text += rca8_subckt(design) if design["cell"] == "rca8" else cdet_subckt(design)
+    text += rca8_subckt(design) if design["cell"] == "rca8" else cdet_subckt(design, wiring)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_suffix(path.suffix + ".part")
     partial.write_text(text)

@@ -22,13 +22,14 @@ def drain_current(fit, w, l, vgs, vds):
     return fit["is_na"] * 1e-9 * (w / l) * math.exp(exponent) * (1 - math.exp(-vds / UT))
 
 
-def device_fit(kit, kind, w, l):
-    """The kit's weak-inversion fit of a device type at finger width w and length l, one of the characterised sizes.
+def device_fit(kit, kind, w, l, corner="tt"):
+    """The kit's weak-inversion fit of a device type at finger width w and length l, one of the characterised sizes,
+    at the typical corner or another that the kit file holds (fit_<corner>).
 
     The LVT PMOS's width bins change its current per um by up to 2.6x, so a fit holds at its own width only.
     """
     command = f"`python -m solvesense characterise {kit['name']}`"
-    fits = kit.get("fit")
+    fits = kit.get("fit" if corner == "tt" else f"fit_{corner}")
     tables = fits.get(kind) if isinstance(fits, dict) else None
     if not isinstance(tables, dict) or not tables:
         raise KitError(f"kit {kit['name']} holds no weak-inversion fit of {kind}; run {command}")

@@ -10,8 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import size
+from . import size, wiring
 from .kits import KitError
+from .layout.devices import LayoutError
 from .measure import MeasureError
 
 OPTIMISERS = ("tpe", "de")
@@ -22,7 +23,11 @@ SIMULATIONS_PER_TRIAL = len(BENCHES)
 # LEVERS
 # name: the key of the [refine] table that holds its range or choices
 LEVERS = ("amplifier", "sensor_nf", "recovery", "mres_nf", "mzero_l", "idle_request_ns", "delay_tt_ns",
-          "delay_ff_ns", "width_tt_ns", "width_ff_ns", "launch_min_ns")
+          "delay_ff_ns", "width_tt_ns", "width_ff_ns", "launch_min_ns", "bleed_nf", "pair_divider", "release_nf",
+          "hold_nf")
+# R36: the devices of the release chain (the inverter after Cmono, the NOR's pull-up and the output buffer), whose
+# fingers release_nf multiplies, and the hold device mnor_nb, whose fingers hold_nf gives
+RELEASE = ("minv_p", "minv_n", "mnor_pa", "mnor_pb", "mbuf1_p", "mbuf1_n", "mbuf2_p", "mbuf2_n")
 RECOVERY = ("bleeder", "bypass")
 
 
@@ -40,7 +45,7 @@ class Lever:
             if own == value or (isinstance(own, float) and not isinstance(value, str)
                                 and abs(own - value) < 1e-9):
                 return number
-        raise RefineError(f"refine: the analytic design's {self.name} ({value!r}) is not among the lever's values")
+        raise RefineError(f"refine: the starting design's {self.name} ({value!r}) is not among the lever's values")
 
 
 def _lever(name, table):
@@ -90,10 +95,14 @@ def read_levers(targets, ranked):
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not low <= value <= high:
                 raise RefineError(f"targets: [refine] {name} value {value!r} lies outside {low:g} to {high:g}{unit}")
 
-    within("amplifier", 0, len(ranked) - 1, f", the sizing's {len(ranked)} candidates that meet every bound")
+    within("amplifier", 0, len(ranked) - 1, f", the starting amplifier and {len(ranked) - 1} other candidates of the sizing")
     within("sensor_nf", 1, math.inf)
     within("mres_nf", 1, math.inf)
     within("mzero_l", pmos["l_min"], pmos["l_max"], " um, the kit's PMOS lengths")
+    for name in ("bleed_nf", "pair_divider", "release_nf", "hold_nf"):
+        for value in by_name[name].values:
+            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                raise RefineError(f"targets: [refine] {name} values must be whole numbers of at least 1 ({value!r})")
     grid = kit["grid_um"]
     for value in by_name["mzero_l"].values:
         if abs(value / grid - round(value / grid)) > 1e-6:
@@ -114,9 +123,16 @@ def read_levers(targets, ranked):
 
 
 # TRIAL DESIGNS
-def base(targets, limits):
-    """The analytic sizing and its point on the levers."""
-    result = size.size(targets, limits)
+def base(targets, limits, design_path=None):
+    """The starting design and its point on the levers: the given design (the committed one), or the analytic
+    sizing where none is given. Either way the amplifier lever indexes the sizing's candidates around it, its
+    own amplifier first."""
+    from .design import load_design
+    if design_path is None:
+        result = size.size(targets, limits)
+        result["ranked"] = size.around(targets, limits, result["design"])["ranked"]
+    else:
+        result = size.around(targets, limits, load_design(design_path))
     design = result["design"]
     mos = design["mos"]
     point = {
@@ -131,25 +147,47 @@ def base(targets, limits):
         "width_tt_ns": design["trigger"]["width_ns"]["tt"],
         "width_ff_ns": design["trigger"]["width_ns"]["ff"],
         "launch_min_ns": design["trigger"]["launch_min_ns"],
+        "bleed_nf": mos["mbleed"]["nf"] if "mbleed" in mos else 1,
+        "pair_divider": divider(mos),
+        "release_nf": 1,
+        "hold_nf": mos["mnor_nb"]["nf"],
     }
     return result, point
 
 
-def trial_design(targets, limits, analytic, extra, point):
-    """The design of a point on the levers, with the figures of the sizing's arithmetic for it."""
+def divider(mos):
+    """The pair divider of an amplifier: the inverter's total PMOS width over the diode pair's."""
+    return round(mos["mp2"]["w"] * mos["mp2"]["nf"] / (mos["mp1"]["w"] * mos["mp1"]["nf"]))
+
+
+def trial_design(targets, limits, analytic, extra, point, wiring=None):
+    """The design of a point on the levers, with the figures of the sizing's arithmetic for it.
+
+    wiring is the sizing model's [wiring] table of the point's own layout; without it, the analytic design's.
+    """
     kit = targets["kit"]
     design = analytic["design"]
     mos = {role: dict(entry) for role, entry in design["mos"].items()}
     mos.update({role: dict(entry) for role, entry in analytic["ranked"][point["amplifier"]].items()})
+    grid = kit["grid_um"]
+    for pair, inverter, kind in (("mp1", "mp2", "pmos"), ("mn1", "mn2", "nmos")):
+        total = mos[inverter]["w"] * mos[inverter]["nf"] / point["pair_divider"]
+        device = size._pair_device(total, mos[inverter]["w"], grid)
+        if device is None or device["w"] < kit["device"][kind]["w_min"]:
+            raise size.SizeError(f"{inverter} divided by {point['pair_divider']} is no legal pair device")
+        mos[pair] = {"w": device["w"], "l": mos[inverter]["l"], "nf": device["nf"]}
     mos["sensor"]["nf"] = point["sensor_nf"]
     mos["mres"]["nf"] = point["mres_nf"]
     mos["mzero"]["l"] = point["mzero_l"]
+    for role in RELEASE:
+        mos[role]["nf"] = targets["mos"][role]["nf"] * point["release_nf"]
+    mos["mnor_nb"]["nf"] = point["hold_nf"]
     if point["recovery"] == "bypass":
         mos.pop("mbleed", None)
         mos["mbypass"] = {key: extra["bypass"][key] for key in ("w", "l", "nf")}
     else:
         mos.pop("mbypass", None)
-        mos["mbleed"] = dict(targets["mos"]["mbleed"])
+        mos["mbleed"] = dict(targets["mos"]["mbleed"], nf=point["bleed_nf"])
     own = dict(targets, monostable=dict(targets["monostable"], idle_request_ns=point["idle_request_ns"]))
     logic = targets["trigger"]["logic_ns"]
     trigger = {
@@ -160,11 +198,12 @@ def trial_design(targets, limits, analytic, extra, point):
                          * size.DELAY_GRID_NS),
         "launch_min_ns": point["launch_min_ns"],
     }
+    wiring = design["wiring"] if wiring is None else wiring
     caps = {role: dict(entry) for role, entry in design["cap"].items()}
-    figures = size.amplifier_figures(size._design(kit, mos, caps, trigger, design["wiring"]), limits, own)
+    figures = size.amplifier_figures(size._design(kit, mos, caps, trigger, wiring), limits, own)
     mono = size.monostable(kit, mos, figures["amp_out_v"], own)
     caps["cmono"] = {"w": mono["side_um"], "l": mono["side_um"]}
-    built = size._design(kit, mos, caps, trigger, design["wiring"])
+    built = size._design(kit, mos, caps, trigger, wiring)
     return built, figures, size.width_spread(kit, mos, figures, mono, own)
 
 
@@ -232,53 +271,55 @@ def read_limits(path):
 
 
 # BENCHES
-def _deck(design_path, folder, name):
-    """A bench deck of benches/ run on the schematic of cdet at tt; returns the design and ngspice's output."""
+def _deck(design_path, folder, name, wiring):
+    """A bench deck of benches/ run at tt on cdet's schematic with the wiring's capacitors; returns the design and
+    ngspice's output."""
     from .design import load_design
     from .netlist import write_netlist
     from . import spice
     design = load_design(design_path)
-    write_netlist(design, folder / "cdet.spice")
-    header = spice.schematic_header(design["kit"], [folder / "cdet.spice"])
+    folder.mkdir(parents=True, exist_ok=True)
+    write_netlist(design, folder / "cdet.spice", wiring)
+    header = spice.trial_header(design["kit"], [folder / "cdet.spice"], "tt")
     deck = (Path(__file__).resolve().parents[1] / "benches" / name).read_text().split("\n", 1)
     return design, spice.run(deck[0] + "\n" + header + deck[1], folder, name)
 
 
-def _ac(design_path, folder):
+def _ac(design_path, folder, wiring):
     from .band import band
     from .measure import read_columns
     from .measure.ac import model_ratios
     from .physics import amplifier_band
-    design, _ = _deck(design_path, folder, "ac.sp")
+    design, _ = _deck(design_path, folder, "ac.sp", wiring)
     rows = read_columns(folder / "ac.txt", 2)
     figures = band([row[0] for row in rows], [row[1] for row in rows])
-    # the schematic carries none of the wiring that the design file estimates for the layout, so the model
-    # is set beside it without that wiring
-    bare = dict(design, wiring={key: 0.0 for key in design["wiring"]})
-    figures.update(model_ratios(figures, amplifier_band(bare)))
+    # the trial carries its layout's wiring, and the design file its model table, as the signed-off ac bench
+    figures.update(model_ratios(figures, amplifier_band(design)))
     return figures
 
 
-def _iq(design_path, folder):
+def _iq(design_path, folder, wiring):
     import re
-    _, output = _deck(design_path, folder, "iq.sp")
+    _, output = _deck(design_path, folder, "iq.sp", wiring)
     found = re.search(r"^iq_na = (\S+)", output, re.M)
     if not found:
         raise MeasureError(f"{folder / 'iq.sp'} printed no iq_na")
     return {"iq_na": float(found.group(1))}
 
 
-def bench_runs(design_path, load, vectors, count, folder):
-    """The six bench runs of a trial, each a callable with its own run folder."""
+def bench_runs(design_path, load, vectors, count, folder, wiring):
+    """The six bench runs of a trial, each a callable with its own run folder; all carry the trial's wiring."""
     from .measure import handshake, startup, vectors as draw
     sequence = Path(__file__).resolve().parents[1] / "tests/cases/handshake.txt"
     return {
-        "ac": lambda: _ac(design_path, folder / "ac"),
-        "iq": lambda: _iq(design_path, folder / "iq"),
-        "handshake_tt": lambda: handshake.trial(design_path, load, sequence, "tt", folder / "handshake_tt"),
-        "handshake_ff": lambda: handshake.trial(design_path, load, sequence, "ff", folder / "handshake_ff"),
-        "vectors": lambda: draw.trial(design_path, load, vectors, "tt", count, folder / "vectors"),
-        "startup": lambda: startup.trial(design_path, load, vectors, "tt", folder / "startup"),
+        "ac": lambda: _ac(design_path, folder / "ac", wiring),
+        "iq": lambda: _iq(design_path, folder / "iq", wiring),
+        "handshake_tt": lambda: handshake.trial(design_path, load, sequence, "tt", folder / "handshake_tt",
+                                                wiring=wiring),
+        "handshake_ff": lambda: handshake.trial(design_path, load, sequence, "ff", folder / "handshake_ff",
+                                                wiring=wiring),
+        "vectors": lambda: draw.trial(design_path, load, vectors, "tt", count, folder / "vectors", wiring=wiring),
+        "startup": lambda: startup.trial(design_path, load, vectors, "tt", folder / "startup", wiring=wiring),
     }
 
 
@@ -286,7 +327,7 @@ class Trials:
     """Runs trials in numbered folders, W bench runs at once, and keeps their record in trials.jsonl."""
 
     def __init__(self, targets, analytic, extra, levers, folder, load, vectors, count, workers, runner=None,
-                 resume=False):
+                 resume=False, extractor=None):
         self.targets, self.analytic, self.extra, self.levers = targets, analytic, extra, levers
         self.sizing = size.read_limits(targets["limits"])
         self.limits = read_limits(targets["limits"])
@@ -294,6 +335,7 @@ class Trials:
         self.load, self.vectors, self.count = load, vectors, count
         self.workers = workers
         self.runner = runner or bench_runs
+        self.wiring = extractor or wiring.extract
         self.folder.mkdir(parents=True, exist_ok=True)
         self.log = self.folder / "trials.jsonl"
         self.record = []
@@ -319,9 +361,17 @@ class Trials:
                 folder.mkdir(parents=True, exist_ok=True)
                 text = size.design_text({"design": design}, "solvesense refine", self.targets)
                 (folder / "cdet.toml").write_text(text)
+                # the trial's own layout gives its wiring, for the benches and for the sizing's arithmetic
+                caps = self.wiring(folder / "cdet.toml", folder / "layout")
+                entry["wiring"] = wiring.model_table(caps) if caps else None
+                design, amplifier, spread = trial_design(self.targets, self.sizing, self.analytic, self.extra,
+                                                         point, entry["wiring"])
+                text = size.design_text({"design": design}, "solvesense refine", self.targets)
+                (folder / "cdet.toml").write_text(text)
                 prepared.append((entry, folder, amplifier, spread,
-                                 self.runner(folder / "cdet.toml", self.load, self.vectors, self.count, folder)))
-            except (size.SizeError, KitError, MeasureError) as error:
+                                 self.runner(folder / "cdet.toml", self.load, self.vectors, self.count, folder,
+                                             caps)))
+            except (size.SizeError, KitError, MeasureError, LayoutError, wiring.WiringError) as error:
                 entry.update(status="failed", error=str(error))
                 prepared.append((entry, folder, None, None, {}))
         with ThreadPoolExecutor(self.workers) as pool:
@@ -460,7 +510,7 @@ def milestones(record, budget):
 
 
 def refine(targets_path, optimiser, budget, seed, workers, folder, load, vectors, count=40, journal=None,
-           runner=None):
+           runner=None, extractor=None, design=None):
     """Run a refinement; returns the Trials with their record and the best trial's design."""
     if optimiser not in OPTIMISERS:
         raise RefineError(f"refine: unknown optimiser '{optimiser}' (give {' or '.join(OPTIMISERS)})")
@@ -471,12 +521,12 @@ def refine(targets_path, optimiser, budget, seed, workers, folder, load, vectors
         raise RefineError(f"refine: workers must be at least 1 ({workers!r})")
     targets = size.read_targets(targets_path)
     read_limits(targets["limits"])
-    analytic, point = base(targets, size.read_limits(targets["limits"]))
+    analytic, point = base(targets, size.read_limits(targets["limits"]), design)
     levers, extra = read_levers(targets, analytic["ranked"])
     start = [lever.index(point[lever.name]) for lever in levers]
     journal = Path(journal or Path(folder) / "journal.log")
     trials = Trials(targets, analytic, extra, levers, folder, load, vectors, count, workers, runner,
-                    resume=optimiser == "tpe" and journal.is_file())
+                    resume=optimiser == "tpe" and journal.is_file(), extractor=extractor)
     count_trials = budget // SIMULATIONS_PER_TRIAL
     began = resource.getrusage(resource.RUSAGE_CHILDREN)
     if optimiser == "tpe":
@@ -491,7 +541,8 @@ def refine(targets_path, optimiser, budget, seed, workers, folder, load, vectors
 
 def write_design(trials, entry, path, command):
     """The design file of a trial, written whole or not at all."""
-    design, _, _ = trial_design(trials.targets, trials.sizing, trials.analytic, trials.extra, entry["point"])
+    design, _, _ = trial_design(trials.targets, trials.sizing, trials.analytic, trials.extra, entry["point"],
+                                entry.get("wiring"))
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_suffix(path.suffix + ".part")

@@ -25,7 +25,7 @@ def ripple_deck(netlist, design, corner, supply):
     """A transient of the full ripple with the adder on `supply` and its drivers on VDD."""
     lines = [
         f"* rca8 full ripple at {supply:g} V, {corner}",
-        spice.model_header(design["kit"], corner).rstrip(),
+        spice.corner_header(design["kit"], spice.read_corner(design["kit"], corner)).rstrip(),
         f".include {Path(netlist).resolve()}",
         inverter_subckt(design),
         f"vdd vdd 0 {VDD}",
@@ -55,6 +55,48 @@ def ripple_deck(netlist, design, corner, supply):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+CAP_HZ = 1e5       # the supply's admittance at rest is read here, where its capacitance dominates its conductance
+
+
+def capacitance_deck(netlist, design, corner):
+    """The adder at rest on VDD with A = FF and B = 01 settled: its supply's capacitance from a small ac signal."""
+    lines = [
+        f"* rca8 supply capacitance at rest, {corner}",
+        spice.corner_header(design["kit"], spice.read_corner(design["kit"], corner)).rstrip(),
+        f".include {Path(netlist).resolve()}",
+        inverter_subckt(design),
+        f"vdd vdd 0 {VDD}",
+        f"vlog vlog 0 dc {VDD} ac 1",
+        "xadd " + " ".join([f"a{bit}" for bit in range(RCA8_BITS)] + [f"b{bit}" for bit in range(RCA8_BITS)]
+                           + [f"s{bit}" for bit in range(RCA8_BITS)]) + " cout vlog 0 rca8",
+    ]
+    for bit in range(RCA8_BITS):
+        lines.append(f"xda{bit} 0 a{bit} vdd 0 bench_inv")
+        lines.append(f"xdb{bit} {'0' if bit == 0 else 'vdd'} b{bit} vdd 0 bench_inv")
+    lines += [
+        ".control",
+        f"ac lin 1 {CAP_HZ:g} {CAP_HZ:g}",
+        f"let cap = abs(imag(i(vlog))) / (2 * pi * {CAP_HZ:g}) * 1e15",
+        'echo "supply_cap_ff = $&cap"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_capacitance(output, label):
+    match = re.search(r"^supply_cap_ff = (\S+)$", output, re.M)
+    if not match:
+        raise MeasureError(f"{label}: ngspice printed no supply_cap_ff")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise MeasureError(f"{label}: supply_cap_ff is not a number ({match.group(1)!r})") from None
+    if not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"{label}: supply_cap_ff must be a positive number ({value!r})")
+    return value
 
 
 def read_figures(output, label):
@@ -115,4 +157,6 @@ def run(rca8_toml, corner, folder, supplies=SUPPLIES, netlist=None):
         rows = list(pool.map(one, supplies))
     result = {"rows": list(zip(supplies, rows))}
     result["carry_efold_mv"] = efold_mv([(supply, row["carry_ns"]) for supply, row in result["rows"]])
+    output = spice.run(capacitance_deck(netlist, design, corner), folder / "cap", "cap.sp")
+    result["supply_cap_ff"] = read_capacitance(output, "supply capacitance")
     return result

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import physics
-from .design import WIRING, DesignError, mim_capacitance_ff, parse_design
+from . import physics, wiring
+from .design import DesignError, mim_capacitance_ff, parse_design
 from .kits import KitError, load_kit
 from .topology import CAPS, MOS, OPTIONAL, placed
 
@@ -97,7 +97,8 @@ def read_targets(path):
     load = _section(data, "load")
     targets["load"] = {key: _number(load, "load", key)
                        for key in ("full_carry_ns", "vlog_creep_mv", "vlog_creep_us", "carry_sigma_pct",
-                                   "ripple_current_na", "idle_current_na", "carry_efold_mv")}
+                                   "ripple_current_na", "idle_current_na", "carry_efold_mv", "idle_current_ff_na",
+                                   "supply_cap_ff")}
     sensor = _section(data, "sensor")
     fingers = sensor.get("fingers")
     if (not isinstance(fingers, list) or not fingers
@@ -108,8 +109,15 @@ def read_targets(path):
 
     ccouple = _section(data, "ccouple")
     targets["ccouple"] = {"step_um": _number(ccouple, "ccouple", "step_um")}
-    wiring = _section(data, "wiring")
-    targets["wiring"] = {key: _number(wiring, "wiring", key, positive=False) for key in WIRING}
+    # the amplifier's wiring in the sizing model comes from the wiring view of the committed layout
+    view = data.get("wiring")
+    if not isinstance(view, str):
+        raise SizeError("targets: wiring must name the wiring view of the layout (design/cdet_<kit>.wiring.toml)")
+    try:
+        targets["wiring"] = wiring.model_table(wiring.read_view(view))
+    except wiring.WiringError as error:
+        raise SizeError(f"targets: {error}") from None
+    targets["wiring_view"] = view
 
     monostable = _section(data, "monostable")
     targets["monostable"] = {"idle_request_ns": _number(monostable, "monostable", "idle_request_ns"),
@@ -561,15 +569,9 @@ def choose(tried):
     return ranked(tried)[0]
 
 
-def size(targets, limits):
+def _tried(targets, limits, base, caps, widths):
+    """Each amplifier candidate with its figures and bounds, on the other devices of base; and the unfitted count."""
     kit = targets["kit"]
-    side = ccouple_side(kit, limits, targets)
-    caps = {"ccouple": {"w": side, "l": side}, "cmono": {"w": 10.0, "l": 10.0}}
-    base = {role: dict(table) for role, table in targets["mos"].items()}
-    # the amplifier's figures do not depend on the sensor, which is chosen after it
-    sensor = targets["sensor"]
-    base["sensor"] = {"w": sensor["w"], "l": sensor["l"], "nf": min(sensor["fingers"])}
-    widths = trigger(targets)
     bleeder = bleeder_na(kit, base)
     tried = []
     unfitted = 0
@@ -587,6 +589,44 @@ def size(targets, limits):
         quiescent = figures["bias_a"] * 1e9 + bleeder
         checked = bounds(figures, limits, targets, quiescent)
         tried.append((amplifier, figures, checked))
+    return tried, unfitted
+
+
+def around(targets, limits, design):
+    """A given design with the sizing's figures and bounds for it, and the amplifier candidates around it: its own
+    amplifier first, then those that meet every hard bound, best first, then the rest by their least failing share.
+    """
+    kit = targets["kit"]
+    mos = {role: dict(entry) for role, entry in design["mos"].items()}
+    own = {role: mos[role] for role in AMPLIFIER}
+    caps = {role: dict(entry) for role, entry in design["cap"].items()}
+    design = _design(kit, mos, caps, design["trigger"], targets["wiring"])
+    figures = amplifier_figures(design, limits, targets)
+    figures["ccouple_ff"] = figures["ccouple"] * 1e15
+    checked = bounds(figures, limits, targets, figures["bias_a"] * 1e9 + bleeder_na(kit, mos))
+    tried, unfitted = _tried(targets, limits, mos, caps, design["trigger"])
+    met = feasible(tried)
+    rest = sorted((entry for entry in tried if entry not in met),
+                  key=lambda entry: min(_share(bound) for bound in _hard(entry[2])), reverse=True)
+    order = [own] + [entry[0] for entry in sorted(met, key=_rank, reverse=True) + rest if entry[0] != own]
+    mono = monostable(kit, mos, figures["amp_out_v"], targets)
+    return {"design": design, "figures": figures, "bounds": checked, "monostable": mono,
+            "spread": width_spread(kit, mos, figures, mono, targets),
+            "sensor": sensor_study(kit, mos, targets), "candidates": len(tried), "unfitted": unfitted,
+            "feasible": len(met), "ranked": order, "gain_margin_db": targets["amplifier"]["gain_margin_db"],
+            "given": True}
+
+
+def size(targets, limits):
+    kit = targets["kit"]
+    side = ccouple_side(kit, limits, targets)
+    caps = {"ccouple": {"w": side, "l": side}, "cmono": {"w": 10.0, "l": 10.0}}
+    base = {role: dict(table) for role, table in targets["mos"].items()}
+    # the amplifier's figures do not depend on the sensor, which is chosen after it
+    sensor = targets["sensor"]
+    base["sensor"] = {"w": sensor["w"], "l": sensor["l"], "nf": min(sensor["fingers"])}
+    widths = trigger(targets)
+    tried, unfitted = _tried(targets, limits, base, caps, widths)
     if not tried:
         raise SizeError(f"targets: no amplifier candidate has a kit fit of every device ({unfitted} have none)")
 
@@ -612,7 +652,9 @@ def size(targets, limits):
 def design_text(result, command, targets):
     design = result["design"]
     comments = targets["comments"]
-    lines = [f"# Written by `{command}`; edit the targets, not this file.",
+    first = (f"# Written by `{command}`:\n# the given design's sizes, kept, with [wiring] from the targets' view."
+             if result.get("given") else f"# Written by `{command}`; edit the targets, not this file.")
+    lines = [first,
              "# Widths are finger widths in um; each finger is its own device in the netlist.",
              f'kit = "{design["kit"]["name"]}"', ""]
     for mos in placed(design["mos"]):
@@ -625,9 +667,11 @@ def design_text(result, command, targets):
         if cap.role in comments:
             lines.append(f"# {comments[cap.role]}")
         lines += [f"[cap.{cap.role}]", f"w = {size['w']:g}", f"l = {size['l']:g}", ""]
-    lines.append("# estimated wiring of the amplifier's nets, in fF")
+    view = targets.get("wiring_view")
+    lines.append(f"# wiring of the amplifier's nets in fF, for the sizing model, from {view}" if view else
+                 "# wiring of the amplifier's nets in fF, for the sizing model")
     lines.append("[wiring]")
-    lines += [f"{key} = {value:g}" for key, value in design["wiring"].items()]
+    lines += [f"{key} = {value:.6g}" for key, value in design["wiring"].items()]
     lines.append("")
     trigger = design["trigger"]
     widths = ", ".join(f"{corner} = {value:g}" for corner, value in trigger["width_ns"].items())
@@ -644,7 +688,8 @@ def report(result):
     chosen = ", ".join(f"{role} {size['nf']} x {size['w']:g}/{size['l']:g}" for role, size in
                        ((role, result["design"]["mos"][role]) for role in AMPLIFIER))
     lines = [f"amplifier: {result['feasible']} of {result['candidates']} candidates meet the hard bounds "
-             f"({result['unfitted']} more have no kit fit); chosen {chosen}",
+             f"({result['unfitted']} more have no kit fit); {'given' if result.get('given') else 'chosen'} "
+             f"{chosen}",
              "row | bound | value | limit | margin"]
     for bound in result["bounds"]:
         word = "at least" if bound["sense"] == "min" else "at most"

@@ -10,6 +10,7 @@ from solvesense.cli import main
 from solvesense.design import load_design
 
 TARGETS = ROOT / "design/targets_sky130.toml"
+DESIGN = ROOT / "design/cdet_sky130.toml"
 
 
 @pytest.fixture(autouse=True)
@@ -21,7 +22,7 @@ def in_root(monkeypatch):
 def fake_runner(fail_on=None):
     """Bench runs whose figures follow a few sizes of the trial's design, so a search has a slope to climb."""
 
-    def runner(design_path, load, vectors, count, folder):
+    def runner(design_path, load, vectors, count, folder, wiring=None):
         design = load_design(design_path)
         cmono = design["cap"]["cmono"]["w"]
         fingers = design["mos"]["sensor"]["nf"]
@@ -47,17 +48,24 @@ def fake_runner(fail_on=None):
     return runner
 
 
-def run(folder, optimiser, trials, seed=3, runner=None, journal=None):
+def committed_wiring(design_path, folder):
+    """The committed layout's wiring for every trial, in place of drawing and extracting each one."""
+    from solvesense.wiring import read_view
+    return read_view(ROOT / "design/cdet_sky130.wiring.toml")
+
+
+def run(folder, optimiser, trials, seed=3, runner=None, journal=None, design=DESIGN):
     return refine.refine(TARGETS, optimiser, trials * refine.SIMULATIONS_PER_TRIAL, seed, 2, folder,
                          "design/rca8_sky130.toml", "tests/cases/vectors.txt", journal=journal,
-                         runner=runner or fake_runner())
+                         runner=runner or fake_runner(), extractor=committed_wiring, design=design)
 
 
-# THE ANALYTIC DESIGN IS THE FIRST TRIAL
-def test_first_trial_is_the_analytic_design(tmp_path):
+# THE GIVEN DESIGN IS THE FIRST TRIAL
+def test_first_trial_is_the_given_design(tmp_path):
     trials = run(tmp_path, "de", 1)
-    written = (tmp_path / "trial0000/cdet.toml").read_text().split("\n", 1)[1]
-    assert written == (ROOT / "design/cdet_sky130.toml").read_text().split("\n", 1)[1]
+    # the lines before the kit name the command that wrote each file
+    written = (tmp_path / "trial0000/cdet.toml").read_text()
+    assert written[written.index("kit = "):] == DESIGN.read_text()[DESIGN.read_text().index("kit = "):]
     assert trials.record[0]["point"]["amplifier"] == 0
 
 
@@ -84,7 +92,11 @@ def test_tpe_resumes_from_its_journal(tmp_path):
 def test_a_failed_run_scores_the_trial_as_failed(tmp_path):
     trials = run(tmp_path, "de", 10, runner=fake_runner(lambda design: design["mos"]["sensor"]["nf"] != 12))
     failed = [entry for entry in trials.record if entry["status"] == "failed"]
-    assert failed and all("ngspice failed" in entry["error"] and "least" not in entry for entry in failed)
+    # the other failures are points that the sizing cannot build (a pair size with no legal device or kit fit)
+    ran_and_failed = [entry for entry in failed if "ngspice failed" in entry["error"]]
+    assert ran_and_failed and all("least" not in entry for entry in failed)
+    assert all("ngspice failed" in entry["error"] or "pair device" in entry["error"] or "no weak-inversion fit"
+               in entry["error"] for entry in failed)
     assert refine.best(trials.record)["point"]["sensor_nf"] == 12
 
 
@@ -207,7 +219,7 @@ def targets_with(tmp_path, old, new):
 
 def refused(capsys, tmp_path, args, message):
     output = tmp_path / "out.toml"
-    assert main(["refine", *args, "-o", str(output), "-f", str(tmp_path / "run")]) == 2
+    assert main(["refine", *args, "--design", str(DESIGN), "-o", str(output), "-f", str(tmp_path / "run")]) == 2
     assert message in capsys.readouterr().err
     assert not output.exists() and not (tmp_path / "run/trial0000").exists()
 
@@ -239,13 +251,13 @@ def test_budget_without_a_trial(tmp_path, capsys, budget):
 @pytest.mark.parametrize("old, new, message", [
     ("mzero_l = {choices = [0.35, 0.5, 1.0]}", "mzero_l = {choices = [0.1, 0.5]}", "kit's PMOS lengths"),
     ("mzero_l = {choices = [0.35, 0.5, 1.0]}", "mzero_l = {choices = [0.35, 0.502]}", "grid"),
-    ("amplifier = {low = 0, high = 4, step = 1}", "amplifier = {low = 0, high = 5, step = 1}", "candidates"),
+    ("amplifier = {low = 0, high = 4, step = 1}", "amplifier = {low = 0, high = 60, step = 1}", "candidates"),
     ("mres_nf = {low = 1, high = 6, step = 1}", "mres_nf = {low = 0, high = 6, step = 1}", "outside"),
     ("recovery = {choices = [\"bleeder\", \"bypass\"]}", "recovery = {choices = [\"bleeder\", \"shunt\"]}",
      "recovery choices"),
     ("launch_min_ns = {low = 1000, high = 3000, step = 250}", "launch_min_ns = {low = 1000, high = 3000, step = 300}",
      "whole steps"),
-    ("sensor_nf = {choices = [6, 12, 24, 48]}", "sensor_nf = {choices = [6, 24, 48]}", "analytic design's sensor_nf"),
+    ("sensor_nf = {choices = [6, 12, 24, 48]}", "sensor_nf = {choices = [6, 24, 48]}", "starting design's sensor_nf"),
     ("population = 10", "population = 4", "population"),
     ("[mos.mbleed]\nw = 0.42\nl = 2.0\nnf = 1\n", "", "[mos.mbleed] gives no size"),
 ])
@@ -258,11 +270,12 @@ def test_cli_writes_the_best_trial(tmp_path, monkeypatch, capsys):
     original = refine.refine
 
     def with_fake(*args, **kwargs):
-        return original(*args, runner=fake_runner(), **kwargs)
+        return original(*args, runner=fake_runner(), extractor=committed_wiring, **kwargs)
 
     monkeypatch.setattr(refine, "refine", with_fake)
     output = tmp_path / "out.toml"
-    assert main(["refine", str(TARGETS), "--optimiser", "de", "--budget", "30", "-f", str(tmp_path / "run"),
+    assert main(["refine", str(TARGETS), "--optimiser", "de", "--budget", "30", "--design", str(DESIGN),
+                 "-f", str(tmp_path / "run"),
                  "-o", str(output)]) == 0
     printed = capsys.readouterr().out
     assert "best least margin after 30 simulations (5 trials of 6)" in printed
@@ -273,24 +286,25 @@ def test_cli_writes_the_best_trial(tmp_path, monkeypatch, capsys):
     assert load_design(output)["mos"]["sensor"]["nf"] == winner["point"]["sensor_nf"]
 
 
-# THE AC RUN ON THE SCHEMATIC
-def test_model_of_the_schematic_leaves_out_the_wiring(tmp_path):
+# THE AC RUN OF A TRIAL
+def test_ac_trial_carries_the_wiring_and_its_model(tmp_path):
     from conftest import need_tool
     from solvesense.physics import amplifier_band
+    from solvesense.wiring import read_view
     need_tool("ngspice")
-    design_path = ROOT / "design/cdet_sky130.toml"
-    figures = refine._ac(design_path, tmp_path)
-    design = load_design(design_path)
-    bare = amplifier_band(dict(design, wiring={key: 0.0 for key in design["wiring"]}))
-    wired = amplifier_band(design)
-    assert figures["bw_model_ratio"] == pytest.approx(bare["bw_hz"] / figures["bw_hz"])
-    # the wiring narrows the predicted band by about a fifth, more than the test's tolerance
-    assert abs(wired["bw_hz"] / figures["bw_hz"] - figures["bw_model_ratio"]) > 0.1
+    view = read_view(ROOT / "design/cdet_sky130.wiring.toml")
+    wired = refine._ac(DESIGN, tmp_path / "wired", view)
+    bare = refine._ac(DESIGN, tmp_path / "bare", {})
+    # the model is the design file's, whose [wiring] is the view's
+    assert wired["bw_model_ratio"] == pytest.approx(amplifier_band(load_design(DESIGN))["bw_hz"] / wired["bw_hz"])
+    # the layout's wiring narrows the band by more than a tenth
+    assert wired["bw_hz"] < 0.9 * bare["bw_hz"]
+    assert "Cw0 REQ VDD" in (tmp_path / "wired/cdet.spice").read_text()
 
 
 def test_iq_run_without_its_figure_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(refine, "_deck", lambda design_path, folder, name: ({}, "iq_na = \n"))
+    monkeypatch.setattr(refine, "_deck", lambda design_path, folder, name, wiring: ({}, "iq_na = \n"))
     with pytest.raises(refine.MeasureError, match="printed no iq_na"):
-        refine._iq(ROOT / "design/cdet_sky130.toml", tmp_path)
-    monkeypatch.setattr(refine, "_deck", lambda design_path, folder, name: ({}, "iq_na = 21.5\n"))
-    assert refine._iq(ROOT / "design/cdet_sky130.toml", tmp_path) == {"iq_na": 21.5}
+        refine._iq(ROOT / "design/cdet_sky130.toml", tmp_path, {})
+    monkeypatch.setattr(refine, "_deck", lambda design_path, folder, name, wiring: ({}, "iq_na = 21.5\n"))
+    assert refine._iq(ROOT / "design/cdet_sky130.toml", tmp_path, {}) == {"iq_na": 21.5}

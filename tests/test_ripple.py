@@ -58,7 +58,8 @@ def test_deck_puts_the_adder_alone_on_the_swept_supply(tmp_path):
     deck = ripple.ripple_deck(tmp_path / "rca8.spice", design, "ff", 0.38)
     assert "vlog vlog 0 0.38" in deck and "vdd vdd 0 0.4" in deck
     assert " cout vlog 0 rca8" in deck
-    assert "sky130.lib.spice ff" in deck
+    # signoff's ff header, with the low resistor and capacitor corner
+    assert "parameters_fet_ff.spice" in deck and "res_low__cap_low.spice" in deck and ".lib " not in deck
     assert "xdb0 b0n b0 vdd 0 bench_inv" in deck
 
 
@@ -99,3 +100,33 @@ def test_extracted_adder_without_its_wiring_ripples_as_the_schematic(tmp_path):
         figures[name] = ripple.read_figures(output, name)
     for key, value in figures["schematic"].items():
         assert figures["extracted"][key] == pytest.approx(value, rel=0.01), key
+
+
+# SUPPLY CAPACITANCE
+
+@pytest.mark.parametrize("text, message", [("", "printed no supply_cap_ff"), ("supply_cap_ff = x\n", "not a number"),
+                                           ("supply_cap_ff = 0\n", "positive")])
+def test_missing_or_garbled_capacitance_fails(text, message):
+    with pytest.raises(MeasureError, match=message):
+        ripple.read_capacitance(text, "t")
+
+
+def test_supply_capacitance_against_the_charge_of_a_step(tmp_path):
+    """A second simulation: a 10 mV step of the adder's supply at rest, the charge it draws over 2 us less the
+    rest current's, over the step. A factor of 2 or a lost 2 pi falls well outside."""
+    need_tool("ngspice")
+    design = load_design(ROOT / "design/rca8_sky130.toml")
+    write_netlist(design, tmp_path / "rca8.spice")
+    ac = ripple.read_capacitance(spice.run(ripple.capacitance_deck(tmp_path / "rca8.spice", design, "tt"),
+                                           tmp_path / "ac", "cap.sp"), "ac")
+    deck = ripple.capacitance_deck(tmp_path / "rca8.spice", design, "tt")
+    deck = deck.replace("vlog vlog 0 dc 0.4 ac 1", "vlog vlog 0 pwl(0 0.4 10u 0.4 10.001u 0.41)")
+    deck = deck.replace(f"ac lin 1 {ripple.CAP_HZ:g} {ripple.CAP_HZ:g}", "tran 1n 12u")
+    deck = deck.replace('let cap = abs(imag(i(vlog))) / (2 * pi * 100000) * 1e15',
+                        "meas tran q integ i(vlog) from=9.99u to=11.99u\n"
+                        "meas tran i0 avg i(vlog) from=7.99u to=9.99u\n"
+                        "let cap = -(q - i0 * 2u) / 0.01 * 1e15")
+    assert "tran 1n 12u" in deck and "pwl(" in deck and "imag" not in deck
+    step = ripple.read_capacitance(spice.run(deck, tmp_path / "step", "step.sp"), "step")
+    print(f"supply capacitance: {ac:.1f} fF from the ac signal, {step:.1f} fF from the step")
+    assert step == pytest.approx(ac, rel=0.15)

@@ -142,8 +142,9 @@ def test_startup_time_against_fixed_time_full_carries(design, tmp_path):
     """Each confirmation of the bench, repeated as a full carry at a fixed time after the ramp."""
     cdet, rca8 = design
     trigger = cdet["trigger"]
+    # the bare schematics, as the own deck runs
     setup = timing.schematic_setup(ROOT / "design/cdet_sky130.toml", ROOT / "design/rca8_sky130.toml", "tt",
-                                   tmp_path / "bench")
+                                   tmp_path / "bench", wiring="none", load_netlist="schematic")
     _, draw = vectors.read(CASES / "vectors.txt")
     figures, _, attempts = startup.run(setup, draw, tmp_path / "bench")
     assert figures["confirmed"] == 1 and attempts

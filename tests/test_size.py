@@ -13,6 +13,7 @@ from solvesense.size import SizeError
 
 from conftest import ROOT, need_tool
 
+DESIGN = ROOT / "design/cdet_sky130.toml"
 TARGETS = ROOT / "design/targets_sky130.toml"
 LIMITS = ROOT / "signoff/cdet_sky130.limits.toml"
 
@@ -24,7 +25,8 @@ def targets_text():
 
 def targets_from(tmp_path, text):
     path = tmp_path / "targets.toml"
-    path.write_text(text.replace('limits = "signoff/', f'limits = "{ROOT}/signoff/'))
+    path.write_text(text.replace('limits = "signoff/', f'limits = "{ROOT}/signoff/')
+                    .replace('wiring = "design/', f'wiring = "{ROOT}/design/'))
     return size.read_targets(path)
 
 
@@ -79,7 +81,7 @@ def test_pair_is_the_inverter_divided(tmp_path, targets_text):
 
 
 def test_candidates_without_a_fit_are_counted(tmp_path, targets_text):
-    result = size.size(targets_from(tmp_path, targets_text), size.read_limits(LIMITS))
+    result = size.around(targets_from(tmp_path, targets_text), size.read_limits(LIMITS), load_design(DESIGN))
     assert result["unfitted"] > 0
     assert result["candidates"] + result["unfitted"] == len(list(size.candidates(targets_from(tmp_path, targets_text))))
 
@@ -250,7 +252,7 @@ def test_infeasible_gain_row_stops_with_its_name(tmp_path, targets_text):
 def test_startup_row_just_below_the_settling_fails(tmp_path, targets_text):
     targets = targets_from(tmp_path, targets_text)
     limits = size.read_limits(LIMITS)
-    result = size.size(targets, limits)
+    result = size.around(targets, limits, load_design(DESIGN))
     settle = next(b["value"] for b in result["bounds"] if b["row"] == "startup")
     assert settle <= limits["startup"]["value"]
     limits["startup"]["value"] = 0.5
@@ -284,7 +286,8 @@ def test_unknown_kit_fails(tmp_path, targets_text):
 @pytest.mark.parametrize("old, new, message", [
     ("idle_request_ns = 2650", 'idle_request_ns = "2650"', "idle_request_ns must be a number"),
     ("width_factor = 0.936", "width_factor = -0.936", "width_factor must be positive"),
-    ("amp_out_ff = 9.4", "", "amp_out_ff must be a number"),
+    ('wiring = "design/cdet_sky130.wiring.toml"', "wiring = 3", "wiring must name the wiring view"),
+    ('wiring = "design/cdet_sky130.wiring.toml"', 'wiring = "design/none.wiring.toml"', "cannot read the wiring view"),
     ("full_carry_ns = 8464", "full_carry_ns = 0", "full_carry_ns must be positive"),
     ("[mos.mres]\nw = 3.0\nl = 0.5\nnf = 2\n", "", "mres is neither sized"),
     ("latch_factor = 3.0", "", "latch_factor must be a number"),
@@ -327,9 +330,20 @@ def test_one_garbled_fit_stops_the_tool_and_is_not_skipped(tmp_path, targets_tex
 def test_committed_design_is_the_tool_output(tmp_path):
     output = tmp_path / "cdet.toml"
     result = subprocess.run([sys.executable, "-m", "solvesense", "size", "design/targets_sky130.toml",
-                             "-o", str(output)], cwd=ROOT, capture_output=True, text=True)
+                             "--design", "design/cdet_sky130.toml", "-o", str(output)], cwd=ROOT,
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert output.read_text() == (ROOT / "design/cdet_sky130.toml").read_text()
+    assert output.read_text() == DESIGN.read_text()
+    assert "Request model:" in result.stdout and "idle Request at ff" in result.stdout
+
+
+def test_with_the_layouts_wiring_the_analytic_sizing_finds_no_design(tmp_path):
+    # a listed miss (doc/sizing_sky130.md, Faithful trials): with the view's wiring the committed amplifier's upper
+    # corner falls below the band bound, and the four amplifiers that meet every bound lift no sensor's dip
+    result = subprocess.run([sys.executable, "-m", "solvesense", "size", "design/targets_sky130.toml"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "infeasible: no sensor width's dip is lifted to hold_mv" in result.stderr
 
 
 def test_command_writes_nothing_on_an_infeasible_row(tmp_path):
@@ -531,11 +545,11 @@ def test_no_sensor_lifted_fails():
         size.choose_sensor(rows, 15.89)
 
 
-def test_the_committed_sensor_is_the_tools_choice(tmp_path, targets_text):
-    result = size.size(targets_from(tmp_path, targets_text), size.read_limits(LIMITS))
-    held = result["figures"]["gain_db"] - 3.0
-    chosen = result["design"]["mos"]["sensor"]
-    assert chosen == load_design(ROOT / "design/cdet_sky130.toml")["mos"]["sensor"]
+def test_the_committed_sensor_asks_the_least_gain_of_the_study(tmp_path, targets_text):
+    # with the layout's wiring the committed amplifier no longer lifts any dip after its 3 dB margin (a listed miss);
+    # its 12 fingers ask the least gain, so they stay the study's best
+    result = size.around(targets_from(tmp_path, targets_text), size.read_limits(LIMITS), load_design(DESIGN))
+    chosen = result["design"]["mos"]["sensor"]["nf"]
     rows = {row["fingers"]: row for row in result["sensor"]}
-    assert rows[chosen["nf"]]["gain_asked_db"] <= held
-    assert all(row["gain_asked_db"] > held for row in rows.values() if row["penalty"] < rows[chosen["nf"]]["penalty"])
+    assert min(rows, key=lambda fingers: rows[fingers]["gain_asked_db"]) == chosen
+    assert rows[chosen]["gain_asked_db"] > result["figures"]["gain_db"] - 3.0

@@ -65,7 +65,9 @@ def test_cload_reaches_the_model():
     light = table1.model_point(design, 11.0, (250, 5.0))
     heavy = table1.model_point(design, 11.0, (250, 15.0))
     assert heavy["gain_db"] < light["gain_db"] and heavy["bw_hz"] < light["bw_hz"]
-    assert design["wiring"]["amp_out_ff"] == 9.4
+    # the design's own wiring stays beside the added load
+    point = table1.point_design(design, 11.0, 5.0)
+    assert point["wiring"]["amp_out_ff"] == pytest.approx(design["wiring"]["amp_out_ff"] + 5.0)
 
 
 # TREND

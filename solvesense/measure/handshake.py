@@ -207,10 +207,11 @@ def run(setup, sequence, folder, probes=()):
     return figures, runs
 
 
-def trial(design_path, load_path, sequence_path, corner, folder, launch_ns=None):
-    """The handshake bench on the schematics at a corner; launch_ns replaces the design's minimum launch delay."""
+def trial(design_path, load_path, sequence_path, corner, folder, launch_ns=None, wiring=None, load_netlist=None):
+    """The handshake bench at a corner on the trial netlists of schematic_setup; launch_ns replaces the design's
+    minimum launch delay."""
     folder = Path(folder)
-    setup = schematic_setup(design_path, load_path, corner, folder)
+    setup = schematic_setup(design_path, load_path, corner, folder, wiring, load_netlist)
     if launch_ns is not None:
         setup["launch_min_ns"] = launch_ns
     _, sequence = vectors.read(sequence_path)

@@ -112,10 +112,10 @@ def write_rows(path, rows, attempts):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def trial(design_path, load_path, vectors_path, corner, folder):
-    """The startup bench on the schematics at a corner."""
+def trial(design_path, load_path, vectors_path, corner, folder, wiring=None, load_netlist=None):
+    """The startup bench at a corner on the trial netlists of schematic_setup."""
     folder = Path(folder)
-    setup = schematic_setup(design_path, load_path, corner, folder)
+    setup = schematic_setup(design_path, load_path, corner, folder, wiring, load_netlist)
     _, draw = vectors.read(vectors_path)
     figures, rows, attempts = run(setup, draw, folder)
     write_rows(folder / "startup.tsv", rows, attempts)

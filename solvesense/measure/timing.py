@@ -11,14 +11,15 @@ from . import settle
 from .. import spice, vectors
 from ..bench import LOADS, deck, expected, load_node
 from ..design import DesignError, load_design
-from ..physics import VDD
+from ..kits import KitError
+from ..wiring import ROOT, WiringError, for_trial
 
 PRE_PERIOD_NS = 20000.0     # first pre-run period; doubled while a ripple has not settled
 PRE_DOUBLINGS = 3
 STEP_SHARE = 0.01           # maximum step as a share of the full-carry time
 PERIOD_GRID_NS = 10.0
 
-BENCH_ERRORS = (MeasureError, DesignError, vectors.VectorError, spice.SpiceError)
+BENCH_ERRORS = (MeasureError, DesignError, KitError, WiringError, vectors.VectorError, spice.SpiceError)
 
 
 # SETUP
@@ -38,15 +39,40 @@ def setup_from(design_path, rca8_path, corner, vdd, header):
     }
 
 
-def schematic_setup(design_path, load_path, corner, folder):
-    """The setup of a bench on the schematics of cdet and rca8 written into folder, for sizing trials."""
+def default_load_netlist(kit):
+    """The extracted rca8 that trials run as the load: `make build/<kit>/extracted/rca8.spice` writes it."""
+    return ROOT / "build" / kit["name"] / "extracted" / "rca8.spice"
+
+
+def schematic_setup(design_path, load_path, corner, folder, wiring=None, load_netlist=None):
+    """The setup of a sizing trial written into folder: the schematic of cdet with the wiring of its layout, the
+    extracted rca8, and the corner's model header as signoff writes it, so that a trial sees what signoff sees.
+
+    wiring is a wiring view's path, a table of capacitors, "none" for the bare schematic, or None (or "extract")
+    to draw and extract the design's own layout in the run folder. load_netlist is the extracted rca8 (by
+    default that of default_load_netlist), or "schematic" for the schematic of the load's design file.
+    """
     from ..netlist import write_netlist
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     design, load = load_design(design_path), load_design(load_path)
-    write_netlist(design, folder / "cdet.spice")
-    write_netlist(load, folder / "rca8.spice")
-    header = spice.schematic_header(design["kit"], (folder / "cdet.spice", folder / "rca8.spice"), corner)
-    return setup_from(design_path, load_path, corner, VDD, header)
+    caps = wiring if isinstance(wiring, dict) else for_trial(design_path, wiring, folder)
+    write_netlist(design, folder / "cdet.spice", caps)
+    if load_netlist == "schematic":
+        write_netlist(load, folder / "rca8.spice")
+        rca8 = folder / "rca8.spice"
+    else:
+        rca8 = Path(load_netlist or default_load_netlist(design["kit"]))
+        if not rca8.is_file():
+            raise MeasureError(f"no extracted rca8 at {rca8}; `make {rca8.relative_to(ROOT)}` writes it"
+                               if rca8.is_relative_to(ROOT) else f"no extracted rca8 at {rca8}")
+    try:
+        header = spice.trial_header(design["kit"], (folder / "cdet.spice", rca8), corner)
+    except KitError as error:
+        raise MeasureError(str(error)) from None
+    setup = setup_from(design_path, load_path, corner, spice.read_corner(design["kit"], corner)["vdd"], header)
+    setup["wiring_ff"] = sum(caps.values())
+    return setup
 
 
 def signoff_setup(design_path, load_path):

@@ -67,13 +67,14 @@ def run(setup, pairs, folder, probes=()):
     return figures, rows, (time, waves, edges)
 
 
-def trial(design_path, load_path, vectors_path, corner, count, folder):
-    """The vectors bench on the schematics at a corner, over the first count vectors of a draw."""
+def trial(design_path, load_path, vectors_path, corner, count, folder, wiring=None, load_netlist=None):
+    """The vectors bench at a corner on the trial netlists of schematic_setup, over the first count vectors of a
+    draw."""
     folder = Path(folder)
     _, pairs = vectors.read(vectors_path)
     if not 1 <= count <= len(pairs):
         raise MeasureError(f"a trial runs 1 to {len(pairs)} vectors of {vectors_path}, not {count}")
-    setup = schematic_setup(design_path, load_path, corner, folder)
+    setup = schematic_setup(design_path, load_path, corner, folder, wiring, load_netlist)
     pairs = pairs[:count]
     figures, rows, _ = run(setup, pairs, folder, probes=("amp_out", "mono_n1", "mono_n2"))
     write_rows(folder / "vectors.tsv", pairs, rows)

@@ -16,14 +16,27 @@ On a machine with Python 3.11, Magic, netgen, ngspice, KLayout, `signoff` and th
     make test
 
 `make` installs the Python packages into `.venv` and builds every netlist and layout from the design files into
-`build/`. `make test` runs the unit tests and `signoff run` on each configuration. CI runs the same through
-`.ci/run`.
+`build/`. `make test` runs the unit tests, `signoff run` on each configuration, and then the fidelity check
+(`solvesense fidelity`): the trial of the committed design over the first 40 vectors at tt must give the mean
+Request of that run within 1 %, and its ff handshake margin must come within 5 ns of the run's, both read from the
+run's own folder, whose report must name the layouts just built. CI runs the same through `.ci/run`.
 
-`design/cdet_sky130.toml` is written by the sizing tool from the kit's fit, the locked limits and the targets
-file, whose given devices and choices say where they came from:
+`design/cdet_sky130.toml` was written by the sizing tool from the kit's fit, the locked limits and the targets
+file, whose given devices and choices say where they came from. The amplifier's wiring in the tool's model is the
+wiring view of the committed layout, `design/cdet_sky130.wiring.toml`, which `solvesense wiring` writes from
+`signoff extract` of the layout that `solvesense layout` draws. With that wiring the analytic sizing finds no
+design within its bounds (the committed amplifier's upper corner falls 3 % below the band bound, and the four
+candidates that meet every bound lift no sensor's dip; doc/sizing_sky130.md, Faithful trials), so the committed
+design is kept and written again with `--design`, which prints its bounds and the Request model:
 
-    .venv/bin/python -m solvesense characterise sky130      # refit solvesense/kits/sky130.toml
+    .venv/bin/python -m solvesense characterise sky130      # refit solvesense/kits/sky130.toml at tt and ff
+    .venv/bin/python -m solvesense wiring design/cdet_sky130.toml -o design/cdet_sky130.wiring.toml
     .venv/bin/python -m solvesense size design/targets_sky130.toml -o design/cdet_sky130.toml
+    .venv/bin/python -m solvesense size design/targets_sky130.toml --design design/cdet_sky130.toml \
+        [--run build/signoff/cdet_sky130] -o design/cdet_sky130.toml
+
+With `--run`, the Request model (the idle Request at tt and ff, VLOG's recovery, `amp_out`'s output pole and the
+t_req line) is printed beside the figures of that `signoff run`.
 
 The tool prints each bound with its margin. Some bounds stop it and others only rank the candidates.
 
@@ -32,7 +45,7 @@ The tool prints each bound with its margin. Some bounds stop it and others only 
 | amp_gain (peak gain with its margin), the band's low and high corners, ccouple, quiescent, startup | no amplifier candidate meets all of them: the tool stops with the bound that the nearest candidate misses |
 | the size of Ccouple | no square MIM of at least the kit's least width stays within the ccouple row: the tool stops |
 | the sensor's dip against hold_mv | no finger count's dip is lifted to hold_mv by the chosen amplifier's gain after its margin: the tool stops |
-| amp_gain_mismatch (room of the closed `amp_out` less 3 sigma of the trip point and the drift) | ranks only: the most room first, then the higher gain, then the lower current, and a negative margin is printed (-5.466 mV for the committed design) |
+| amp_gain_mismatch (room of the closed `amp_out` less 3 sigma of the trip point and the drift) | ranks only: the most room first, then the higher gain, then the lower current, and a negative margin is printed (-0.601 mV for the committed design with the view's wiring) |
 | sensor_penalty | ranks only, among the finger counts that hold the dip |
 | the width spread and the aimed t_req line | printed only |
 
@@ -41,18 +54,23 @@ and the choices.
 
 The load of the benches is `rca8`, an 8-bit ripple-carry adder of mirror full adders, written from
 `design/rca8_sky130.toml`. The vectors bench runs 200 fixed-seed operand pairs from `tests/cases/vectors.txt`,
-which `python -m solvesense vectors --seed 1` wrote. For sizing trials on the schematics:
+which `python -m solvesense vectors --seed 1` wrote. A sizing trial runs what `signoff` runs: the schematic of
+`cdet` with the wiring of its own layout (the trial draws and extracts the layout in its run folder, or takes
+`--wiring VIEW`), the extracted `rca8` (`build/sky130/extracted/rca8.spice`, which `make` writes through
+`signoff extract`), and each corner's model header line for line as `signoff` writes it (the process, resistor and
+capacitor corners of `signoff/cdet_sky130.limits.toml`). `--wiring none` and `--load-netlist schematic` give the
+bare schematics.
 
     .venv/bin/python -m solvesense trial design/cdet_sky130.toml --count 40 -f build/trial/NAME
 
-runs the same bench (pre-run and the first 40 vectors) at tt and writes each vector's t_comp and t_req to
+runs the vectors bench (pre-run and the first 40 vectors) at tt and writes each vector's t_comp and t_req to
 `build/trial/NAME/vectors.tsv`.
 
 The handshake bench launches the committed sequence of `tests/cases/handshake.txt` (written by
 `python -m solvesense vectors --handshake`) a set delay after each REQ rise, at the design's minimum launch delay
 (1.5 us, `launch_min_ns` in `design/cdet_sky130.toml`), twice it and VLOG's recovery time. The startup bench ramps
 VDD up and finds the first time from which the pulses are valid, confirmed by a full carry. Their trial commands
-on the schematics are
+are
 
     .venv/bin/python -m solvesense handshake design/cdet_sky130.toml -f build/trial/NAME [--launch NS]
     .venv/bin/python -m solvesense startup design/cdet_sky130.toml -f build/trial/NAME
@@ -62,29 +80,30 @@ and `doc/benches.md` gives every bench's rules.
 The sensor's cost against the amplifier's gain (Section III of the paper) is a study that gates nothing.
 `solvesense size` predicts the sensor's drop and penalty at each finger count from the adder's current, which
 
-    .venv/bin/python -m solvesense ripple design/rca8_sky130.toml [--corner ff] [--netlist build/extracted/rca8.spice]
+    .venv/bin/python -m solvesense ripple design/rca8_sky130.toml [--corner ff] [--netlist build/sky130/extracted/rca8.spice]
 
-measures, on the schematic or, after `signoff extract signoff/cdet_sky130.toml rca8`, on the extracted adder. The
-`[load]` figures of the targets file are the extracted adder's, while the trials still run its schematic
-(`plan:faithful_trials` in `signoff/pending`). The study's schematic runs and its report (`make` writes `build/sky130/sensor_cost.md`, and
+measures, on the schematic or on the extracted adder, with its supply's capacitance at rest. The `[load]` figures
+of the targets file are the extracted adder's. The study's runs and its report (`make` writes `build/sky130/sensor_cost.md`, and
 `doc/sensor_cost_sky130.md` is a copy) come from
 
     .venv/bin/python -m solvesense sweep DESIGN... --fingers 6 12 24 48 96 --jobs 3 -o tests/cases/sensor_sweep_sky130.tsv
     .venv/bin/python -m solvesense study design/targets_sky130.toml --simulated tests/cases/sensor_sweep_sky130.tsv -o FILE
 
-The analytic design is refined by schematic trials under optuna's TPE or scipy's differential evolution:
+A design is refined by trials under optuna's TPE or scipy's differential evolution:
 
-    .venv/bin/python -m solvesense refine design/targets_sky130.toml --optimiser tpe|de --budget 200 --seed 1 --workers 4 -f build/refine -o FILE
+    .venv/bin/python -m solvesense refine design/targets_sky130.toml --optimiser tpe|de --budget 200 --seed 1 --workers 6 \
+        --design design/cdet_sky130.toml -f build/refine -o FILE
 
-Its levers and their ranges are the `[refine]` table of the targets file, and the analytic design is its first
-trial. The budget counts ngspice bench runs, six a trial (the ac and iq decks, the handshake at tt and ff at the
-trial's least launch delay, 40 vectors with the four full ripples at tt, and startup at tt). Each trial's score is
-the least margin over the rows, each margin taken over its limit, and it fails where a run fails. Each run has its
-own folder under `-f` and one ngspice thread. TPE keeps its study in `journal.log` there (or `--journal FILE`), so a
-stopped run resumes, and several machines on a shared file system can work on one study. `FILE` gets the winner's
-design, the best trial among those that meet every row that the analytic design meets. It replaces
-`design/cdet_sky130.toml` only after the 200 vectors and a whole `signoff run` confirm it (`doc/sizing_sky130.md`,
-Refinement).
+Its levers and their ranges are the `[refine]` table of the targets file, and the given design (without
+`--design`, the analytic one) is its first trial. Each trial draws and extracts its own layout once, and its six
+ngspice bench runs (the ac and iq decks, the handshake at tt and ff at the trial's least launch delay, 40 vectors
+with the four full ripples at tt, and startup at tt) all carry that wiring. The budget counts those runs. Each
+trial's score is the least margin over the rows, each margin taken over its limit, and it fails where a run fails.
+Each run has its own folder under `-f` and one ngspice thread. TPE keeps its study in `journal.log` there (or
+`--journal FILE`), so a stopped run resumes, and several machines on a shared file system can work on one study.
+`FILE` gets the winner's design, the best trial among those that meet every row that the first trial meets. It
+replaces `design/cdet_sky130.toml` only after the 200 vectors and a whole `signoff run` confirm it
+(`doc/sizing_sky130.md`, Refinement and Faithful trials).
 
 The paper's Table I (`tests/fixtures/table1_paper.tsv`) is set beside the tool's model and the schematic over the
 same Ccouple and Cload values in `build/sky130/table1.md`, which `make` writes and `doc/table1_sky130.md` copies.

@@ -1064,3 +1064,148 @@ schematic load (What holds ff), now at tt as well, and its answer lies in the se
 must hold `mres` through a computation that one bit starts. That is the work of step 6 (the leakage-cancelling
 sensor and the trials with the layout's wiring), so the committed Cmono stays, as the design with the best saving,
 and both handshake rows stand in `signoff/pending` with these figures.
+
+## Faithful trials
+
+A trial now runs what `signoff` runs (R32, R37): the schematic of `cdet` with the wiring of its own layout, the
+extracted `rca8`, and each corner's model header line for line as `signoff` writes it. The wiring comes from
+`signoff extract` of the layout that `solvesense layout` draws for the trial's design, in the trial's run folder
+(about 2.5 s). The committed view, `design/cdet_sky130.wiring.toml`, holds the 46 capacitors (173.86 fF) of the
+committed layout. The ff header takes the low resistor and capacitor corner, so the MIM has 1.78 fF/um2 there.
+
+### Fidelity
+
+The committed design's trials against the `signoff run` in the clean-clone CI of efb1ba6 (the same layout):
+
+| figure | trial | signoff |
+|---|---|---|
+| wiring view against the run's extraction | 46 capacitors, 173.86 fF | 46, 173.86 fF, no pair differs |
+| corner headers at tt and ff | as signoff wrote them | |
+| mean Request of the first 40 vectors at tt | 6451.6 ns | 6451.6 ns |
+| handshake margin at ff | -1103.3 ns | -1103.3 ns |
+
+The handshake at tt, which the check does not hold, gave -3055.0 ns against signoff's -3077.4 ns
+(`solvesense handshake design/cdet_sky130.toml --corner tt --wiring design/cdet_sky130.wiring.toml`). Its first
+launch is the same in both. From the second on, launches come before the adder has settled (negative margins), so
+each starts from a partly computed adder at an instant that the REQ rise before it sets. There the Requests drift
+apart by up to 94 ns and the t_comp of a pair by up to 88 ns. The two netlists differ only in the transistors' own
+diffusion areas and the MIMs' form (schematic against extracted), which moved no Request of the fixed-period
+vectors bench by 0.1 ns. This is a listed weakness of the check, not a tolerance of it.
+
+`make test` runs this comparison after every `signoff run` (`solvesense fidelity`). Two resized designs of the
+refinement below were built in copies of the project (DRC, LVS and extraction clean) and run through `signoff sim`
+on their extracted layouts. Each gave its trial's handshake margins to the printed digit: trial 22 3289.1 ns at
+tt and 290.9 ns at ff, trial 28 230.9 ns and -544.4 ns. Over the 200 vectors they saved -3.48 % and 8.74 %,
+against -3.82 % and 9.59 % over the trials' 40.
+
+### The sizing model with the layout's wiring
+
+The targets now name the view, and the model takes the amplifier's nets from it:
+
+| capacitance (fF) | hand estimate before | view |
+|---|---|---|
+| amp_in to the still nets | 20.1 | 25.38 |
+| amp_out to the still nets | 9.4 | 15.60 |
+| amp_in to amp_out | 1.64 | 3.15 |
+| amp_in to VLOG beside the MIM | 12.1 | 12.50 |
+
+For the committed amplifier the predicted gain falls from 19.37 to 18.30 dB (17.58 dB on the extracted layout) and
+the band's upper corner from 126.3 to 116.1 kHz (129.4 kHz measured). The upper corner now falls 3 % below the band
+bound of 120.1 kHz, half the idle width, so the committed amplifier is no longer a candidate. The four candidates
+that meet every bound give 15.4 to 16.4 dB, which lifts no sensor's dip to hold_mv after the 3 dB margin. So
+`solvesense size design/targets_sky130.toml` stops with "no sensor width's dip is lifted to hold_mv", which
+`tests/test_size.py` holds as a listed miss. The model's gain is 0.72 dB high and its upper corner 10 % low against
+the extracted layout, both as from an output conductance about 8 % too low. The committed design is kept, and
+written again by `size --design`, which changes only its `[wiring]` table. The model rows (ac bench) then compare
+a model that carries the layout's wiring.
+
+### The Request model
+
+`solvesense size ... --design design/cdet_sky130.toml --run build/signoff/cdet_sky130` prints the model beside
+the run. The currents at ff come from a new fit at signoff's ff header (`solvesense characterise` now fits tt and
+ff; the PMOS fits at ff err by up to 22 % at their worst point, against up to 13 % at tt). The measured idle
+Request is the mean Request of the handshake launches that compute nothing. Against the CI run of efb1ba6:
+
+| figure | model | signoff | off |
+|---|---|---|---|
+| idle Request at tt | 3274 ns | 3022 ns | +8.3 % |
+| idle Request at ff | 846 ns | 737 ns | +14.8 % |
+| VLOG recovery at tt (back within 10 % of the dip) | 3203 ns | 2956 ns | +8.3 % |
+| VLOG recovery at ff | 876 ns | 405 ns | +116 % |
+| upper corner of the amplifier's band | 116.1 kHz | 129.4 kHz | -10.3 % |
+| t_req line at tt, intercept | 4552 ns | 4870 ns | -6.5 % |
+| t_req line at tt, slope | 0.904 | 0.492 | +84 % |
+
+At tt the idle Request is 150 ns of trigger delay, 21 ns for `mono_n1` to fall, 2557 ns of ramp (12.0 nA of `mres`
+on 164 fF from 0.038 to 0.267 V), 336 ns for `mono_n3` to fall, 135 ns for `mono_n1` to rise, and 74 ns of buffer.
+The output pole of `amp_out` is 39.1 kHz (4.07 us). The first form of the model let `mono_n3` fall to VDD / 2 at
+the crawl of its input. It gave 3552 and 928 ns (+17.5 % and +26.0 %). Once `mono_n3` reaches the NOR's switching
+point (0.32 V at tt), `mono_n1` rises and lifts `mono_n2` through Cmono, so the crawl ends there. The first VLOG
+recovery was the small-signal 2.3 tau with the whole Ccouple on VLOG. It gave 3961 and 1058 ns (+34 % and +161 %).
+During the Request the auto-zero is open, so Ccouple counts in series with `amp_in`, and the recovery follows the
+sensor's exponential law from the model's 13.0 mV dip.
+
+The idle Request is within the 20 % aim at both corners. The off terms:
+- VLOG's recovery at ff is 2.2 times the run's. Its standing current (46.0 nA of bleeder and 18.6 nA of adder)
+  and the sensor's n come from the ff fits of the largest error. The dip is the tt one, because the targets hold no
+  ripple current at ff.
+- The t_req slope is 0.90 against 0.49. The model throttles `mres` to 0.106 of its idle current in every
+  computation, because the full ripple's dip times the gain lifts `amp_out` by 107 mV. The probe of the worst tt
+  pair (Extracted load) saw about 60 mV, and most computations of the draw draw less current than the full ripple.
+- The band's upper corner is 10 % low, from the output conductance above.
+
+### Refinement on the faithful trials
+
+`python -m solvesense refine design/targets_sky130.toml --optimiser tpe --budget 200 --seed 1 --workers 6
+--count 40 --design design/cdet_sky130.toml` ran in a copy of the working tree before commit, 59.2 core-minutes
+of ngspice, with the levers of R36 added: the bleeder's fingers (1 to 3), the pair divider (1, 2, 4, 8, in place
+of the candidate's own), the release chain's fingers (`minv`, the NOR's pull-up and the buffer, 1 to 3 times) and
+the hold device `mnor_nb` (1 to 3 fingers). The amplifier lever now indexes the committed amplifier (0) and then
+the sizing's other candidates, those within every bound first. 11 of the 33 trials could not be built and ran no
+bench: 7 pair dividers leave no whole finger, and 4 pairs have no kit fit. The 22 that ran:
+
+| trial | least margin | limiting row | saving (%) | tt margin (ns) | ff margin (ns) | sensor_penalty | cycle_ratio | saving_ratio | levers changed from trial 0 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | -0.855 | handshake_margin_mismatch | 23.77 | -3055.0 | -1103.3 | 2.010 | 1.888 | 0.388 | none |
+| 1 | -9.904 | startup | 82.58 | -3543.9 | -1648.7 | 2.016 | 0.767 | 1.323 | amp 2, sensor 24, idle 1250, d_tt 90, w_ff 200, launch 1750, bleed 3, div 1, release 3 |
+| 2 | -1.034 | mean_delay_saving | -0.34 | 2314.4 | -401.1 | 1.618 | 2.334 | -0.005 | amp 3, rec bypass, mres 1, idle 3400, d_tt 300, w_tt 400, w_ff 300, launch 3000, div 1, hold 3 |
+| 3 | -43.000 | one_pulse_tt | 26.61 | -6117.1 | -1190.7 | 1.634 | 1.911 | 0.418 | rec bypass, mres 4, mzero_l 1.0, idle 1950, d_tt 220, d_ff 130, w_tt 200, w_ff 250, launch 3000, bleed 3, div 2, release 3 |
+| 4 | -7.371 | startup | 66.78 | -2045.7 | -1445.1 | 1.492 | 0.733 | 1.075 | amp 2, sensor 48, idle 1050, d_tt 220, d_ff 40, w_tt 250, w_ff 200, launch 1000, bleed 2, div 1, release 2, hold 3 |
+| 5 | -inf | amp_gain_mismatch | 22.15 | -120.1 | -1035.9 | 1.631 | 1.982 | 0.347 | rec bypass, mres 3, idle 2600, d_tt 220, d_ff 90, w_tt 500, w_ff 200, launch 3000, div 1, release 3, hold 2 |
+| 6 | -3.886 | mean_delay_saving | -28.86 | 1184.6 | -1017.9 | 1.494 | 2.636 | -0.465 | sensor 48, mres 5, mzero_l 1.0, idle 3650, d_tt 210, d_ff 120, launch 3000, bleed 2, div 8, release 2, hold 2 |
+| 7 | -2.028 | mean_delay_saving | -10.28 | 201.2 | -495.9 | 1.493 | 2.002 | -0.166 | sensor 48, mres 4, mzero_l 0.5, idle 1700, d_tt 280, d_ff 100, w_tt 200, w_ff 250, bleed 2, div 8, release 2, hold 3 |
+| 9 | -19.769 | startup | 69.52 | -4596.7 | -1626.7 | 4.123 | 1.791 | 1.058 | sensor 6, mzero_l 1.0, idle 2600, d_tt 190, d_ff 130, w_tt 200, launch 2250, bleed 3, hold 3 |
+| 11 | -2.146 | mean_delay_saving | -11.46 | 2181.3 | -1009.3 | 1.277 | 1.780 | -0.186 | sensor 48, rec bypass, idle 3250, d_tt 100, d_ff 100, w_tt 500, w_ff 300, bleed 2, release 3 |
+| 17 | -1.421 | mean_delay_saving | -4.21 | 2139.9 | -740.6 | 1.640 | 2.065 | -0.067 | amp 2, rec bypass, mres 1, idle 2050, d_tt 210, d_ff 70, w_tt 250, w_ff 200 |
+| 18 | -1.400 | amp_gain_mismatch | 1.84 | 2159.0 | -579.2 | 1.618 | 2.062 | 0.029 | amp 3, rec bypass, mzero_l 0.5, idle 3250, d_tt 290, d_ff 40, w_tt 450, w_ff 300, launch 2000, div 1, hold 2 |
+| 21 | -1.536 | handshake_margin_mismatch | 8.93 | -875.2 | -546.1 | 1.631 | 1.782 | 0.145 | amp 1, sensor 24, mres 1, idle 3650, d_tt 160, d_ff 70, w_ff 300, launch 1250, div 1, hold 3 |
+| 22 | -1.382 | mean_delay_saving | -3.82 | 3289.1 | 290.9 | 2.010 | 2.383 | -0.062 | mres 1, idle 2750, d_tt 240, d_ff 50, w_tt 350, w_ff 100, launch 1250, div 8 |
+| 23 | -1.467 | mean_delay_saving | -4.67 | 2247.6 | -604.8 | 1.432 | 2.211 | -0.076 | amp 1, sensor 24, rec bypass, mres 1, idle 3650, d_tt 110, d_ff 30, w_tt 350, w_ff 250, launch 3000, bleed 2, div 1 |
+| 24 | -12.791 | startup | 31.00 | -2867.5 | -971.2 | 2.006 | 2.037 | 0.506 | amp 1, mres 1, idle 3000, d_tt 300, d_ff 50, w_tt 450, w_ff 300, launch 2750, div 1, hold 2 |
+| 26 | -1.668 | handshake_margin_mismatch | 10.55 | -531.8 | -617.5 | 1.631 | 1.756 | 0.172 | amp 3, sensor 24, idle 3900, d_tt 230, d_ff 40, w_tt 450, w_ff 250, launch 1250, div 1, hold 2 |
+| 27 | -0.943 | handshake_margin_mismatch | 17.84 | -799.6 | -585.0 | 2.009 | 2.244 | 0.291 | amp 1, mres 1, idle 3350, d_tt 280, w_ff 300, launch 2500, div 2, hold 3 |
+| 28 | -0.580 | handshake_margin_mismatch | 9.59 | 230.9 | -544.4 | 2.011 | 2.294 | 0.157 | amp 2, mres 3, idle 3150, d_tt 180, w_tt 400, w_ff 100, launch 2000, hold 2 |
+| 29 | -0.975 | handshake_margin_mismatch | 15.50 | -833.2 | -713.6 | 2.011 | 1.996 | 0.253 | idle 3750, d_tt 170, d_ff 50, w_tt 400, launch 1250 |
+| 30 | -10.834 | startup | 30.47 | -2706.3 | -1151.1 | 2.006 | 1.692 | 0.498 | amp 1, mres 1, idle 2150, d_tt 180, w_tt 400, w_ff 100, launch 1250, div 2, hold 2 |
+| 32 | -1.228 | handshake_margin_mismatch | 20.85 | -1127.8 | -664.7 | 2.008 | 2.183 | 0.341 | mres 1, idle 3750, d_tt 260, d_ff 50, w_tt 250, w_ff 300, launch 2500, div 2, hold 2 |
+
+
+The mismatch rows come from the tool's arithmetic. With the view's wiring that arithmetic gives the committed
+design -0.601 mV of room on amp_gain_mismatch, so that row counts as missed in trial 0, while the signed-off
+samples meet it (16.10 dB). The best least margin came from trial 28 (-0.580), which holds tt by 230.9 ns but
+misses ff by 544.4 ns and saves 9.59 %. Trial 22 is the only one that holds both handshakes (3289.1 and 290.9 ns),
+with the slow Request of `mres` at one finger and a pair divided by 8, but it saves -3.82 %. No trial meets every
+row that trial 0 meets, so the winner is trial 0, the committed design, and nothing is committed. Every trial that
+saved more than 10 % missed ff, by 585 to 1649 ns, as before.
+
+The halved Cmono (the area halved on the 5 nm grid; `solvesense trial ... --count 40` on each trial's design with
+its own layout's wiring):
+
+| trial | Cmono (um) | halved (um) | after settle, 40 vectors | saving |
+|---|---|---|---|---|
+| 0 | 8.2 | 5.755 | 90 % (caught) | 44.97 % |
+| 22 | 9.1 | 6.39 | 100 % (not caught) | 14.70 % |
+| 28 | 12.6 | 8.865 | 100 % (not caught) | 30.11 % |
+
+Against trial 0, trial 28 would raise sensor_penalty from 2.010 to 2.011 and cycle_ratio from 1.888 to 2.294, and
+lower saving_ratio from 0.388 to 0.157. Trial 22 would lower saving_ratio to -0.062.
