@@ -21,22 +21,30 @@ STOP_NS = 30000.0       # a ripple still running then fails its measurement
 STEP_NS = 1.0
 
 
-def ripple_deck(netlist, design, corner, supply):
-    """A transient of the full ripple with the adder on `supply` and its drivers on VDD."""
+def _adder(title, netlist, design, corner, supply, b0):
+    """The deck's head: the corner's models, the adder on the source vlog and its operand drivers on VDD.
+
+    The drivers invert: A's inputs at 0 give A = FF, B's upper inputs at VDD give 0, and B0's driver takes b0.
+    """
     lines = [
-        f"* rca8 full ripple at {supply:g} V, {corner}",
+        f"* {title}",
         spice.corner_header(design["kit"], spice.read_corner(design["kit"], corner)).rstrip(),
         f".include {Path(netlist).resolve()}",
         inverter_subckt(design),
         f"vdd vdd 0 {VDD}",
-        f"vlog vlog 0 {supply:g}",
+        f"vlog vlog 0 {supply}",
         "xadd " + " ".join([f"a{bit}" for bit in range(RCA8_BITS)] + [f"b{bit}" for bit in range(RCA8_BITS)]
                            + [f"s{bit}" for bit in range(RCA8_BITS)]) + " cout vlog 0 rca8",
     ]
     for bit in range(RCA8_BITS):
-        # the drivers invert: A's inputs at 0 give A = FF, B's upper inputs at VDD give 0, and B0 rises
         lines.append(f"xda{bit} 0 a{bit} vdd 0 bench_inv")
-        lines.append(f"xdb{bit} {'b0n' if bit == 0 else 'vdd'} b{bit} vdd 0 bench_inv")
+        lines.append(f"xdb{bit} {b0 if bit == 0 else 'vdd'} b{bit} vdd 0 bench_inv")
+    return lines
+
+
+def ripple_deck(netlist, design, corner, supply):
+    """A transient of the full ripple with the adder on `supply` and its drivers on VDD; B0 rises."""
+    lines = _adder(f"rca8 full ripple at {supply:g} V, {corner}", netlist, design, corner, f"{supply:g}", "b0n")
     edge = REST_NS
     lines += [
         f"vb0 b0n 0 pwl(0 {VDD} {edge:g}n {VDD} {edge + 5:g}n 0)",
@@ -62,19 +70,7 @@ CAP_HZ = 1e5       # the supply's admittance at rest is read here, where its cap
 
 def capacitance_deck(netlist, design, corner):
     """The adder at rest on VDD with A = FF and B = 01 settled: its supply's capacitance from a small ac signal."""
-    lines = [
-        f"* rca8 supply capacitance at rest, {corner}",
-        spice.corner_header(design["kit"], spice.read_corner(design["kit"], corner)).rstrip(),
-        f".include {Path(netlist).resolve()}",
-        inverter_subckt(design),
-        f"vdd vdd 0 {VDD}",
-        f"vlog vlog 0 dc {VDD} ac 1",
-        "xadd " + " ".join([f"a{bit}" for bit in range(RCA8_BITS)] + [f"b{bit}" for bit in range(RCA8_BITS)]
-                           + [f"s{bit}" for bit in range(RCA8_BITS)]) + " cout vlog 0 rca8",
-    ]
-    for bit in range(RCA8_BITS):
-        lines.append(f"xda{bit} 0 a{bit} vdd 0 bench_inv")
-        lines.append(f"xdb{bit} {'0' if bit == 0 else 'vdd'} b{bit} vdd 0 bench_inv")
+    lines = _adder(f"rca8 supply capacitance at rest, {corner}", netlist, design, corner, f"dc {VDD} ac 1", "0")
     lines += [
         ".control",
         f"ac lin 1 {CAP_HZ:g} {CAP_HZ:g}",

@@ -114,8 +114,10 @@ Five further figures set the block beside its peers and gate nothing.
 | cycle_ratio | (mean_delay_ns + launch_min_ns) / ideal_supply_carry_ns, the mean cycle of a 4-phase pipeline around the block against a fixed-delay pipeline with no sensor; below 1 the detector speeds the pipeline up |
 
 The command also writes `vectors.tsv` in the run folder, with t_comp, t_req and the VLOG dip of each vector.
-`python -m solvesense trial DESIGN -f FOLDER` runs the same bench on the schematics, at a corner and over the
-first N vectors, for sizing trials. `python -m solvesense vectors --seed N` writes a fresh draw in the committed
+`python -m solvesense trial DESIGN -f FOLDER` runs the same bench at a corner and over the first N vectors, for
+sizing trials, on what `signoff` runs: the schematic of `cdet` with its own layout's wiring, the extracted `rca8`,
+and signoff's model header of the corner. The fidelity check holds the committed design's trial to the signed-off
+run (README, Set-up and use). `python -m solvesense vectors --seed N` writes a fresh draw in the committed
 form, which a review can run as a score.
 
 ### Handshake bench
@@ -161,7 +163,7 @@ crossings: the falling full ripple launched the least launch delay after the ris
 schematics at tt. The two agreed within 7 ns (742.7 against 735.8 ns) when the test was written. `tests/test_latch.py` compares the latch time with a second simulation: the shortest trigger that still latches
 the monostable, found by bisection. The command writes `handshake.tsv` with each launch's t_comp, t_req, margin,
 pulse count and latch time. `python -m solvesense handshake DESIGN -f FOLDER [--launch NS]` runs the same bench on
-the schematics for sizing trials.
+the trial netlists (the vectors bench says which) for sizing trials.
 
 ### Startup bench
 

@@ -149,3 +149,13 @@ The faults grew most, because both spec entries now run the draw at tt with the 
 643 s of wall time, 23.3 core-minutes of user time and 0.6 of system time (`/usr/bin/time` around it), with 444
 unit tests in 299 s, against 541 s and 21.5 core-minutes at 73bf3c1. SKY130 stays within its 30 core-minutes, so
 neither the step nor the saved nodes changed.
+
+## With the fidelity check
+
+After `signoff run`, `make test` runs `solvesense fidelity`: the vectors trial of the committed design over 40
+vectors at tt and its handshake trial at ff, two ngspice threads at once, on the schematic of `cdet` with the
+committed wiring view and the extracted `rca8`. In the clean-clone CI of d21157f it took about 40 s of wall time
+and 1.3 core-minutes (78 s of user time when run alone beside the CI of efb1ba6). `make` also extracts `rca8` for
+the trials (about 3 s). The whole `.ci/run` of d21157f on a clean clone with an empty HOME took 693 s of wall time,
+26.5 core-minutes of user time and 0.7 of system time, with 515 unit tests in 288 s, against 676 s and 25.4
+core-minutes at efb1ba6. SKY130 stays within its 30 core-minutes.

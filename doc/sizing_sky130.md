@@ -1117,7 +1117,9 @@ that meet every bound give 15.4 to 16.4 dB, which lifts no sensor's dip to hold_
 `tests/test_size.py` holds as a listed miss. The model's gain is 0.72 dB high and its upper corner 10 % low against
 the extracted layout, both as from an output conductance about 8 % too low. The committed design is kept, and
 written again by `size --design`, which changes only its `[wiring]` table. The model rows (ac bench) then compare
-a model that carries the layout's wiring.
+a model that carries the layout's wiring: in the CI of d21157f model_gain moved from 1.228 to 1.086 and
+model_bandwidth from 0.976 to 0.901, both within 0.667 to 1.5, and every other figure of the run stayed as in the
+CI of efb1ba6.
 
 ### The Request model
 
