@@ -215,8 +215,8 @@ def main(argv=None):
     sizing = commands.add_parser("size", help="size cdet from the kit's fit, the limits and the sizing targets")
     sizing.add_argument("targets", help="sizing targets, such as design/targets_sky130.toml")
     sizing.add_argument("--limits", help="limits file, in place of the one that the targets name")
-    sizing.add_argument("--run", dest="signed", help="a signoff run folder, build/signoff/<name>, whose figures the Request "
-                                      "model is printed beside")
+    sizing.add_argument("--run", dest="signed", help="a signoff run folder, build/signoff/<name>, whose figures "
+                                                     "the Request model is printed beside")
     sizing.add_argument("--design", help="a design to keep: its figures and bounds are printed, and -o writes it "
                                          "again with the wiring of the targets' view")
     sizing.add_argument("-o", "--output", help="design file to write; without it the bounds are only printed")

@@ -95,7 +95,8 @@ def read_levers(targets, ranked):
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not low <= value <= high:
                 raise RefineError(f"targets: [refine] {name} value {value!r} lies outside {low:g} to {high:g}{unit}")
 
-    within("amplifier", 0, len(ranked) - 1, f", the starting amplifier and {len(ranked) - 1} other candidates of the sizing")
+    within("amplifier", 0, len(ranked) - 1,
+           f", the starting amplifier and {len(ranked) - 1} other candidates of the sizing")
     within("sensor_nf", 1, math.inf)
     within("mres_nf", 1, math.inf)
     within("mzero_l", pmos["l_min"], pmos["l_max"], " um, the kit's PMOS lengths")

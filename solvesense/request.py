@@ -312,8 +312,9 @@ def report_lines(predicted, signed=None):
                      f"tau {vlog['tau_ns']:.0f} ns from {vlog['vlog_ff']:.0f} fF at {vlog['standing_na']:.2f} nA "
                      f"(bleeder {vlog['bleed_na']:.2f} nA)")
     pole = predicted["pole"]
+    measured = run("f_high_hz") / 1e3 if signed else None
     lines.append(f"amp_out: output pole {pole['pole_hz'] / 1e3:.1f} kHz (tau {pole['tau_out_ns']:.0f} ns); upper "
-                 f"corner of the band (kHz) {_beside(pole['f_high_hz'] / 1e3, run('f_high_hz') and run('f_high_hz') / 1e3)}")
+                 f"corner of the band (kHz) {_beside(pole['f_high_hz'] / 1e3, measured)}")
     lines.append(f"throttle: a dip of {predicted['dip_mv']:.1f} mV lifts amp_out {predicted['lift_mv']:.0f} mV, so "
                  f"mres carries {predicted['throttle']:.3f} of its idle current while the adder draws")
     if signed:
