@@ -39,15 +39,17 @@ MISMATCH_CORNER = "tt_mm"
 
 
 def design_sizes(kit_name, folder=ROOT / "design"):
-    """Every finger size (W, L) of the committed design files on a kit and of the sizing's candidates, by type."""
+    """Every finger size (W, L) of the committed design files on a kit, of the sensor study's designs and of the
+    sizing's candidates, by type."""
     types = {"cdet": {mos.role: mos.type for mos in MOS}, "rca8": dict(RCA8_GROUPS)}
     sizes = {"nmos": set(), "pmos": set()}
-    for cell, roles in types.items():
-        path = Path(folder) / f"{cell}_{kit_name}.toml"
+    paths = [(cell, Path(folder) / f"{cell}_{kit_name}.toml") for cell in types]
+    paths += [("cdet", path) for path in sorted((Path(folder) / f"study_{kit_name}").glob("*.toml"))]
+    for cell, path in paths:
         if not path.is_file():
             continue
         for role, size in load_design(path)["mos"].items():
-            sizes[roles[role]].add((size["w"], size["l"]))
+            sizes[types[cell][role]].add((size["w"], size["l"]))
     targets = Path(folder) / f"targets_{kit_name}.toml"
     if targets.is_file():
         with open(targets, "rb") as handle:

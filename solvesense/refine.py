@@ -171,7 +171,13 @@ def trial_design(targets, limits, analytic, extra, point, wiring=None):
     mos = {role: dict(entry) for role, entry in design["mos"].items()}
     mos.update({role: dict(entry) for role, entry in analytic["ranked"][point["amplifier"]].items()})
     grid = kit["grid_um"]
+    # the given amplifier at its own divider keeps its pair, whose widths may be trimmed off the plain division
+    # to put the pair's point on the trip point
+    given_pair = point["amplifier"] == 0 and point["pair_divider"] == divider(design["mos"])
     for pair, inverter, kind in (("mp1", "mp2", "pmos"), ("mn1", "mn2", "nmos")):
+        if given_pair:
+            mos[pair] = dict(design["mos"][pair])
+            continue
         total = mos[inverter]["w"] * mos[inverter]["nf"] / point["pair_divider"]
         device = size._pair_device(total, mos[inverter]["w"], grid)
         if device is None or device["w"] < kit["device"][kind]["w_min"]:

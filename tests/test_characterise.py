@@ -43,6 +43,12 @@ def test_every_design_size_is_characterised(kit):
             physics.device_fit(kit, kind, w, l)
 
 
+def test_the_study_designs_sizes_are_listed():
+    study = ROOT / "design" / "study_sky130" / "fast_bypass.toml"
+    mres = load_design(study)["mos"]["mres"]
+    assert (mres["w"], mres["l"]) in characterise.design_sizes("sky130")["pmos"]
+
+
 # Biases off the fit points, each with the fit of its own finger size
 CHECKS = [("nmos", 4.0, 0.5, 0.22, 0.15), ("nmos", 0.42, 2.0, 0.17, 0.33), ("pmos", 4.0, 1.0, 0.17, 0.25),
           ("pmos", 4.0, 0.5, 0.23, 0.35), ("pmos", 5.0, 0.35, 0.14, 0.15), ("pmos", 3.0, 0.5, 0.16, 0.2)]

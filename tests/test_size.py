@@ -285,11 +285,11 @@ def test_unknown_kit_fails(tmp_path, targets_text):
 
 @pytest.mark.parametrize("old, new, message", [
     ("idle_request_ns = 2650", 'idle_request_ns = "2650"', "idle_request_ns must be a number"),
-    ("width_factor = 0.936", "width_factor = -0.936", "width_factor must be positive"),
+    ("width_factor = 1.158", "width_factor = -1.158", "width_factor must be positive"),
     ('wiring = "design/cdet_sky130.wiring.toml"', "wiring = 3", "wiring must name the wiring view"),
     ('wiring = "design/cdet_sky130.wiring.toml"', 'wiring = "design/none.wiring.toml"', "cannot read the wiring view"),
     ("full_carry_ns = 8464", "full_carry_ns = 0", "full_carry_ns must be positive"),
-    ("[mos.mres]\nw = 3.0\nl = 0.5\nnf = 2\n", "", "mres is neither sized"),
+    ("[mos.mres]\nw = 4.0\nl = 0.6\nnf = 5\n", "", "mres is neither sized"),
     ("latch_factor = 3.0", "", "latch_factor must be a number"),
 ])
 def test_bad_targets_fail(tmp_path, targets_text, old, new, message):
@@ -338,12 +338,12 @@ def test_committed_design_is_the_tool_output(tmp_path):
 
 
 def test_with_the_layouts_wiring_the_analytic_sizing_finds_no_design(tmp_path):
-    # a listed miss (doc/sizing_sky130.md, Faithful trials): with the view's wiring the committed amplifier's upper
-    # corner falls below the band bound, and the four amplifiers that meet every bound lift no sensor's dip
+    # a listed miss (doc/sizing_sky130.md, Faithful trials and Request under mismatch): with the view's wiring and
+    # the gate of the long mres on amp_out, no amplifier candidate keeps the band's corners
     result = subprocess.run([sys.executable, "-m", "solvesense", "size", "design/targets_sky130.toml"], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 2
-    assert "infeasible: no sensor width's dip is lifted to hold_mv" in result.stderr
+    assert "infeasible: row band" in result.stderr
 
 
 def test_command_writes_nothing_on_an_infeasible_row(tmp_path):
@@ -546,10 +546,10 @@ def test_no_sensor_lifted_fails():
 
 
 def test_the_committed_sensor_asks_the_least_gain_of_the_study(tmp_path, targets_text):
-    # with the layout's wiring the committed amplifier no longer lifts any dip after its 3 dB margin (a listed miss);
-    # its 12 fingers ask the least gain, so they stay the study's best
+    # its 12 fingers ask the least gain, so they stay the study's best, and the pair divided by 8 lifts their dip
+    # after the 3 dB margin
     result = size.around(targets_from(tmp_path, targets_text), size.read_limits(LIMITS), load_design(DESIGN))
     chosen = result["design"]["mos"]["sensor"]["nf"]
     rows = {row["fingers"]: row for row in result["sensor"]}
     assert min(rows, key=lambda fingers: rows[fingers]["gain_asked_db"]) == chosen
-    assert rows[chosen]["gain_asked_db"] > result["figures"]["gain_db"] - 3.0
+    assert rows[chosen]["gain_asked_db"] <= result["figures"]["gain_db"] - 3.0

@@ -25,9 +25,9 @@ run's own folder, whose report must name the layouts just built. CI runs the sam
 file, whose given devices and choices say where they came from. The amplifier's wiring in the tool's model is the
 wiring view of the committed layout, `design/cdet_sky130.wiring.toml`, which `solvesense wiring` writes from
 `signoff extract` of the layout that `solvesense layout` draws. With that wiring the analytic sizing finds no
-design within its bounds (the committed amplifier's upper corner falls 3 % below the band bound, and the four
-candidates that meet every bound lift no sensor's dip; doc/sizing_sky130.md, Faithful trials), so the committed
-design is kept and written again with `--design`, which prints its bounds and the Request model:
+design within its bounds (with the gate of the long `mres` on `amp_out` no candidate keeps the band's corners,
+and the committed amplifier's upper corner falls 40 % below its bound; doc/sizing_sky130.md, Faithful trials and
+Request under mismatch), so the committed design is kept and written again with `--design`, which prints its bounds and the Request model:
 
     .venv/bin/python -m solvesense characterise sky130      # refit solvesense/kits/sky130.toml at tt and ff
     .venv/bin/python -m solvesense wiring design/cdet_sky130.toml -o design/cdet_sky130.wiring.toml
@@ -45,7 +45,7 @@ The tool prints each bound with its margin. Some bounds stop it and others only 
 | amp_gain (peak gain with its margin), the band's low and high corners, ccouple, quiescent, startup | no amplifier candidate meets all of them: the tool stops with the bound that the nearest candidate misses |
 | the size of Ccouple | no square MIM of at least the kit's least width stays within the ccouple row: the tool stops |
 | the sensor's dip against hold_mv | no finger count's dip is lifted to hold_mv by the chosen amplifier's gain after its margin: the tool stops |
-| amp_gain_mismatch (room of the closed `amp_out` less 3 sigma of the trip point and the drift) | ranks only: the most room first, then the higher gain, then the lower current, and a negative margin is printed (-0.601 mV for the committed design with the view's wiring) |
+| amp_gain_mismatch (room of the closed `amp_out` less 3 sigma of the trip point and the drift) | ranks only: the most room first, then the higher gain, then the lower current, and a negative margin is printed (the committed design keeps 35.15 mV) |
 | sensor_penalty | ranks only, among the finger counts that hold the dip |
 | the width spread and the aimed t_req line | printed only |
 

@@ -858,7 +858,7 @@ table of the targets file, and the analytic design is always trial 0.
 | amplifier | 0 to 13 | the sizing's own candidates that meet every bound, best first (trip points 0.054 to 0.251 V); 0 to 4 since the targets hold the extracted load (Extracted load) |
 | sensor_nf | 6, 12, 24, 48 | sensor fingers of 5 / 0.35 um |
 | recovery | bleeder, bypass | `mbleed`, or `mbypass` (2 x 1 / 0.35 um) without the bleeder (R29) |
-| mres_nf | 1 to 6 | fingers of `mres` at 3 / 0.5 um |
+| mres_nf | 1 to 6 | fingers of `mres` at the given size (3 / 0.5 um in these runs, 4 / 0.6 um since Request under mismatch) |
 | mzero_l | 0.35, 0.5, 1 um | the switch's length at 0.42 um |
 | idle_request_ns | 1000 to 4000 by 50 | Cmono through equation (4) and the width factor, for the trial's amplifier and `mres` |
 | delay_tt_ns, delay_ff_ns | 50 to 300, 20 to 150 by 10 | trigger delay at tt and ff; ss follows tt by the logic's carry |
@@ -1211,3 +1211,113 @@ its own layout's wiring):
 
 Against trial 0, trial 28 would raise sensor_penalty from 2.010 to 2.011 and cycle_ratio from 1.888 to 2.294, and
 lower saving_ratio from 0.388 to 0.157. Trial 22 would lower saving_ratio to -0.062.
+
+## Request under mismatch
+
+Every chip is a mismatch sample, so the 200-vector row request_after_settle must hold on samples too. The
+configuration `signoff/cdet_sky130.toml` (not the locked limits) adds the row request_after_settle_mismatch: the
+vectors bench at tt over `signoff`'s ten mismatch samples, each sample at 99 % or more. On the design before this
+change (mres 2 x 3 / 0.5 um, the pair divided by 4) the row failed in three samples (`signoff run --only spec` in a
+copy of that tree, the row added):
+
+| sample | after settling | early | least margin (ns) | mean Request (ns) |
+|---|---|---|---|---|
+| nominal | 100 % | 0 | +179 | 6508 |
+| 3 | 96.0 % | 8 | -2526 | 5485 |
+| 6 | 96.0 % | 8 | -3010 | 5483 |
+| 8 | 98.5 % | 3 | -961 | 6192 |
+| 4 | 99.5 % | 1 | -514 | 6797 |
+
+### Cause
+
+The early vectors are long carries of 6 to 9.4 us, which one or two operand bits start and which draw a sparse
+current. We saved `amp_out`, `mono_n2` and REQ over the four full ripples, on the faithful trial with the kit's
+mismatch switched on (`MC_MM_SWITCH=1` and `.option seed=N` in the trial's header; these seeds draw other samples
+than `signoff`'s). During a full ripple VLOG sits about 15 mV under its idle level, and `amp_out` lifts to about
+0.34 V and then sinks towards its idle level as the amplifier's low corner forgets the dip. `mres` is never off,
+so `mono_n2` ramps slowly through the whole computation, and the Request comes where that ramp crosses the
+inverter's threshold. The ramp's slope is the idle current of `mres` times the throttle, so a change of the idle
+current by some per cent moves the Request of a long carry by that share of the whole computation, not of the idle
+width. Seed 9 cut the idle Request from 2994 to 1727 ns and ended the rising full ripple 5769 ns before its sum.
+
+To find the devices that set the idle current, we left the mismatch on in one group at a time, and gave every
+other device a `mult` of 1e12, which enters the kit's model only in the mismatch term. The spread of the idle
+Request (a trigger with no operand change) over 16 seeds, as the sigma of its logarithm:
+
+| devices with mismatch | sigma of ln(idle Request) |
+|---|---|
+| all | 0.223 (30 seeds) |
+| `mres` | 0.143 |
+| diode pair mp1, mn1 | 0.118 |
+| inverter mp2, mn2 | 0.070 |
+| NOR2, `minv` and buffer | 0.049 |
+| sensor and bleeder, or the adder | 0 (they move the carry instead) |
+
+The pair acts through the drift: once the switch opens, `amp_in` creeps towards the pair's own point with the
+input time constant, and `amp_out` moved by 11.3 mV sigma in the first 2 us. `mres` acts through its own threshold
+(5.8 mV sigma at 3 um2).
+
+### Attempts
+
+Each attempt ran the 200 vectors on the faithful trial at tt (one ngspice thread a run) without mismatch and at
+the seeds 1 to 8, and the chosen ones ran through `signoff sim signoff/cdet_sky130.toml vectors --corner tt
+--samples 10` in a copy of the project with their own layouts. The trial of the design before the change gives
+signoff's nominal run exactly (mean Request 6508.2 against 6507.6 ns, saving 23.10 against 23.11 %).
+
+| attempt | change | nominal: after settling, correlation, saving | trial seeds under 99 % (worst) | signoff samples: worst, samples under 99 % |
+|---|---|---|---|---|
+| - | design before the change | 100 %, 0.965, 23.10 % | 4 of 8 (89.5 %, seed 1) | 96.0 % (3 and 6), 3 |
+| Q1 | the pair divided by 8 (mp1 1 x 4 / 1, mn1 1 x 2 / 0.5 um), a longer memory | 100 %, 0.965, 17.63 % | 1 of 8 (93.0 %) | not run |
+| Q2 | Q1 with Cmono 8.6 um | 100 %, 0.961, 15.39 % | 1 of 8 (94.5 %) | not run |
+| Q3 | Q1 with `mres` 5 x 4 / 0.6 um at the same idle current, 4 times the area | 100 %, 0.943, 15.96 % (signoff) | 1 of 4 run (95.0 %) | 99.0 % (8), 0 |
+| Q4 | Q3 with Cmono 8.5 um | 100 %, 0.945, 13.67 % | 1 of 8 (97.5 %) | 99.0 % (8), 0 |
+| Q5 | Q3 with Cmono 8.8 um | 100 %, 0.946, 11.59 % | 1 of 8 (98.0 %) | 99.5 % (8), 0 |
+| Q6 (committed) | Q3 with mn1 2.1 um wide | 100 %, 0.942, 14.10 % (signoff) | 1 of 2 run (96.5 %) | 99.0 % (8), 0 |
+
+On the ripple probe (16 seeds) the larger `mres` cut the idle spread to 0.151, and with the pair divided by 8 to
+0.132. At 9 times the area (9 x 4 / 0.75 um) the spread fell to 0.105, but its 56 fF of gate on `amp_out` slowed
+the lift, and the falling ripples came 4.5 us early without mismatch. A larger pair at longer lengths (mp1 4 x 4 /
+2, mn1 4 / 2 um) cut the spread to 0.122 and lost the nominal hold to its gate on `amp_in`.
+
+A pair divided by 8 with a 2 um NMOS finger is no exact replica of the inverter: its point sits 1.2 mV above the
+trip point at tt (0.7 and 1.8 mV at ff and ss, ngspice .op of both alone), which the gain turns into a drift of
+`amp_out` towards `mres`'s stronger side. mn1 at 2.1 um puts the pair within 0.1 mV of the trip point at tt, 0.3 mV
+at ff and 0.7 mV at ss, and the sizing model, which takes the idle `amp_out` at the pair's point, then agrees with
+the trip point again (0.233 V predicted). The committed design is Q6.
+
+### The committed design
+
+`signoff run signoff/cdet_sky130.toml` on the tree of this change gave SIGNOFF OPEN with 14 of 16 spec items met
+and the three faults caught:
+
+| row | before (the same run as the first table) | now |
+|---|---|---|
+| request_after_settle_mismatch | 96.0 % (sample 3), 3 of 10 under 99 % | 99.0 % (sample 8, 2 early), 9 samples at 100 % |
+| request_after_settle, width_correlation, mean_delay_saving | 100 %, 0.965, 23.11 % | 100 %, 0.942, 14.10 % |
+| amp_gain, model_gain, model_bandwidth | 17.58 dB, 1.086, 0.901 | 18.71 dB, 1.080, 0.914 |
+| quiescent, startup | 21.21 nA, 11.52 us | 20.26 nA, 7.04 us |
+| amp_gain_mismatch (least), quiescent_mismatch (most) | 16.10 dB, 26.45 nA | 15.97 dB, 24.67 nA |
+| handshake_margin at tt and ff | -3077.4 and -1103.3 ns | -3072.2 and -1385.2 ns |
+| handshake_margin_mismatch | -3085.2 ns (sample 8) | -3091.6 ns (sample 4) |
+| one_pulse at tt and ff, area | 0 and 0, 3254.8 um2 | 0 and 0, 3311.6 um2 |
+
+The ss stretch rows meet and miss as before (saving, gain, quiescent and one pulse met; after settling 52.0 %
+against 49.5 %). The peers at tt: sensor_penalty 2.011 (2.010), cycle_ratio 2.084 (1.902), saving_ratio 0.233
+(0.381); the Request line is 5193 ns + 0.625 t_comp (4870 ns + 0.492 t_comp). The longer memory and the larger
+`mres` lengthen every Request, so the pipeline around the block cycles 10 % slower and the saving comes 37 points
+short of an ideal detector's where it came 62 short before. hold_ratio is not measured, since the hold bench is not
+built. The ff handshake loses 282 ns. The saving over the ten samples runs from -15.7 to 30.4 % and the
+correlation from 0.762 to 0.951; those are not rows.
+
+The row holds on `signoff`'s samples, at the limit in sample 8, but not on every draw: trial seed 1 gives 96.5 %
+after settling, with the idle Request at 2010 ns, where both `mres` and the pair drew a short width. The remaining
+spread is the pair's drift and `mres`'s threshold together, and a width that no longer depends on the DC level of
+`amp_out` (the replica-biased gate of `mres` of the plan's Hazards) is the next lever.
+
+The sizing tool now prints 34.8 % sigma for the idle width (50.3 % before) and 35.15 mV of room on
+amp_gain_mismatch. Its Request model gives the idle Request 3040 ns at tt against 2615 ns (+16.3 %) and 785 ns
+at ff against 649 ns (+21.0 %, over the 20 % aim), because the fit of the new `mres` (4 / 0.6 um) errs by up to
+17.6 %. The width factor was measured again on this design (2653.5 ns for vector 0 against 2291 ns by equation
+(4)), so the tool keeps Cmono at 8.2 um for the 2650 ns target. The refinement keeps the given pair where its
+lever stays at the given divider, since a plain division gives mn1 2 um, so its first trial is again the
+committed design; its other trials at a divider of 8 still take the 2 um finger and its offset.
