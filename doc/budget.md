@@ -159,3 +159,19 @@ and 1.3 core-minutes (78 s of user time when run alone beside the CI of efb1ba6)
 the trials (about 3 s). The whole `.ci/run` of d21157f on a clean clone with an empty HOME took 693 s of wall time,
 26.5 core-minutes of user time and 0.7 of system time, with 515 unit tests in 288 s, against 676 s and 25.4
 core-minutes at efb1ba6. SKY130 stays within its 30 core-minutes.
+
+## With the vectors bench under mismatch
+
+The row request_after_settle_mismatch runs the vectors bench at tt over ten mismatch samples, each a whole bench
+run (pre-run, the 200-vector draw and the ideal-supply pre-run). In the clean-clone CI of 8c5ad8f each sample took
+131 to 154 s of wall time from its header to its table (about 24 core-minutes for the ten), and no draw repeated.
+The whole `.ci/run` of 8c5ad8f on a clean clone with an empty HOME took 1119 s of wall time, 58.6 core-minutes of
+user time and 1.0 of system time (`/usr/bin/time` around it), with 516 unit tests in 400 s, against 662 s and 24.7
+core-minutes at ea92ad2. The larger `mres` and the longer memory of the same commit lengthen every Request
+(mean 7275 against 6508 ns at tt), and with them every timing bench's run.
+
+SKY130 alone now takes the whole 60 core-minutes that both kits share, twice its share of 30, so the budget stands
+in `signoff/pending`. On a 2-core machine at half our speed the unit tests alone, which run on one core, would take
+about 13 minutes of the 60. The samples, counts and limits stay. The levers left are the ideal-supply pre-run in
+each mismatch sample, whose figures no row judges (about a tenth of a sample), and the unit tests' longest ngspice
+runs.
