@@ -1269,10 +1269,10 @@ signoff's nominal run exactly (mean Request 6508.2 against 6507.6 ns, saving 23.
 | - | design before the change | 100 %, 0.965, 23.10 % | 4 of 8 (89.5 %, seed 1) | 96.0 % (3 and 6), 3 |
 | Q1 | the pair divided by 8 (mp1 1 x 4 / 1, mn1 1 x 2 / 0.5 um), a longer memory | 100 %, 0.965, 17.63 % | 1 of 8 (93.0 %) | not run |
 | Q2 | Q1 with Cmono 8.6 um | 100 %, 0.961, 15.39 % | 1 of 8 (94.5 %) | not run |
-| Q3 | Q1 with `mres` 5 x 4 / 0.6 um at the same idle current, 4 times the area | 100 %, 0.943, 15.96 % (signoff) | 1 of 4 run (95.0 %) | 99.0 % (8), 0 |
+| Q3 | Q1 with `mres` 5 x 4 / 0.6 um at the same idle current, 4 times the area | 100 %, 0.943, 15.96 % (signoff) | 1 of 8 (95.0 %) | 99.0 % (8), 0 |
 | Q4 | Q3 with Cmono 8.5 um | 100 %, 0.945, 13.67 % | 1 of 8 (97.5 %) | 99.0 % (8), 0 |
 | Q5 | Q3 with Cmono 8.8 um | 100 %, 0.946, 11.59 % | 1 of 8 (98.0 %) | 99.5 % (8), 0 |
-| Q6 (committed) | Q3 with mn1 2.1 um wide | 100 %, 0.942, 14.10 % (signoff) | 1 of 2 run (96.5 %) | 99.0 % (8), 0 |
+| Q6 (committed) | Q3 with mn1 2.1 um wide | 100 %, 0.942, 14.10 % (signoff) | 1 of 8 (96.5 %) | 99.0 % (8), 0 |
 
 On the ripple probe (16 seeds) the larger `mres` cut the idle spread to 0.151, and with the pair divided by 8 to
 0.132. At 9 times the area (9 x 4 / 0.75 um) the spread fell to 0.105, but its 56 fF of gate on `amp_out` slowed
@@ -1304,20 +1304,21 @@ and the three faults caught:
 The ss stretch rows meet and miss as before (saving, gain, quiescent and one pulse met; after settling 52.0 %
 against 49.5 %). The peers at tt: sensor_penalty 2.011 (2.010), cycle_ratio 2.084 (1.902), saving_ratio 0.233
 (0.381); the Request line is 5193 ns + 0.625 t_comp (4870 ns + 0.492 t_comp). The longer memory and the larger
-`mres` lengthen every Request, so the pipeline around the block cycles 10 % slower and the saving comes 37 points
-short of an ideal detector's where it came 62 short before. hold_ratio is not measured, since the hold bench is not
+`mres` lengthen every Request, so the pipeline around the block cycles 10 % slower, and the saving reaches 23 % of
+an ideal detector's against 38 % before. hold_ratio is not measured, since the hold bench is not
 built. The ff handshake loses 282 ns. The saving over the ten samples runs from -15.7 to 30.4 % and the
 correlation from 0.762 to 0.951; those are not rows.
 
 The row holds on `signoff`'s samples, at the limit in sample 8, but not on every draw: trial seed 1 gives 96.5 %
-after settling, with the idle Request at 2010 ns, where both `mres` and the pair drew a short width. The remaining
+after settling. At that seed both `mres` and the pair draw a short width (on the design before the change, an idle
+Request of 2400 ns with the mismatch in `mres` alone and 2304 ns in the pair alone, against 2994 ns). The remaining
 spread is the pair's drift and `mres`'s threshold together, and a width that no longer depends on the DC level of
-`amp_out` (the replica-biased gate of `mres` of the plan's Hazards) is the next lever.
+`amp_out` (the replica-biased gate of `mres`, "Completion detector architecture", Hazards) is the next lever.
 
 The sizing tool now prints 34.8 % sigma for the idle width (50.3 % before) and 35.15 mV of room on
-amp_gain_mismatch. Its Request model gives the idle Request 3040 ns at tt against 2615 ns (+16.3 %) and 785 ns
-at ff against 649 ns (+21.0 %, over the 20 % aim), because the fit of the new `mres` (4 / 0.6 um) errs by up to
-17.6 %. The width factor was measured again on this design (2653.5 ns for vector 0 against 2291 ns by equation
-(4)), so the tool keeps Cmono at 8.2 um for the 2650 ns target. The refinement keeps the given pair where its
-lever stays at the given divider, since a plain division gives mn1 2 um, so its first trial is again the
+amp_gain_mismatch. Its Request model gives the idle Request 3040 ns at tt against 2615 ns (+16.3 %) and 785 ns at
+ff against 649 ns (+21.0 %, over the 20 % aim), because the fit of the new `mres` (4 / 0.6 um) errs by up to 17.6 %
+at tt and 22.7 % at ff. The width factor was measured again on this design (2653.5 ns for vector 0 against 2291 ns
+by equation (4)), so the tool keeps Cmono at 8.2 um for the 2650 ns target. The refinement keeps the given pair
+where its lever stays at the given divider, since a plain division gives mn1 2 um, so its first trial is again the
 committed design; its other trials at a divider of 8 still take the 2 um finger and its offset.
