@@ -5,8 +5,9 @@ The table holds the result of the design review of the plan ("Design review of t
 findings R1 to R42 and the four cases of its second reading, one row each. The status figures come from the
 ``signoff run`` in the clean-clone CI of commit 408e9af (extracted ``cdet`` and ``rca8``, SIGNOFF OPEN), unless a
 cell names another run. R32, R36 and R37 cite the sizing notes' Faithful trials, whose runs are against the CI of
-efb1ba6, the same design and layout. That run's design is the committed one. Figures "on the schematic load" come from the CI
-of commit 45b7f51, the same design with the schematic of ``rca8``.
+efb1ba6, the same design and layout. Figures "on the schematic load" come from the CI of commit 45b7f51, the same
+design with the schematic of ``rca8``. The committed design has since taken ``mres`` at 5 x 4 / 0.6 um and the pair
+divided by 8; R5 and R22 give its figures, from the clean-clone CI of 239e1db.
 
 Severity is high where the Request's safety or a binding row is at stake, medium for a figure, a budget or a
 proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budget notes" is *CI budget*, and
@@ -66,8 +67,9 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
      - medium
      - Vectors at tt and ss only, the margins from the short handshake bench, no chunking, and a measured
        core-minute table.
-     - Budget notes and the CI time that ``.ci/run`` prints. The CI of 45b7f51 took 568 s of wall time and 24.6
-       core-minutes of user time, within the 30 that SKY130 may take of the 60 that both kits share.
+     - Budget notes and the CI time that ``.ci/run`` prints. Over: the CI of 239e1db took 1074 s of wall time and
+       56.5 core-minutes of user time, with the vectors bench over ten mismatch samples, against the 30 that SKY130
+       may take of the 60 that both kits share (``plan:ci_budget`` in ``signoff/pending``).
    * - R6 Verilog-A monostable that OpenVAF cannot build
      - A model that starts and ends its pulse on events needs ``@(cross)``, ``timer`` or ``transition``, which
        OpenVAF either refuses or runs unscheduled.
