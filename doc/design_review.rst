@@ -6,8 +6,10 @@ findings R1 to R42 and the four cases of its second reading, one row each. The s
 ``signoff run`` in the clean-clone CI of commit 408e9af (extracted ``cdet`` and ``rca8``, SIGNOFF OPEN), unless a
 cell names another run. R32, R36 and R37 cite the sizing notes' Faithful trials, whose runs are against the CI of
 efb1ba6, the same design and layout. Figures "on the schematic load" come from the CI of commit 45b7f51, the same
-design with the schematic of ``rca8``. The committed design has since taken ``mres`` at 5 x 4 / 0.6 um and the pair
-divided by 8; R5 and R22 give its figures, from the clean-clone CI of 239e1db.
+design with the schematic of ``rca8``. The committed design has since taken ``mres`` at 5 x 4 / 0.6 um, the pair at
+twice the inverter's lengths, a larger switch, NOR2 and loop inverter, and a launch delay of 3 us; R5 gives the CI
+of 239e1db, and R17, R22, R28 and Case 3 give the ``signoff run`` of the present tree (sizing notes, Vectors rows on
+every chip).
 
 Severity is high where the Request's safety or a binding row is at stake, medium for a figure, a budget or a
 proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budget notes" is *CI budget*, and
@@ -136,10 +138,11 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
      - high
      - The handshake sequence runs at the least launch delay of the design, twice it and VLOG's recovery time, and
        the worst is reported.
-     - ``test_summary_takes_the_worst_across_launch_delays``. Built: the least launch delay is 1.5 us
-       (``launch_min_ns``). At tt -1587.3 ns at 1.5 us, -3077.4 ns at 3 us and -2771.7 ns at VLOG's recovery of
-       2695.4 ns, which now exceeds the least delay. At ff -1101.4 and -1103.3 ns, with the third launch at 1.5 us
-       (recovery 405.3 ns). On the schematic load 2306.5 and 2459.3 ns at tt, 80.5 and 79.1 ns at ff.
+     - ``test_summary_takes_the_worst_across_launch_delays``. Built: the least launch delay is 3 us
+       (``launch_min_ns``), which covers VLOG's recovery at tt (2.9 us). The worst margin is -4373.5 ns at tt, at
+       6 us, and -1443.7 ns at ff. Before it, at 1.5 us: -1587.3 ns at 1.5 us, -3077.4 ns at 3 us and -2771.7 ns
+       at VLOG's recovery at tt (CI of 408e9af). On the schematic load 2306.5 and 2459.3 ns at tt, 80.5 and
+       79.1 ns at ff.
    * - Case 4 Startup with short computations
      - The early triggers are short computations, so a pulse shortened during the bias creep passes unseen.
      - high
@@ -194,8 +197,9 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
      - high
      - The vectors bench keeps its fixed order, the handshake sequence holds long after long and long after short,
        and the auto-zero resets ``amp_out`` at each REQ rise.
-     - The vectors and handshake benches. Built: the least launch delay is 1.5 us. On the schematic load the
-       handshake kept 2306.5 ns at tt and 79.1 ns at ff there. The extracted load misses it for another cause
+     - The vectors, pipeline and handshake benches. Built: the least launch delay is 3 us, which covers VLOG's
+       recovery at tt; at 1.5 us VLOG sat up to 17.3 mV low at a trigger on a mismatch sample. On the schematic
+       load the handshake kept 2306.5 ns at tt and 79.1 ns at ff at 1.5 us. The extracted load misses it for another cause
        (R3). The tool gives the drift over the idle width as 36.9 mV sigma.
    * - R18 The worst case taken from the rising full carry alone
      - The falling full ripple took 5.4 us against 3.6 us for the rising one on the probe adder and gave an early
@@ -235,12 +239,10 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
      - Ten mismatch samples of a fresh draw gave 31.5 to 100 % after settling, correlation -0.63 to 0.91 and
        saving -82 to 72 %, because the idle width moves about 3 % a millivolt of the gate of ``mres``.
      - high
-     - The idle width is made insensitive by design (auto-zero, replica pair, Pelgrom areas: ``mres`` at 5 x 4 /
-       0.6 um, the pair divided by 8), with the arithmetic in the sizing tool.
-     - request_after_settle_mismatch holds: 99.0 % at worst (sample 8) over ten samples of the 200 vectors at tt
-       (sizing notes, Request under mismatch), though a faithful trial at seed 1 gives 96.5 %.
-       handshake_margin_mismatch missed at -3091.6 ns (sample 4). ``tests/test_size.py::test_width_spread_by_hand``
-       and ``test_drift_over_the_idle_width_by_hand`` hold the tool's width spread (34.8 % sigma).
+     - Auto-zero, Pelgrom areas where the spread arises (``mres``, the pair at twice the inverter's lengths, the
+       switch, NOR2 and loop inverter) and a launch delay that covers VLOG's recovery; the window is Phase 2's.
+     - Ten samples at tt: at the fixed period the share after settling and the correlation hold, the saving misses
+       (0.84 %); in the pipeline the correlation holds, the share (98.5 %) and the saving (2.61 %) miss.
    * - R23 The amplifier idles at one point and senses towards another
      - Closed, ``amp_out`` sits at the inverter's trip point while the pair puts the open point 45 mV lower, so
        ``amp_out`` drifts when the switch opens and the idle width followed the drift (27 % sigma).
@@ -293,8 +295,9 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
      - The vectors bench repeats its pre-run on an ideal supply and prints sensor_penalty, saving_ratio and
        cycle_ratio, and the sizing tool chooses the sensor's width against the penalty.
      - Hand tables in ``tests/test_measure_vectors.py`` and ``tests/test_peer_run.py``, ``tests/test_size.py``,
-       ``tests/test_ripple.py``, ``tests/test_study.py``. Built: sensor_penalty 2.01, cycle_ratio 1.90 and
-       saving_ratio 0.381 at tt (1.98, 3.49 and -0.585 on the schematic load). The 1.5 that step 4 aimed at was
+       ``tests/test_ripple.py``, ``tests/test_study.py``. Built: sensor_penalty 2.01, cycle_ratio 2.48 and
+       saving_ratio 0.197 at tt with the 3 us launch delay (1.90 and 0.381 in the CI of 408e9af; 1.98, 3.49 and
+       -0.585 on the schematic load). The 1.5 that step 4 aimed at was
        missed after three attempts (``plan:sensor_cost``).
    * - R29 The bleeder fights the bypass
      - With both, VLOG falls from VDD to the bleeder's own point each time the bypass opens, the amplifier takes it

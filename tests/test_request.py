@@ -55,9 +55,9 @@ def test_idle_request_is_the_sum_of_its_terms_and_faster_at_ff(design, caps):
     parts = ("delay_ns", "set_ns", "ramp_ns", "minv_ns", "nor_ns", "buf1_ns", "buf2_ns")
     assert tt["idle_ns"] == pytest.approx(sum(tt[key] for key in parts))
     assert ff["idle_ns"] < tt["idle_ns"] / 2
-    # the low capacitor corner gives the MIM 1.78 fF/um2 and a 0.055 um bias: 121.3 fF at 8.2 um
-    assert ff["cmono_ff"] - caps[("mono_n1", "mono_n2")] == pytest.approx(1.78 * 8.255 ** 2)
-    assert tt["cmono_ff"] - caps[("mono_n1", "mono_n2")] == pytest.approx(2.0 * 8.35 ** 2)
+    # the low capacitor corner gives the MIM 1.78 fF/um2 and a 0.055 um bias: 115.5 fF at 8 um
+    assert ff["cmono_ff"] - caps[("mono_n1", "mono_n2")] == pytest.approx(1.78 * 8.055 ** 2)
+    assert tt["cmono_ff"] - caps[("mono_n1", "mono_n2")] == pytest.approx(2.0 * 8.15 ** 2)
 
 
 def test_the_wiring_lengthens_the_idle_request(design, caps):

@@ -6,7 +6,7 @@ import pytest
 from solvesense import spice, vectors
 from solvesense.bench import inverter_subckt
 from solvesense.design import load_design
-from solvesense.measure import handshake, startup, timing
+from solvesense.measure import handshake, pipeline, startup, timing
 
 from conftest import CASES, ROOT, built, need_tool
 
@@ -115,7 +115,10 @@ def test_handshake_margin_against_a_fixed_time_deck(design, tmp_path):
     launch = trigger["launch_min_ns"]
     stop = LEAD_NS + handshake.bound(len(sequence), launch, setup, 6000.0)
     time, waves = handshake.simulate(sequence, setup, launch, STEP_NS, stop, LEAD_NS, tmp_path / "bench", "pair")
-    bench = handshake.summary([handshake.launches(time, waves, sequence, VDD)])
+    launched = handshake.launches(time, waves, sequence, VDD)
+    bench = handshake.summary([launched])
+    # the pipeline bench's rows of the same launched run, whose t_req less t_comp the own deck gives too
+    rows = pipeline.draw_rows(time, waves, *launched, VDD)
 
     # SECOND SIMULATION
     # first the rising ripple alone, for its REQ rise; then both, the second launched that delay after it
@@ -134,6 +137,8 @@ def test_handshake_margin_against_a_fixed_time_deck(design, tmp_path):
     assert bench["pulse_errors"] == 0
     # a factor of 2, or REQ's fall taken for its rise, moves the margin by hundreds of ns
     assert bench["min_margin_ns"] == pytest.approx(own, abs=60.0)
+    print(f"pipeline rows, t_req - t_comp: {[round(row['t_req'] - row['t_comp'], 1) for row in rows]}")
+    assert [row["t_req"] - row["t_comp"] for row in rows] == pytest.approx([margin_first, margin_second], abs=60.0)
 
 
 # STARTUP

@@ -284,8 +284,8 @@ def test_unknown_kit_fails(tmp_path, targets_text):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("idle_request_ns = 2650", 'idle_request_ns = "2650"', "idle_request_ns must be a number"),
-    ("width_factor = 1.158", "width_factor = -1.158", "width_factor must be positive"),
+    ("idle_request_ns = 2350", 'idle_request_ns = "2350"', "idle_request_ns must be a number"),
+    ("width_factor = 1.036", "width_factor = -1.036", "width_factor must be positive"),
     ('wiring = "design/cdet_sky130.wiring.toml"', "wiring = 3", "wiring must name the wiring view"),
     ('wiring = "design/cdet_sky130.wiring.toml"', 'wiring = "design/none.wiring.toml"', "cannot read the wiring view"),
     ("full_carry_ns = 8464", "full_carry_ns = 0", "full_carry_ns must be positive"),
@@ -337,13 +337,17 @@ def test_committed_design_is_the_tool_output(tmp_path):
     assert "Request model:" in result.stdout and "idle Request at ff" in result.stdout
 
 
-def test_with_the_layouts_wiring_the_analytic_sizing_finds_no_design(tmp_path):
-    # a listed miss (doc/sizing_sky130.md, Faithful trials and Request under mismatch): with the view's wiring and
-    # the gate of the long mres on amp_out, no amplifier candidate keeps the band's corners
-    result = subprocess.run([sys.executable, "-m", "solvesense", "size", "design/targets_sky130.toml"], cwd=ROOT,
-                            capture_output=True, text=True)
-    assert result.returncode == 2
-    assert "infeasible: row band" in result.stderr
+def test_with_the_layouts_wiring_the_analytic_sizing_finds_no_usable_design(tmp_path):
+    # a listed miss (doc/sizing_sky130.md, Faithful trials and Vectors rows on every chip): with the view's wiring
+    # and the gate of the long mres on amp_out, the one amplifier candidate that keeps the band's corners idles near
+    # VSS and has no room for the trip point's spread, which ranks only
+    output = tmp_path / "cdet.toml"
+    result = subprocess.run([sys.executable, "-m", "solvesense", "size", "design/targets_sky130.toml", "-o",
+                             str(output)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "1 of 56 candidates meet the hard bounds" in result.stdout
+    room = re.search(r"^amp_gain_mismatch \| room .*\| ([-+][\d.]+)$", result.stdout, re.M)
+    assert room and float(room.group(1)) < 0
 
 
 def test_command_writes_nothing_on_an_infeasible_row(tmp_path):
@@ -417,8 +421,8 @@ def figures_at(**values):
     ("amp_gain", "gain", {"gain_db": 15.0}, {"gain_db": 14.999}),
     # a full ripple of 8464 ns: 1 / (2 pi 8.464 us) = 18.804 kHz
     ("band", "low corner", {"f_low_hz": 18800.0}, {"f_low_hz": 18810.0}),
-    # half the idle Request of 2650 ns: 1 / (pi 2.65 us) = 120.115 kHz
-    ("band", "high corner", {"f_high_hz": 120120.0}, {"f_high_hz": 120110.0}),
+    # half the idle Request of 2350 ns: 1 / (pi 2.35 us) = 135.451 kHz
+    ("band", "high corner", {"f_high_hz": 135460.0}, {"f_high_hz": 135440.0}),
     ("ccouple", "Ccouple", {"ccouple_ff": 270.0}, {"ccouple_ff": 270.001}),
     ("startup", "settling", {"settle_us": 20.0}, {"settle_us": 20.001}),
     ("amp_gain_mismatch", "room", {"offset_margin_mv": 0.0}, {"offset_margin_mv": -0.001}),

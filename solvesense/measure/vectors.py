@@ -70,14 +70,22 @@ def run(setup, pairs, folder, probes=()):
 def trial(design_path, load_path, vectors_path, corner, count, folder, wiring=None, load_netlist=None):
     """The vectors bench at a corner on the trial netlists of schematic_setup, over the first count vectors of a
     draw."""
+    return draw_trial(run, "vectors.tsv", ("amp_out", "mono_n1", "mono_n2"), design_path, load_path, vectors_path,
+                      corner, count, folder, wiring, load_netlist)
+
+
+def draw_trial(run_draw, table, probes, design_path, load_path, vectors_path, corner, count, folder, wiring=None,
+               load_netlist=None):
+    """A bench of the draw, run_draw(setup, pairs, folder, probes), over its first count vectors on the trial
+    netlists; writes the rows to table in folder and returns the figures."""
     folder = Path(folder)
     _, pairs = vectors.read(vectors_path)
     if not 1 <= count <= len(pairs):
         raise MeasureError(f"a trial runs 1 to {len(pairs)} vectors of {vectors_path}, not {count}")
     setup = schematic_setup(design_path, load_path, corner, folder, wiring, load_netlist)
     pairs = pairs[:count]
-    figures, rows, _ = run(setup, pairs, folder, probes=("amp_out", "mono_n1", "mono_n2"))
-    write_rows(folder / "vectors.tsv", pairs, rows)
+    figures, rows, _ = run_draw(setup, pairs, folder, probes=probes)
+    write_rows(folder / table, pairs, rows)
     return figures
 
 
@@ -131,9 +139,11 @@ def margins(first, second, per_line=10):
     return lines
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m solvesense.measure.vectors")
-    parser.add_argument("--design", required=True, help="design file of cdet, for the trigger")
+def draw_command(argv, bench, run_draw):
+    """The command that signoff runs for a bench of the whole draw: run_draw(setup, pairs, folder) at the corner
+    and sample that signoff sets; writes BENCH.tsv and prints the figures."""
+    parser = argparse.ArgumentParser(prog=f"python -m solvesense.measure.{bench}")
+    parser.add_argument("--design", required=True, help="design file of cdet, for the trigger and launch delay")
     parser.add_argument("--load", required=True, help="design file of rca8, for the bench inverters")
     parser.add_argument("--vectors", required=True)
     args = parser.parse_args(argv)
@@ -143,13 +153,17 @@ def main(argv=None):
         if len(pairs) < vectors.COUNT:
             raise MeasureError(f"{args.vectors} holds {len(pairs)} pairs; the vectors rows are judged on "
                                f"{vectors.COUNT}")
-        figures, rows, _ = run(setup, pairs, folder)
+        figures, rows, _ = run_draw(setup, pairs, folder)
     except BENCH_ERRORS as error:
-        print(f"vectors: {error}", file=sys.stderr)
+        print(f"{bench}: {error}", file=sys.stderr)
         return 1
-    write_rows(folder / "vectors.tsv", pairs, rows)
+    write_rows(folder / f"{bench}.tsv", pairs, rows)
     print_figures(figures)
     return 0
+
+
+def main(argv=None):
+    return draw_command(argv, "vectors", run)
 
 
 if __name__ == "__main__":

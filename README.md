@@ -25,9 +25,10 @@ run's own folder, whose report must name the layouts just built. CI runs the sam
 file, whose given devices and choices say where they came from. The amplifier's wiring in the tool's model is the
 wiring view of the committed layout, `design/cdet_sky130.wiring.toml`, which `solvesense wiring` writes from
 `signoff extract` of the layout that `solvesense layout` draws. With that wiring the analytic sizing finds no
-design within its bounds (with the gate of the long `mres` on `amp_out` no candidate keeps the band's corners,
-and the committed amplifier's upper corner falls 40 % below its bound; doc/sizing_sky130.md, Faithful trials and
-Request under mismatch), so the committed design is kept and written again with `--design`, which prints its bounds and the Request model:
+usable design (with the gate of the long `mres` on `amp_out` the one candidate that keeps the band's corners idles
+at 0.054 V with no room for the trip point's spread, and the committed amplifier's upper corner falls 58 % below
+its bound; doc/sizing_sky130.md, Faithful trials and Vectors rows on every chip), so the committed design is kept
+and written again with `--design`, which prints its bounds and the Request model:
 
     .venv/bin/python -m solvesense characterise sky130      # refit solvesense/kits/sky130.toml at tt and ff
     .venv/bin/python -m solvesense wiring design/cdet_sky130.toml -o design/cdet_sky130.wiring.toml
@@ -68,14 +69,17 @@ runs the vectors bench (pre-run and the first 40 vectors) at tt and writes each 
 
 The handshake bench launches the committed sequence of `tests/cases/handshake.txt` (written by
 `python -m solvesense vectors --handshake`) a set delay after each REQ rise, at the design's minimum launch delay
-(1.5 us, `launch_min_ns` in `design/cdet_sky130.toml`), twice it and VLOG's recovery time. The startup bench ramps
+(3 us, `launch_min_ns` in `design/cdet_sky130.toml`), twice it and VLOG's recovery time. The startup bench ramps
 VDD up and finds the first time from which the pulses are valid, confirmed by a full carry. Their trial commands
 are
 
     .venv/bin/python -m solvesense handshake design/cdet_sky130.toml -f build/trial/NAME [--launch NS]
     .venv/bin/python -m solvesense startup design/cdet_sky130.toml -f build/trial/NAME
 
-and `doc/benches.md` gives every bench's rules.
+and `doc/benches.md` gives every bench's rules. The pipeline bench launches the 200 vectors of the vectors bench as
+a 4-phase pipeline at its fastest, each pair the least launch delay after REQ rises. Its rows, and the three vectors
+rows over ten mismatch samples at tt (every chip is a sample), are the project's own, in
+`signoff/cdet_sky130.toml`.
 
 The sensor's cost against the amplifier's gain (Section III of the paper) is a study that gates nothing.
 `solvesense size` predicts the sensor's drop and penalty at each finger count from the adder's current, which

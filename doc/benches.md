@@ -11,6 +11,7 @@ mismatch samples that the rows ask for. A bench prints its figures as `name = va
 | caps | `python3 -m solvesense.measure.caps --kit sky130` | ccouple_ff, cmono_ff, buf_n_amp_in_ff, buf_n_amp_out_ff |
 | iq | `benches/iq.sp` | iq_na, amp_out_idle_v |
 | vectors | `python3 -m solvesense.measure.vectors` on `cdet` and `rca8` | after_settle_pct, correlation, mean_saving_pct, req_slope, req_intercept_ns, worst_comp_ns, full_carry_ns, longest_draw_ns, mean_delay_ns, missing_pulses, unsettled, vlog_drop_mv, vlog_recovery_ns, the five peer figures, period_ns, step_ns, least_gap_ns, launch_rule_ns, launch_min_ns, draw_repeats, vlog_idle_mv, the pre-run ripples |
+| pipeline | `python3 -m solvesense.measure.pipeline` on `cdet` and `rca8` | after_settle_pct, correlation, mean_saving_pct, req_slope, req_intercept_ns, worst_comp_ns, full_carry_ns, longest_draw_ns, mean_delay_ns, missing_pulses, unsettled, vlog_drop_mv, vlog_recovery_ns, launch_ns, mean_cycle_ns, pulse_errors, step_ns |
 | handshake | `python3 -m solvesense.measure.handshake` on `cdet` and `rca8` | min_margin_ns, pulse_errors, trig_min_ns, unlatched, opening_min_ns, opening_max_ns, kick_end_ns, dip_start_ns, each launch delay's margin and pulse errors, trig_ns, launch_min_ns, full_carry_ns, vlog_recovery_ns, step_ns |
 | startup | `python3 -m solvesense.measure.startup` on `cdet` and `rca8` | valid_after_us, confirmed, resolution_us, first_valid_us, confirmations, startup_pulse_errors, launch_ns, period_ns, step_ns |
 
@@ -164,6 +165,28 @@ schematics at tt. The two agreed within 7 ns (742.7 against 735.8 ns) when the t
 the monostable, found by bisection. The command writes `handshake.tsv` with each launch's t_comp, t_req, margin,
 pulse count and latch time. `python -m solvesense handshake DESIGN -f FOLDER [--launch NS]` runs the same bench on
 the trial netlists (the vectors bench says which) for sizing trials.
+
+### Pipeline bench
+
+`python3 -m solvesense.measure.pipeline` runs the 200 committed vectors of the vectors bench as a 4-phase pipeline
+at its fastest launches them: each pair is launched the design's least launch delay (`launch_min_ns`) after REQ
+rises, by the launched deck of the handshake bench, after the starting pair 0 + 0 so that every pair of the draw is
+launched. Drivers, adder, load inverters and trigger are those of the vectors bench, and so is the pre-run, which
+gives the full carry, the maximum step and the lead before the first launch. The auto-zero then has only the launch
+delay to bring the closed amplifier back before the next trigger, and VLOG may not have recovered, where the vectors
+bench's fixed period leaves far longer.
+
+t_comp, settling and t_req follow the vectors bench's rules within each launch's window (from its operand edge to
+the next one). A launch whose REQ gave no fall of its own has no t_req, and a pair never launched because REQ never
+rose again counts with no t_req and unsettled; both count as early. after_settle_pct, correlation, mean_saving_pct
+and the other figures of the draw come from the same code as the vectors bench's, against the greater of the
+pre-run's full carry and the draw's longest t_comp. mean_cycle_ns is the mean time from one launch to the next, and
+pulse_errors counts launches without exactly one REQ pulse and pairs never launched. The command writes
+`pipeline.tsv` in the form of `vectors.tsv`. The module's `trial` runs the same bench on the trial netlists.
+`tests/test_second_simulations.py` holds the pipeline rows' t_req less t_comp of both launches of the handshake
+test's run (the rising full ripple, then the falling one the least launch delay after its REQ rise, on the
+schematics at tt) against that test's own fixed-time deck: 3751.3 and 2503.6 ns against 3745.5 and 2512.1 ns when
+the test was written, with the 3 us launch delay.
 
 ### Startup bench
 

@@ -4,7 +4,7 @@ Written by `python -m solvesense study design/targets_sky130.toml --simulated te
 
 ## design/cdet_sky130.toml
 
-Amplifier mp1 1 x 4/1, mn1 1 x 2.1/0.5, mp2 8 x 4/1, mn2 4 x 4/0.5, 19.37 dB predicted (16.37 dB after the 3 dB margin); no bypass, bleeder; Cmono 8.2 um.
+Amplifier mp1 1 x 4/2, mn1 1 x 1.12/1, mp2 8 x 4/1, mn2 4 x 4/0.5, 20.67 dB predicted (17.67 dB after the 3 dB margin); no bypass, bleeder; Cmono 8 um.
 
 | fingers | launch delay (ns) | dip predicted (mV) | gain asked (dB) | penalty predicted | penalty at tt | after settle (%) | correlation | saving (%) | cycle_ratio | VLOG drop at tt (mV) | ff margin (ns) | ff penalty |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|

@@ -1285,7 +1285,7 @@ trip point at tt (0.7 and 1.8 mV at ff and ss, ngspice .op of both alone), which
 at ff and 0.7 mV at ss, and the sizing model, which takes the idle `amp_out` at the pair's point, then agrees with
 the trip point again (0.233 V predicted). The committed design is Q6.
 
-### The committed design
+### The design of this change
 
 `signoff run signoff/cdet_sky130.toml` on the tree of this change gave SIGNOFF OPEN with 14 of 16 spec items met
 and the three faults caught:
@@ -1307,7 +1307,7 @@ against 49.5 %). The peers at tt: sensor_penalty 2.011 (2.010), cycle_ratio 2.08
 `mres` lengthen every Request, so the pipeline around the block cycles 10 % slower, and the saving reaches 23 % of
 an ideal detector's against 38 % before. hold_ratio is not measured, since the hold bench is not
 built. The ff handshake loses 282 ns. The saving over the ten samples runs from -15.7 to 30.4 % and the
-correlation from 0.762 to 0.951; those are not rows.
+correlation from 0.762 to 0.951; both are rows since (Vectors rows on every chip).
 
 The row holds on `signoff`'s samples, at the limit in sample 8, but not on every draw: trial seed 1 gives 96.5 %
 after settling. At that seed both `mres` and the pair draw a short width (on the design before the change, an idle
@@ -1322,3 +1322,136 @@ at tt and 22.7 % at ff. The width factor was measured again on this design (2653
 by equation (4)), so the tool keeps Cmono at 8.2 um for the 2650 ns target. The refinement keeps the given pair
 where its lever stays at the given divider, since a plain division gives mn1 2 um, so its first trial is again the
 committed design; its other trials at a divider of 8 still take the 2 um finger and its offset.
+
+## Vectors rows on every chip
+
+The specification binds the three vectors rows at TT and 0.4 V, and every chip is a mismatch sample; a 4-phase
+pipeline may also launch the next operands as soon as the design's least launch delay after REQ. The configuration
+`signoff/cdet_sky130.toml` (not the locked limits) therefore holds the share after settling, the correlation and
+the saving over `signoff`'s ten samples at the fixed period of the vectors bench, and the same three rows at the
+nominal point and over the ten samples in the pipeline bench, which launches each of the 200 vectors the least
+launch delay after REQ rises (`doc/benches.md`, Pipeline bench). On the design before this change (the pair divided
+by 8, the switch `mzero` at 0.42 / 0.35 um, a launch delay of 1.5 us) they gave:
+
+| launch | after settling (worst sample) | correlation (worst) | saving (worst) | run |
+|---|---|---|---|---|
+| fixed period | 99.0 % (8), met | 0.762, met | -15.7 %, missed | `signoff run` of that tree (Request under mismatch) |
+| pipeline, nominal | 100 % | 0.936 | 18.37 % | `signoff sim ... pipeline --corner tt` on its layout |
+| pipeline | 98.5 % (3), missed | 0.824 (3), met | -8.44 % (2), missed, 2 samples | `signoff sim ... pipeline --samples 10` on its layout |
+
+### Trials
+
+The trials run the vectors bench and the pipeline bench on the faithful trial (the schematic of `cdet` with its own
+layout's wiring view, the extracted `rca8`), with the kit's local mismatch on (`MC_MM_SWITCH=1`) and `.option
+seed=N` as the deck's second line: ngspice draws the mismatch as it reads the models, so the seed must come before
+them, and a seed after the netlists drew the same sample for every N. A seed draws the adder's devices too, and a
+netlist with other devices draws other values for the same seed (seed 1 gives a full carry of 8705 ns on the design
+before and 9324 ns on A2), so each attempt is judged over its twelve seeds (1 to 12), not seed by seed. Without
+mismatch, the trial of the design before gave signoff's figures (100 %, 0.941 and 14.10 % against 100 %, 0.942
+and 14.10 %), and the trial of the committed design gave 100 %, 0.923 and 11.96 % against signoff's 100 %, 0.923 and
+11.97 %. Each run is one ngspice thread, eight at a time.
+
+| design | fixed period, worst of 12 seeds | pipeline, worst of 12 seeds | seeds that miss a row |
+|---|---|---|---|
+| before | 96.5 % (1), 0.809 (1), -1.47 % (7) | 80.0 % (1), 0.553 (1), 3.17 % (7) | 4: 1, 7, 9, 11 |
+
+### Cause
+
+Pipeline. On seed 1 the 200 vectors fell from 96.5 % after settling at the fixed period to 80.0 % launched 1.5 us
+after REQ, and runs of consecutive Requests shrank to 0.5 to 0.7 of their fixed-period length (vectors 38 to 42).
+The auto-zero does bring the closed amplifier back: at the opening of the switch `amp_out` stayed within -4.0 to
++1.2 mV of its level at the first launch. VLOG does not come back: at the operand edges it sat up to 17.3 mV under
+its level at the first launch, since VLOG needs 2.9 us to recover at tt. Once the switch opens, VLOG's further
+recovery lifts `amp_in` as a falling activity would, `amp_out` sinks, `mres` conducts harder, and the Request ends
+sooner, so the next pair comes sooner still. Without mismatch the Requests are long enough for VLOG to recover
+(VLOG within 2.5 mV at every edge).
+
+Spread. The idle width (a trigger after 20 us closed, the adder stood in for by 1 nA and 369 fF on VLOG, 24 seeds)
+spreads as follows, with the mismatch left in one group at a time (every other device given `mult` 1e12, which
+the kit's model takes only in its mismatch term):
+
+| devices with mismatch | sigma of ln(idle width), before | committed |
+|---|---|---|
+| all | 0.136 | 0.085 |
+| `mres` (5 x 4 / 0.6 um) | 0.070 | - |
+| diode pair | 0.063 | 0.026 (A1's pair) |
+| inverter mp2, mn2 | 0.051 | - |
+| NOR2 | 0.043 | 0.035 (A2's sizes) |
+| loop inverter `minv` | 0.036 | 0.027 (A2's sizes) |
+| switch `mzero` | 0.033 | 0.012 |
+| output buffer | 0.020 | - |
+| sensor and bleeder | 0.001 | - |
+
+Window. The rows leave the Request's timescale a narrow window, and the sparse carries set it. Vector 147
+(82 + FA, t_comp 5880 ns, a dip of 17 mV) lifts `amp_out` about 90 mV, but only after the amplifier's output pole:
+`mono_n2` first climbs at the idle rate and then creeps at about a tenth of it until it reaches the loop inverter's
+threshold. Its Request fell 1.8 times as fast as Cmono's area: 7679, 6294, 5606 and 4844 ns at 8.0, 7.6, 7.4 and
+7.2 um on A3 without mismatch, where the saving rose from 11.96 to 16.64, 19.24 and 22.07 %. With the saving 2 to 4
+points over its limit at the nominal point and vector 147 some 10 % over its sum, the window is about 10 % either
+side, against a timescale that spreads by 8.5 % sigma at best, and the adder's own spread on top.
+
+### Attempts
+
+Each attempt ran both benches at the twelve seeds and without mismatch, on its own layout's wiring view. The rows are
+judged together: a seed misses where any of the three rows misses in either launch.
+
+| attempt | change | nominal: fixed; pipeline | fixed, worst of 12 seeds | pipeline, worst of 12 seeds | seeds that miss a row |
+|---|---|---|---|---|---|
+| A1 | the pair at twice the inverter's lengths (mp1 4 / 2, mn1 1.12 / 1 um, within 0.2 mV of the trip point at tt, 1.2 mV at ff and ss), half its current and a longer memory, Cmono 7.6 um | 100 %, 0.922, 12.28 %; 99.5 %, 0.903, 18.77 % | 98.5 % (1), 0.813 (1), 3.78 % (11) | 80.0 % (1), 0.555 (1), 9.79 % (7) | 6: 1, 5, 6, 7, 9, 11 |
+| A2 | A1 with `mzero` 3 x 1.26 / 0.5 um, the NOR2's pull-ups 0.84 / 0.35 um, `minv` 1.68 / 0.5 and 4 / 0.5 um, Cmono 8 um | 100 %, 0.923, 11.96 %; 100 %, 0.912, 18.11 % | 98.5 % (9), 0.793 (9), 4.51 % (11) | 85.5 % (9), 0.602 (9), 9.96 % (7) | 5: 1, 7, 8, 9, 11 |
+| A3 (committed) | A2 with a launch delay of 3 us, which covers VLOG's recovery | 100 %, 0.923, 11.96 %; 100 %, 0.923, 14.00 % | 98.5 % (9), 0.793 (9), 4.51 % (11) | 96.0 % (9), 0.759 (9), 6.18 % (7) | 3: 7, 9, 11 |
+
+Probes that ran without mismatch or on a few seeds only, and were not carried further:
+
+- `mzero` at 0.84 / 0.7 um took its share of the spread to 0.004, but it conducts 9 times less than at 0.42 / 0.35
+  um (0.48 against 4.4 nA at 10 mV and a gate 0.24 V under its source): in the pipeline the closed `amp_out` sat up
+  to about 30 mV low at the next trigger and only 24.0 % of the vectors settled before their Request. Two fingers of
+  0.84 / 0.35 um gave 0.124; three of 1.26 / 0.5 um (A2) give 0.012 and 5 nA.
+- `mres` at 10 x 4 / 0.6 um with Cmono 12 um: the idle width spread by 0.158, since its gate slows `amp_out`, and
+  vector 147 fell to 343 ns over its sum without mismatch (pipeline 99.0 %).
+- The bleeder doubled, for a faster VLOG: the full carry grew to 10108 ns and 97.0 % settled before their Request
+  without mismatch.
+- A launch delay of 3 us on the design before: pipeline 93.5, 97.5 % after settling on seeds 1 and 9 and 0.01 %
+  saving on seed 7.
+- Cmono 7.2 to 7.6 um on A3 (the window above).
+
+### The committed design
+
+`signoff run signoff/cdet_sky130.toml` on the tree of this change gave SIGNOFF OPEN, with the faults caught:
+
+| row | before (Request under mismatch, and the pipeline bench on its layout) | now |
+|---|---|---|
+| request_after_settle, width_correlation, mean_delay_saving | 100 %, 0.942, 14.10 % | 100 %, 0.923, 11.97 % |
+| the same in the pipeline | 100 %, 0.936, 18.37 % (1.5 us) | 100 %, 0.923, 13.98 % (3 us) |
+| the three rows over ten samples, fixed period | 99.0 % (8), 0.762, -15.7 % | 99.0 % (2), 0.818 (2), 0.84 % (9) |
+| the three rows over ten samples, pipeline | 98.5 % (3), 0.824 (3), -8.44 % (2) | 98.5 % (2), 0.791 (2), 2.61 % (9) |
+| amp_gain, model_gain, model_bandwidth | 18.71 dB, 1.080, 0.914 | 19.87 dB, 1.095, 0.926 |
+| quiescent, startup | 20.26 nA, 7.04 us | 19.81 nA, 10.25 us |
+| amp_gain_mismatch (least), quiescent_mismatch (most) | 15.97 dB, 24.67 nA | 15.57 dB, 29.55 nA |
+| handshake_margin at tt and ff | -3072.2 and -1385.2 ns | -4373.5 and -1443.7 ns |
+| handshake_margin_mismatch | -3091.6 ns (sample 4) | -6077.2 ns (sample 2), 9 of 10 negative |
+| one_pulse at tt and ff, area | 0 and 0, 3311.6 um2 | 0 and 0, 3427.9 um2 |
+
+The saving over the samples and the pipeline's share after settling and saving still miss, on one sample each, and stay
+in `signoff/pending` with the best figures reached. The closed `amp_out` idles at 0.2396 V (iq bench) and the ac bench's
+band runs from 4.49 to 62.3 kHz (an .ac of the same form on the faithful trial of the design before gave 8.3 to 78.6
+kHz), so the memory is about twice as long. The peers at tt: sensor_penalty 2.014 (2.011), cycle_ratio 2.485 (2.084),
+saving_ratio 0.197 (0.233); hold_ratio is not measured, since the hold bench is not built. The Request line is 5035 ns +
+0.728 t_comp (5193 ns + 0.625 t_comp). The change costs the pipeline around the block 19 % of its speed, through the 3
+us launch delay, and the saving reaches 20 % of an ideal detector's against 23 %; the nominal saving keeps 1.97 points
+over its limit against 4.10. It worsens the handshake at tt by 1301 ns, on the falling ripple 01 + FE after 01 + FF
+launched 6 us after REQ, and at ff by 58 ns. The ss stretch row of the gain is no longer measured: at ss the gain peaks
+at 3.2 kHz (21.7 dB) and is still 19.5 dB at the ac bench's 1 kHz start, so the lower -3 dB point and the transient's
+frequency are not found and ngspice stops (the ss run's log); the other ss rows meet and miss as before (after settling
+50.5 %).
+
+The sizing tool prints 15.2 % sigma for the idle width (34.8 % before) and 78.6 mV of room on amp_gain_mismatch.
+The width factor was measured again (vector 0 gave 2369.8 ns against 2288 ns by equation (4)), and the targets'
+idle Request is 2350 ns, which gives Cmono 8 um. With the new wiring view one amplifier candidate of the sizing
+meets every hard bound, at a trip point of 0.054 V with -179 mV of room under mismatch, so the committed design is
+still kept with `--design`.
+
+What is left is the window, not the spread alone: the inverter's trip point (0.051) and `mres` (0.070 before; at
+twice its area its gate slowed the lift more than its spread fell) bound the timescale at about 8 % sigma, and
+the sparse carries keep the window near 10 % either side. Widening it means holding `mres` off through a sparse
+carry, the hold of the leakage-cancelling sensor and the clocked comparator of Phase 2.
