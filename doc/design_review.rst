@@ -7,9 +7,9 @@ findings R1 to R42 and the four cases of its second reading, one row each. The s
 cell names another run. R32, R36 and R37 cite the sizing notes' Faithful trials, whose runs are against the CI of
 efb1ba6, the same design and layout. Figures "on the schematic load" come from the CI of commit 45b7f51, the same
 design with the schematic of ``rca8``. The committed design has since taken ``mres`` at 5 x 4 / 0.6 um, the pair at
-twice the inverter's lengths, a larger switch, NOR2 and loop inverter, and a launch delay of 3 us; R5 gives the CI
-of 239e1db, and R17, R22, R28 and Case 3 give the ``signoff run`` of the present tree (sizing notes, Vectors rows on
-every chip).
+twice the inverter's lengths, a larger switch, NOR2 and loop inverter, and a launch delay of 3 us; R5, R17, R22,
+R28 and Case 3 give the ``signoff run`` in the clean-clone CI of ce88790 (sizing notes, Vectors rows on every
+chip).
 
 Severity is high where the Request's safety or a binding row is at stake, medium for a figure, a budget or a
 proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budget notes" is *CI budget*, and
@@ -69,9 +69,9 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
      - medium
      - Vectors at tt and ss only, the margins from the short handshake bench, no chunking, and a measured
        core-minute table.
-     - Budget notes and the CI time that ``.ci/run`` prints. Over: the CI of 239e1db took 1074 s of wall time and
-       56.5 core-minutes of user time, with the vectors bench over ten mismatch samples, against the 30 that SKY130
-       may take of the 60 that both kits share (``plan:ci_budget`` in ``signoff/pending``).
+     - Budget notes and the CI time that ``.ci/run`` prints. Over: the CI of ce88790 took 957 s of wall time and
+       63.5 core-minutes of user time, with the vectors and pipeline benches over ten mismatch samples, against the
+       30 that SKY130 may take of the 60 that both kits share (``plan:ci_budget`` in ``signoff/pending``).
    * - R6 Verilog-A monostable that OpenVAF cannot build
      - A model that starts and ends its pulse on events needs ``@(cross)``, ``timer`` or ``transition``, which
        OpenVAF either refuses or runs unscheduled.
