@@ -33,6 +33,15 @@ def test_launch_without_a_pulse_has_no_request():
     assert found["missing_pulses"] == 1
 
 
+def test_req_low_at_the_edge_has_no_request():
+    # REQ is low at the edge (105 ns), then gives a pulse of its own from 300 to 900 ns, after the sum at 705 ns
+    saved = waves(tog=((100, VDD),), req=((50, 0.0), (150, VDD), (300, 0.0), (900, VDD)), trig=pulse(250, 300),
+                  ls0=((700, 0.0),), latch=((400, VDD),), fin=3000)
+    rows, found = figures(saved, ONE)
+    assert rows[0]["t_req"] is None
+    assert found["after_settle_pct"] == pytest.approx(75.0)
+
+
 def test_stalled_pipeline_counts_the_pairs_never_launched_as_early():
     saved = waves(tog=((100, VDD),), req=((300, 0.0),), trig=pulse(250, 300), ls0=((700, 0.0),),
                   latch=((400, VDD),))

@@ -12,14 +12,16 @@ START = (0x00, 0x00)    # the state before the first launch, so that every pair 
 def draw_rows(time, waves, launched, unlaunched, vdd):
     """The vectors bench's rows of a launched run: t_comp, settled, t_req, VLOG's dip and recovery.
 
-    launched: handshake.launch_row rows. A launch that gave no fall of REQ has no t_req, as in the vectors bench,
-    and so does a pair that was never launched because the pipeline stalled; both count as early.
+    launched: handshake.launch_row rows. As in the vectors bench, a launch whose REQ is low at its edge or gives no
+    fall of its own has no t_req, and so does a pair that was never launched because the pipeline stalled; all
+    count as early.
     """
     rows = []
     for index, row in enumerate(launched):
         end = launched[index + 1]["edge"] if index + 1 < len(launched) else float(time[-1])
         dip, recovery = settle.vlog_dip(time, waves["vlog"], row["edge"], end, row["t_comp"])
-        t_req = row["t_req"] if row["pulses"] > 0 and row["release"] is not None else None
+        low_at_edge = settle.value_at(time, waves["req"], row["edge"]) < vdd / 2
+        t_req = row["t_req"] if row["pulses"] > 0 and row["release"] is not None and not low_at_edge else None
         rows.append({"t_comp": row["t_comp"], "settled": row["settled"], "t_req": t_req, "dip": dip,
                      "recovery": recovery})
     rows += [{"t_comp": 0.0, "settled": False, "t_req": None, "dip": 0.0, "recovery": 0.0}] * unlaunched
