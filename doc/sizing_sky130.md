@@ -1413,7 +1413,9 @@ Probes that ran without mismatch or on a few seeds only, and were not carried fu
   without mismatch.
 - A launch delay of 3 us on the design before: pipeline 93.5, 97.5 % after settling on seeds 1 and 9 and 0.01 %
   saving on seed 7.
-- Cmono 7.2 to 7.6 um on A3 (the window above).
+- Cmono 7.2 to 7.6 um on A3 (the window above), and 7.8 um over the twelve seeds: the same three seeds miss, with
+  the saving's worst at 6.96 and 8.67 % (fixed period and pipeline) and the share after settling's at 95.5 and
+  93.0 %, against 4.51, 6.18, 98.5 and 96.0 % at 8 um (nominal saving 14.21 against 11.96 %).
 
 ### The committed design
 
