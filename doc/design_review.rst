@@ -69,8 +69,8 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
      - medium
      - Vectors at tt and ss only, the margins from the short handshake bench, no chunking, and a measured
        core-minute table.
-     - Budget notes and the CI time that ``.ci/run`` prints. Over: the CIs of ce88790 and 73caff6 took 63.5 and
-       73.1 core-minutes of user time, with the vectors and pipeline benches over ten mismatch samples, against the
+     - Budget notes and the CI time that ``.ci/run`` prints. Over: the CIs of ce88790 to 861b78c took 63.5 to
+       81.5 core-minutes of user time, with the vectors and pipeline benches over ten mismatch samples, against the
        30 that SKY130 may take of the 60 that both kits share (``plan:ci_budget`` in ``signoff/pending``).
    * - R6 Verilog-A monostable that OpenVAF cannot build
      - A model that starts and ends its pulse on events needs ``@(cross)``, ``timer`` or ``transition``, which

@@ -183,9 +183,10 @@ the 200 vectors launched 3 us after REQ rises. In the clean-clone CI of ce88790 
 107 s of wall time from its header to its table (about 18 core-minutes in all), and each sample of the vectors
 bench 113 to 126 s (131 to 154 s at 8c5ad8f). The whole `.ci/run` of ce88790 on a clean clone with an empty HOME
 took 957 s of wall time, 63.5 core-minutes of user time and 0.8 of system time, with 525 unit tests in 305 s,
-against 1119 s and 58.6 core-minutes at 8c5ad8f. The clean-clone CI of 73caff6, with the same benches and
-design, took 1134 s, 73.1 core-minutes of user time and 526 unit tests in 400 s, so two runs of one tree differ by
-about 15 %. The ideal-supply pre-run still runs in every mismatch sample.
+against 1119 s and 58.6 core-minutes at 8c5ad8f. The clean-clone CIs of 73caff6 and 861b78c, with the same
+benches and design and nothing else running, took 1134 and 1202 s and 73.1 and 81.5 core-minutes of user time
+(526 unit tests in 400 and 386 s), so runs of the same work differ by up to 28 % on this machine. The ideal-supply
+pre-run still runs in every mismatch sample.
 
 SKY130 alone is now over the 60 core-minutes that both kits share, and a 2-core machine at half our speed would
-need 64 to 73 minutes for it, over the 60 that CI may take. The budget stays in `signoff/pending`.
+need 64 to 82 minutes for it, over the 60 that CI may take. The budget stays in `signoff/pending`.
