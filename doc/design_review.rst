@@ -140,8 +140,8 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
        the worst is reported.
      - ``test_summary_takes_the_worst_across_launch_delays``. Built: the least launch delay is 3 us
        (``launch_min_ns``), which covers VLOG's recovery at tt (2.9 us). The worst margin is -4373.5 ns at tt, at
-       6 us, and -1443.7 ns at ff. Before it, at 1.5 us: -1587.3 ns at 1.5 us, -3077.4 ns at 3 us and -2771.7 ns
-       at VLOG's recovery at tt (CI of 408e9af). On the schematic load 2306.5 and 2459.3 ns at tt, 80.5 and
+       6 us, and -1443.7 ns at ff. With a least delay of 1.5 us (CI of 408e9af) tt gave -1587.3 ns at 1.5 us,
+       -3077.4 ns at 3 us and -2771.7 ns at VLOG's recovery. On the schematic load 2306.5 and 2459.3 ns at tt, 80.5 and
        79.1 ns at ff.
    * - Case 4 Startup with short computations
      - The early triggers are short computations, so a pulse shortened during the bias creep passes unseen.
@@ -199,8 +199,8 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
        and the auto-zero resets ``amp_out`` at each REQ rise.
      - The vectors, pipeline and handshake benches. Built: the least launch delay is 3 us, which covers VLOG's
        recovery at tt; at 1.5 us VLOG sat up to 17.3 mV low at a trigger on a mismatch sample. On the schematic
-       load the handshake kept 2306.5 ns at tt and 79.1 ns at ff at 1.5 us. The extracted load misses it for another cause
-       (R3). The tool gives the drift over the idle width as 36.9 mV sigma.
+       load the handshake kept 2306.5 ns at tt and 79.1 ns at ff at 1.5 us. The extracted load misses it for
+       another cause (R3). The tool gives the drift over the idle width as 9.3 mV sigma (36.9 mV at 408e9af).
    * - R18 The worst case taken from the rising full carry alone
      - The falling full ripple took 5.4 us against 3.6 us for the rising one on the probe adder and gave an early
        Request while every vectors row passed on random vectors.
@@ -241,8 +241,9 @@ proof, and low for a report. "Sizing notes" is *Sizing of cdet on SKY130*, "budg
      - high
      - Auto-zero, Pelgrom areas where the spread arises (``mres``, the pair at twice the inverter's lengths, the
        switch, NOR2 and loop inverter) and a launch delay that covers VLOG's recovery; the window is Phase 2's.
-     - Ten samples at tt: at the fixed period the share after settling and the correlation hold, the saving misses
-       (0.84 %); in the pipeline the correlation holds, the share (98.5 %) and the saving (2.61 %) miss.
+     - The ``*_mismatch`` rows, ten samples at tt: at the fixed period the share after settling and correlation
+       hold, the saving misses (0.84 %); in the pipeline the correlation holds, the share (98.5 %) and saving
+       (2.61 %) miss.
    * - R23 The amplifier idles at one point and senses towards another
      - Closed, ``amp_out`` sits at the inverter's trip point while the pair puts the open point 45 mV lower, so
        ``amp_out`` drifts when the switch opens and the idle width followed the drift (27 % sigma).

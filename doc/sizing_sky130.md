@@ -1447,7 +1447,7 @@ at 3.2 kHz (21.7 dB) and is still 19.5 dB at the ac bench's 1 kHz start, so the 
 frequency are not found and ngspice stops (the ss run's log); the other ss rows meet and miss as before (after settling
 50.5 %).
 
-The sizing tool prints 15.2 % sigma for the idle width (34.8 % before) and 78.6 mV of room on amp_gain_mismatch.
+The sizing tool prints 14.0 % sigma for the idle width (34.8 % before) and 82.3 mV of room on amp_gain_mismatch.
 The width factor was measured again (vector 0 gave 2369.8 ns against 2288 ns by equation (4)), and the targets'
 idle Request is 2350 ns, which gives Cmono 8 um. With the new wiring view one amplifier candidate of the sizing
 meets every hard bound, at a trip point of 0.054 V with -179 mV of room under mismatch, so the committed design is
